@@ -8,6 +8,7 @@ from __future__ import annotations
 import functools
 import json
 import os
+import re
 import threading
 from pathlib import Path
 
@@ -70,6 +71,27 @@ def spiceinit_beside(workdir: Path) -> Path:
 
 def stdcell(*parts: str) -> Path:
     return kit_path("libs.ref", "sg13g2_stdcell", *parts)
+
+
+@functools.cache
+def _stdcell_text(kind: str) -> str:
+    return stdcell(kind, f"sg13g2_stdcell.{kind}").read_text()
+
+
+def stdcell_size(cell: str) -> tuple[float, float]:
+    """(width, height) in um of a kit standard cell, from the kit's LEF."""
+    m = re.search(rf"^MACRO {re.escape(cell)}\n.*?^\s*SIZE ([0-9.]+) BY ([0-9.]+)", _stdcell_text("lef"), re.S | re.M)
+    if not m:
+        raise KitError(f"no cell {cell!r} in the kit's sg13g2_stdcell.lef")
+    return float(m.group(1)), float(m.group(2))
+
+
+def stdcell_devices(cell: str) -> int:
+    """Transistors of a kit standard cell, from the kit's CDL."""
+    m = re.search(rf"^\.SUBCKT {re.escape(cell)} .*?^\.ENDS", _stdcell_text("cdl"), re.M | re.S | re.I)
+    if not m:
+        raise KitError(f"no cell {cell!r} in the kit's sg13g2_stdcell.cdl")
+    return sum(1 for ln in m.group(0).splitlines() if ln[:1] in "mM")
 
 
 def kit_python() -> str:
@@ -138,11 +160,3 @@ def corner(name: str) -> tuple[str, float, float]:
         return CORNERS[name]
     except KeyError:
         raise KitError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
-
-
-def sim_env() -> dict[str, str]:
-    """Environment for ngspice and the kit scripts: PDK is forced to ihp-sg13g2."""
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(pdk_root().parent)
-    env["PDK"] = PDK
-    return env

@@ -12,13 +12,12 @@ Corners come from apscan.kit.CORNERS; the kit's .spiceinit sits beside the deck.
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import kit, tools
 
 RAW_FORMAT = "set filetype=binary"  # ngspice `write`: binary is ~10x faster to write and read than ascii
 MEAS_RE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -26,6 +25,22 @@ MEAS_RE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 class BenchError(RuntimeError):
     pass
+
+
+def ngspice(deck: str, workdir: Path, name: str, check: bool = True) -> str:
+    """The one ngspice runner of every bench: the deck as workdir/<name>.spice beside the
+    kit's .spiceinit (one thread), run in batch mode to its end; its standard output (both
+    streams kept in <name>.log). A failing run (check: non-zero exit or a fatal error)
+    raises BenchError naming the deck and its log."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    kit.spiceinit_beside(workdir)
+    (workdir / f"{name}.spice").write_text(deck)
+    log = workdir / f"{name}.log"
+    proc = tools.run(["ngspice", "-b", f"{name}.spice"], cwd=workdir, log=log)
+    fatal = "Error" in proc.stderr and "fatal" in proc.stderr.lower()
+    if check and (proc.returncode != 0 or fatal):
+        raise BenchError(f"ngspice failed on {workdir / name}.spice (exit {proc.returncode}, see {log})")
+    return proc.stdout
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -127,18 +142,11 @@ class Bench:
         return out
 
     def run(self, corner: str, workdir: Path) -> "Result":
-        workdir.mkdir(parents=True, exist_ok=True)
-        kit.spiceinit_beside(workdir)
-        deck = workdir / f"{self.cell}_{corner}.spice"
-        deck.write_text(self.deck(corner))
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=kit.sim_env(),
-                              capture_output=True, text=True, timeout=1800)
-        log = workdir / f"{self.cell}_{corner}.log"
-        log.write_text(proc.stdout + proc.stderr)
-        if proc.returncode != 0 or "Error" in proc.stderr and "fatal" in proc.stderr.lower():
-            raise BenchError(f"ngspice failed on {deck} (see {log})")
+        name = f"{self.cell}_{corner}"
+        out = ngspice(self.deck(corner), workdir, name)
+        log = workdir / f"{name}.log"
         # ngspice lower-cases .meas names; Result looks them up lower-cased too
-        values = {k.lower(): float(v) for k, v in MEAS_RE.findall(proc.stdout)}
+        values = {k.lower(): float(v) for k, v in MEAS_RE.findall(out)}
         return Result(self, corner, kit.corner(corner)[1], values, log)
 
 
@@ -201,14 +209,10 @@ def _leak_op(netlist: Path, cell: str, state: dict[str, int], out: dict[str, int
     nodeset += [f"v(x0.{n})={v:.4f}" for n, v in (nodes or {}).items() if "." not in n]
     lines += [f".nodeset {ns}" for ns in nodeset]
     lines += [".control", "op", "print i(VVDD)"] + [f"print v({pin})" for pin in out] + [".endc", ".end"]
-    workdir.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit_beside(workdir)
-    deck = workdir / f"{cell}_{corner}_leak{tag}.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=kit.sim_env(),
-                          capture_output=True, text=True, timeout=600)
-    deck.with_suffix(".log").write_text(proc.stdout + proc.stderr)
-    got = {k.lower(): float(v) for k, v in re.findall(r"^(\S+) = ([-+0-9.eE]+)", proc.stdout, re.M)}
+    name = f"{cell}_{corner}_leak{tag}"
+    deck = workdir / f"{name}.spice"
+    out = ngspice("\n".join(lines) + "\n", workdir, name, check=False)
+    got = {k.lower(): float(v) for k, v in re.findall(r"^(\S+) = ([-+0-9.eE]+)", out, re.M)}
     for pin, bit in out.items():
         v = got.get(f"v({pin})".lower())
         if v is None or abs(v - bit * vdd) > 0.2 * vdd:

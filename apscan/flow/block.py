@@ -23,7 +23,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -32,12 +31,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import kit
+from .. import kit, tools
 from .. import template as T
 from ..cells import scelem
 from ..cells import spec as cell_spec
 from . import drc, lvs, pex
-from .bench import RAW_FORMAT, Arc, Bench, read_raw, subckt_ports
+from .bench import RAW_FORMAT, Arc, Bench, BenchError, ngspice, read_raw, subckt_ports
 from .cell import BUILD
 from .cell import paths as cell_paths
 
@@ -250,9 +249,10 @@ def tech_lef() -> Path:
 
 
 def run(cmd: list[str], log: Path, env: dict | None = None, cwd: Path | None = None) -> float:
+    """Run a tool (tools.run, with `env` added to the tool environment) into `log`; seconds."""
     t = time.time()
     with open(log, "w") as f:
-        proc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd)
+        proc = tools.run(cmd, env_extra=env, cwd=cwd, stdout=f)
     if proc.returncode != 0:
         raise BlockError(f"{cmd[0]} failed (exit {proc.returncode}), see {log}")
     return time.time() - t
@@ -277,7 +277,7 @@ def topmetal_fill_json(out: Path) -> Path:
 
 def route(place: Path, lef_path: Path, width: float, height: float, straps: dict, out: Path,
           verilog: Path = VERILOG) -> dict:
-    env = kit.sim_env()
+    env = {}
     env.update({"TECH_LEF": str(tech_lef()), "SITE_LEF": str(kit.stdcell("lef", "sg13g2_stdcell.lef")),
                 "APSCAN_LEF": str(lef_path), "VERILOG": str(verilog), "TOP": TOP,
                 "DIE_W": f"{width:.3f}", "DIE_H": f"{height:.3f}", "PLACE_TCL": str(place),
@@ -334,7 +334,7 @@ def kit_fill(src: Path, gds: Path, out: Path) -> Path:
     layout.write(str(work / "ringed.gds"))
     script = kit.klayout_tech() / "tech" / "scripts" / "filler.py"
     run(["klayout", "-zz", "-r", str(script), "-rd", f"output_file={work / 'filled.gds'}", "-rd", "no_metal",
-         str(work / "ringed.gds")], work / "filler.log", kit.sim_env())
+         str(work / "ringed.gds")], work / "filler.log")
     layout = kdb.Layout()
     layout.read(str(work / "filled.gds"))
     layout.clear_layer(layout.layer(*EDGE_SEAL))
@@ -498,8 +498,7 @@ def drc_full(gds: Path, run_dir: Path) -> dict[str, int]:
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.run_drc_py()), f"--path={gds.resolve()}", f"--topcell={TOP}",
            f"--run_dir={run_dir.resolve()}"]
-    proc = subprocess.run(cmd, env=kit.sim_env(), capture_output=True, text=True)
-    (run_dir / "run_drc.out").write_text(proc.stdout + proc.stderr)
+    tools.run(cmd, log=run_dir / "run_drc.out")
     if not list(run_dir.glob("*.lyrdb")):
         raise BlockError(f"run_drc.py wrote no report (see {run_dir}/run_drc.out)")
     return drc.count_violations(run_dir)
@@ -516,8 +515,7 @@ def lvs_deep(gds: Path, cdl: Path, run_dir: Path) -> tuple[bool, str]:
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.run_lvs_py()), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={TOP}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
-    proc = subprocess.run(cmd, env=kit.sim_env(), capture_output=True, text=True)
-    (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
+    proc = tools.run(cmd, log=run_dir / "run_lvs.out")
     if proc.returncode != 0 and not (run_dir / f"{TOP}.lvsdb").exists():
         raise BlockError(f"run_lvs.py failed (see {run_dir}/run_lvs.out)")
     return lvs.verdict(run_dir, TOP)
@@ -849,15 +847,14 @@ def simulate_clock(net: Netlist, netlist: Path, tb: Path, corner: str, out: Path
               ".control", "set noaskquit", "run", RAW_FORMAT, f"write clock_{corner}.raw", ".endc", ".end"]
     sim = out / "sim"
     sim.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit_beside(sim)
     deck = sim / f"clock_{corner}.spice"
-    deck.write_text("\n".join(lines) + "\n")
     t0 = time.time()
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=sim, env=kit.sim_env(), capture_output=True,
-                          text=True, timeout=3600)
-    (sim / f"clock_{corner}.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not (sim / f"clock_{corner}.raw").exists():
-        raise BlockError(f"ngspice failed on {deck}")
+    try:
+        ngspice("\n".join(lines) + "\n", sim, f"clock_{corner}")
+    except BenchError as err:
+        raise BlockError(str(err)) from None
+    if not (sim / f"clock_{corner}.raw").exists():
+        raise BlockError(f"ngspice wrote no clock_{corner}.raw ({deck})")
     raw = read_raw(sim / f"clock_{corner}.raw")
     t, v = raw["time"], raw["v(gclk)"]
     keep = [k for k, x in enumerate(t) if x >= CLOCK_WINDOWS[0][0]]

@@ -10,13 +10,11 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from .. import kit
+from .. import kit, tools
 
 REPO = Path(__file__).resolve().parents[2]
 XSCHEM_DIR = REPO / "xschem"
@@ -74,17 +72,14 @@ def netlist(cell: str, out: Path | None = None) -> Path:
     sch = XSCHEM_DIR / f"{cell}.sch"
     if not sch.is_file():
         raise CdlError(f"{cell}: no schematic {sch}")
-    if shutil.which("xschem") is None:
-        raise kit.KitError("xschem is not on PATH")
     out = Path(out) if out else REPO / "build" / "cells" / cell / f"{cell}.cdl"
     out.parent.mkdir(parents=True, exist_ok=True)
     # xschem creates ~/.xschem at start-up and fails when a parallel run made it first
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    (tools.TOOL_HOME / ".xschem").mkdir(parents=True, exist_ok=True)
     # xschem writes into a private temp dir beside out; only a checked file is renamed
     with tempfile.TemporaryDirectory(dir=out.parent, prefix=f".{cell}.") as tmp:
         tmp_cdl = Path(tmp) / f"{cell}.cdl"
-        run = subprocess.run(xschem_cmd(sch, Path(tmp), tmp_cdl.name), cwd=REPO,
-                             env=kit.sim_env(), capture_output=True, text=True, timeout=120)
+        run = tools.run(xschem_cmd(sch, Path(tmp), tmp_cdl.name), cwd=REPO)
         log_file = Path(tmp) / "xschem.log"
         log = run.stdout + run.stderr + (log_file.read_text() if log_file.is_file() else "")
         if run.returncode != 0 or not tmp_cdl.is_file():
@@ -123,7 +118,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         path = netlist(args[0], Path(args[1]) if len(args) > 1 else None)
-    except (CdlError, kit.KitError, subprocess.TimeoutExpired) as err:
+    except (CdlError, kit.KitError, tools.ToolError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     print(path)

@@ -40,7 +40,6 @@ import json
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -50,7 +49,7 @@ from pathlib import Path
 from .. import kit
 from ..cells import CELLS
 from ..cells import cell as get_cell
-from .bench import RAW_FORMAT, BenchError, node_state, read_raw, subckt_ports
+from .bench import RAW_FORMAT, BenchError, ngspice, node_state, read_raw, subckt_ports
 from .cell import BUILD, paths
 
 REPO = Path(__file__).resolve().parents[2]
@@ -221,19 +220,6 @@ def rail_nodes(nodes: dict[str, float], vdd: float) -> dict[str, float]:
 
 
 
-
-
-def ngspice(deck: str, workdir: Path, name: str, timeout: int = 3600) -> str:
-    workdir.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit_beside(workdir)
-    (workdir / f"{name}.spice").write_text(deck)
-    env = kit.sim_env()
-    proc = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=workdir, env=env,
-                          capture_output=True, text=True, timeout=timeout)
-    (workdir / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise CharError(f"ngspice failed on {workdir / name}.spice (see .log)")
-    return proc.stdout
 
 
 def values(stdout: str) -> dict[str, float]:
@@ -823,7 +809,7 @@ def characterize(cells, corners, workers: int = 8, build: Path = BUILD, out: Pat
                 results.setdefault((cell, corner), {})[(kind, i)] = value
                 secs[(cell, corner)] = secs.get((cell, corner), 0.0) + dt
                 note = f"{dt:.1f} s cpu"
-            except (CharError, BenchError, subprocess.TimeoutExpired) as err:
+            except (CharError, BenchError) as err:
                 errors.append(f"{cell} {corner} {label}: {err}")
                 note = "FAILED"
             log(f"[{k}/{len(jobs)}] {cell} {corner} {label}: {note} (wall {time.time() - t0:.0f} s)", flush=True)

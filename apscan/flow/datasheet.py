@@ -13,11 +13,10 @@ the xschem symbol, exported by xschem.
 from __future__ import annotations
 
 import io
-import subprocess
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import kit, tools
 from ..cells import CELLS
 from ..cells import cell as get_cell
 from . import cdl, char, libwrite
@@ -195,8 +194,7 @@ def symbol(name: str, svg: Path) -> Path:
     sym = REPO / "xschem" / f"{name}.sym"
     tmp = svg.with_suffix(".part.svg")
     svg.parent.mkdir(parents=True, exist_ok=True)
-    proc = subprocess.run(["xschem", "-x", "-q", "--svg", "--plotfile", str(tmp), str(sym)],
-                          capture_output=True, text=True, timeout=120, cwd=tmp.parent)
+    proc = tools.run(["xschem", "-x", "-q", "--svg", "--plotfile", str(tmp), str(sym)], cwd=tmp.parent)
     if proc.returncode != 0 or not tmp.exists():
         raise DatasheetError(f"xschem could not export {sym}: {proc.stderr.strip()[-300:]}")
     text = tmp.read_text()

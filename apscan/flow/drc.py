@@ -7,12 +7,11 @@ from the .lyrdb reports, never taken from the exit code.
 from __future__ import annotations
 
 import shutil
-import subprocess
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from .. import kit
+from .. import kit, tools
 
 
 class DrcError(RuntimeError):
@@ -39,8 +38,7 @@ def run(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.run_drc_py()), f"--path={gds.resolve()}", f"--topcell={top}",
            f"--run_dir={run_dir.resolve()}", "--no_density"]
-    proc = subprocess.run(cmd, env=kit.sim_env(), capture_output=True, text=True)
-    (run_dir / "run_drc.out").write_text(proc.stdout + proc.stderr)
+    proc = tools.run(cmd, log=run_dir / "run_drc.out")
     # run_drc.py exits non-zero on violations too: the .lyrdb is the verdict
     if not list(run_dir.glob("*.lyrdb")):
         raise DrcError(f"run_drc.py failed on {gds} (exit {proc.returncode}, see {run_dir}/run_drc.out)")

@@ -38,7 +38,6 @@ import json
 import os
 import re
 import statistics
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -48,7 +47,7 @@ from pathlib import Path
 from .. import kit
 from ..cells.scelem import settle
 from . import cdl as cdlmod
-from .bench import RAW_FORMAT, Bench, BenchError, read_raw, subckt_ports
+from .bench import RAW_FORMAT, Bench, BenchError, ngspice, read_raw, subckt_ports
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "build" / "hold"
@@ -161,18 +160,6 @@ def expected(lp: Loop, value: int) -> dict[str, int]:
 
 
 # --- running ngspice ---------------------------------------------------------------------
-def ngspice(deck: str, workdir: Path, name: str, timeout: int = 1800) -> str:
-    workdir.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit_beside(workdir)
-    (workdir / f"{name}.spice").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=workdir, env=kit.sim_env(),
-                          capture_output=True, text=True, timeout=timeout)
-    (workdir / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice failed on {workdir / name}.spice (see .log)")
-    return proc.stdout
-
-
 def section(corner: str, mc: bool) -> str:
     return kit.corner(corner)[0] + ("_mismatch" if mc else "")
 

@@ -16,7 +16,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -267,9 +266,7 @@ def netlist(c: Case) -> Path:
 def devices(c: Case) -> int:
     if c.ours:
         return len(cdl.devices(REPO / "build" / "cells" / c.cell / f"{c.cell}.cdl"))
-    text = kit.stdcell("cdl", "sg13g2_stdcell.cdl").read_text()
-    m = re.search(rf"^\.SUBCKT {c.cell} .*?^\.ENDS", text, re.M | re.S | re.I)
-    return sum(1 for ln in m.group(0).splitlines() if ln[:1] in "mM")
+    return kit.stdcell_devices(c.cell)
 
 
 def area(c: Case) -> tuple[float, float]:
@@ -278,18 +275,20 @@ def area(c: Case) -> tuple[float, float]:
         from ..cells import spec
         w = spec(c.cell).width
         return w, w * T.HEIGHT
-    text = kit.stdcell("lef", "sg13g2_stdcell.lef").read_text()
-    m = re.search(rf"MACRO {c.cell}\n.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)
-    return float(m.group(1)), float(m.group(1)) * float(m.group(2))
+    w, h = kit.stdcell_size(c.cell)
+    return w, w * h
 
 
-def bench(c: Case, corner: str) -> dict:
-    """Delays, slews, logic check and DC leakage per state on the function bench."""
+def bench(c: Case, corner: str, net: Path | None = None, leak: bool = True) -> dict:
+    """Delays, slews, logic check and (leak) DC leakage per state on the function bench,
+    on `net` (default: netlist(c))."""
     work = OUT / c.cell / "bench"
-    res, bad, leak = function.measure(c.cell, netlist(c), c.function, corner, work)
+    res, bad, currents = function.measure(c.cell, net or netlist(c), c.function, corner, work, leak)
     ps = {col: (res.slew(arc) if col.startswith("slew") else res.delay(arc)) for col, arc in c.cols.items()}
-    return {"ps": {k: None if v is None else v * 1e12 for k, v in ps.items()}, "failures": bad,
-            "leak_nA": 1e9 * sum(leak) / len(leak)}
+    out = {"ps": {k: None if v is None else v * 1e12 for k, v in ps.items()}, "failures": bad}
+    if leak:
+        out["leak_nA"] = 1e9 * sum(currents) / len(currents)
+    return out
 
 
 def setup_hold(c: Case, corner: str, tol: float = 1e-12) -> dict[str, float]:

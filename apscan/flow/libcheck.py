@@ -7,12 +7,11 @@ on a corrupted copy. Used by tests/test_liberty.py and `python -m apscan.flow.li
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from .. import kit
+from .. import kit, tools
 from ..cells import CELLS
 from ..cells import cell as get_cell
 from . import char, libwrite
@@ -71,7 +70,7 @@ def completeness(lib: Path) -> list[str]:
 def _run(cmd: list[str], script: str, cwd: Path) -> str:
     tcl = cwd / "check.tcl"
     tcl.write_text(script)
-    proc = subprocess.run(cmd + [str(tcl)], cwd=cwd, capture_output=True, text=True, timeout=600)
+    proc = tools.run(cmd + [str(tcl)], cwd=cwd)
     return proc.stdout + proc.stderr + ("" if proc.returncode == 0 else f"\nexit status {proc.returncode}")
 
 

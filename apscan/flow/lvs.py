@@ -8,11 +8,10 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import kit, tools
 
 
 class LvsError(RuntimeError):
@@ -47,8 +46,7 @@ def run(gds: Path, cdl: Path, top: str, run_dir: Path) -> tuple[bool, str]:
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.run_lvs_py()), f"--layout={gds.resolve()}",
            f"--netlist={cdl.resolve()}", f"--topcell={top}", f"--run_dir={run_dir.resolve()}"]
-    proc = subprocess.run(cmd, env=kit.sim_env(), capture_output=True, text=True)
-    (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
+    proc = tools.run(cmd, log=run_dir / "run_lvs.out")
     if proc.returncode != 0:
         raise LvsError(f"run_lvs.py failed on {gds} (see {run_dir}/run_lvs.out)")
     return verdict(run_dir, top)

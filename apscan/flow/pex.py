@@ -14,11 +14,10 @@ from __future__ import annotations
 
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import kit, tools
 from .bench import subckt_ports
 
 
@@ -39,15 +38,13 @@ def run(gds: Path, cdl: Path, cell: str, out: Path, mode: str = "RC") -> Path:
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    env = kit.sim_env()
-    env.setdefault("KPEX_KLAYOUT_EXE", shutil.which("klayout") or "klayout")
     cmd = [kpex_exe(), "extract", "--pdk", kit.PDK, "--gds", str(gds.resolve()),
            "--schematic", str(cdl.resolve()), "--cell", cell, "--2.5D", "--mode", mode,
            "--out-dir", str(work.resolve())]
     if mode == "RC":
         cmd += ["--reduce", "ticer", "--reduce-tau", REDUCE_TAU]
-    proc = subprocess.run(cmd, env=env, capture_output=True, text=True)
-    (work / "kpex.out").write_text(proc.stdout + proc.stderr)
+    klayout = {"KPEX_KLAYOUT_EXE": os.environ.get("KPEX_KLAYOUT_EXE") or tools.require("klayout")}
+    proc = tools.run(cmd, env_extra=klayout, log=work / "kpex.out")
     suffix = "_reduced" if mode == "RC" else ""
     found = sorted(work.glob(f"*/{cell}_k25d_pex_netlist{suffix}.spice"))
     if proc.returncode != 0 or not found:

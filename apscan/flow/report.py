@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import dataclasses
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -56,18 +55,6 @@ KIT_FUNCTIONS: dict[str, Function] = {
 ON_LATCH_BENCHES = {ours.cell for ours, _ in latchrep.cases()}
 
 
-def kit_devices(cell: str) -> int:
-    text = kit.stdcell("cdl", "sg13g2_stdcell.cdl").read_text()
-    m = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", text, re.M | re.S | re.I)
-    return sum(1 for ln in m.group(0).splitlines() if ln[:1] in "mM") if m else 0
-
-
-def kit_width(cell: str) -> float:
-    text = kit.stdcell("lef", "sg13g2_stdcell.lef").read_text()
-    m = re.search(rf"MACRO {cell}\n.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)
-    return float(m.group(1))
-
-
 def measure_kit(cell: str, corner: str) -> dict:
     f = KIT_FUNCTIONS[cell]
     work = REPO / "build" / "kit" / cell / "neighbour"
@@ -111,13 +98,13 @@ def kit_rows() -> list[str]:
         kc = c.kit_neighbour
         if not kc:
             continue
-        w = kit_width(kc)
-        head = f"| {name} | {kc} | {kit_devices(kc)} | {w / T.SITE_W:.0f} sites | {w * 3.78:.2f} |"
+        w, h = kit.stdcell_size(kc)
+        head = f"| {name} | {kc} | {kit.stdcell_devices(kc)} | {w / T.SITE_W:.0f} sites | {w * h:.2f} |"
         if name in ON_LATCH_BENCHES:
             lines.append(head + " - | on the latch and clock benches: reports/latch_clock.md | - |")
             continue
         if kc not in KIT_FUNCTIONS:
-            lines.append(head + f" - | {'no devices' if not kit_devices(kc) else 'not measured'} | - |")
+            lines.append(head + f" - | {'no devices' if not kit.stdcell_devices(kc) else 'not measured'} | - |")
             continue
         for k in CORNERS:
             print(f"[report] {kc} {k}", flush=True)
@@ -177,7 +164,8 @@ def main() -> int:
 # --- reports/scan_celement.md ----------------------------------------------------------
 SCAN_REPORT = REPO / "reports" / "scan_celement.md"
 SCAN_CELLS = ("apscan_celem_1", "apscan_scelem_after_1", "apscan_scelem_before_1")
-PAPER = {  # Iwata et al., Rohm 0.18 um, 1.8 V: Table 3 (ps) and Table 4 (um2); context only
+# Iwata et al., the source paper's 0.18 um prototype, 1.8 V: Table 3 (ps) and Table 4 (um2); context only
+PAPER = {
     "apscan_celem_1": dict(devices=8, area=113.21, t_r=72, t_f=126, tda_r=101, tdb_r=113, tda_f=376, tdb_f=350),
     "apscan_scelem_after_1": dict(devices=42, area=651.27, t_r=42, t_f=29, tda_r=843, tdb_r=811, tda_f=316, tdb_f=308),
     "apscan_scelem_before_1": dict(devices=44, area=949.22, t_r=96, t_f=155, tda_r=311, tdb_r=316, tda_f=589, tdb_f=559),
@@ -261,7 +249,7 @@ def write_scan(path: Path = SCAN_REPORT) -> None:
         "",
         *overhead_rows(),
         "",
-        "## The paper's 0.18 um figures (context only, never pass marks)",
+        "## The source paper's 0.18 um prototype (context only, never pass marks)",
         "",
         *paper_rows(),
         "",

@@ -19,11 +19,11 @@ from __future__ import annotations
 
 import gzip
 import re
-import subprocess
 from pathlib import Path
 from typing import Callable
 
 from .. import kit
+from . import bench
 from .bench import RAW_FORMAT, BenchError, read_raw, subckt_ports
 from .function import LOAD, SLEW
 
@@ -58,18 +58,10 @@ def deck(cell: str, netlist: Path, corner: str, waves: Waves, tstop: float, meas
     return "\n".join(lines) + "\n"
 
 
-def ngspice(text: str, workdir: Path, name: str, timeout: int = 3600) -> dict[str, float]:
-    """Run a deck; the values its meas/print lines wrote, by lower-case name."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit_beside(workdir)
-    (workdir / f"{name}.spice").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=workdir, env=kit.sim_env(),
-                          capture_output=True, text=True, timeout=timeout)
-    (workdir / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice failed on {workdir / name}.spice (see .log)")
+def ngspice(text: str, workdir: Path, name: str) -> dict[str, float]:
+    """Run a deck (bench.ngspice); the values its meas/print lines wrote, by lower-case name."""
     return {k.lower(): float(v) for k, v in
-            re.findall(r"^\s*([\w().]+)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M)}
+            re.findall(r"^\s*([\w().]+)\s*=\s*([-+0-9.eE]+)", bench.ngspice(text, workdir, name), re.M)}
 
 
 def levels(cell: str, netlist: Path, corner: str, waves: Waves, probes: dict[str, tuple[str, float]],

@@ -16,10 +16,10 @@ primitives and UDPs for the function, a specify block per module.
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from .. import tools
 from ..cells import CELLS
 from ..cells import cell as get_cell
 from ..cells import scelem
@@ -182,11 +182,10 @@ def run_testbench(model: Path, tb: Path, work: Path) -> tuple[bool, str]:
     PASS and no line says FAIL."""
     work.mkdir(parents=True, exist_ok=True)
     exe = work / "tb_apscan.vvp"
-    comp = subprocess.run(["iverilog", "-g2005", "-o", str(exe), "-s", "tb_apscan", str(model), str(tb)],
-                          capture_output=True, text=True, timeout=300)
+    comp = tools.run(["iverilog", "-g2005", "-o", str(exe), "-s", "tb_apscan", str(model), str(tb)])
     if comp.returncode != 0:
         return False, comp.stdout + comp.stderr
-    sim = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=300)
+    sim = tools.run(["vvp", "-n", str(exe)])
     text = comp.stderr + sim.stdout + sim.stderr
     ok = sim.returncode == 0 and "PASS tb_apscan" in sim.stdout and "FAIL" not in text
     return ok, text
