@@ -11,18 +11,34 @@
 #   make glitch          the clock mux glitch sweep (reports/clkmux_glitch.md, long)
 #   make block           the routed demonstrator block (docs/block.md)
 #   make slow            the long tests CI leaves out (pytest -m slow)
+#   make unmet           the rows of spec/targets.yaml this build does not meet (docs/spec.md)
+#   make release         tag and archive the views; refused while `make unmet` lists a row
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
+# the kit is ihp-sg13g2 whatever the shell exports (it may say sky130A); a kit named on
+# the command line (make PDK=...) must be that one
+ifeq ($(origin PDK),command line)
+ifneq ($(PDK),ihp-sg13g2)
+$(error unknown kit '$(PDK)': Apscan is drawn for ihp-sg13g2 only)
+endif
+endif
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
-# Python 3.12: the first candidate that really runs 3.12 (a pyenv shim may not);
-# on PATH, then pyenv's versions, then uv's; never one host's path.
-PY312 ?= $(shell for p in python3.12 $$(ls -1d $(HOME)/.pyenv/versions/3.12*/bin/python $(HOME)/.local/share/uv/python/cpython-3.12*/bin/python3.12 2>/dev/null | sort -r); do \
-  $$p -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null && { command -v $$p; break; }; done)
+# caches and tool state inside the clone: nothing is read from or written to HOME
+CACHE := $(CURDIR)/build/cache
+export XDG_CACHE_HOME := $(CACHE)
+export XDG_CONFIG_HOME := $(CACHE)/config
+export XDG_DATA_HOME := $(CACHE)/share
+export UV_CACHE_DIR := $(CACHE)/uv
+export PIP_CACHE_DIR := $(CACHE)/pip
+export MPLCONFIGDIR := $(CACHE)/matplotlib
+export KLAYOUT_HOME := $(CACHE)/klayout
+# Python 3.12 through $$PYENV_ROOT, `pyenv root` or PATH, never through ~/ (scripts/python312)
+PY312 ?= $(shell scripts/python312 2>/dev/null)
 UV_BOOT := build/tools/uv
 UV ?= $(shell command -v uv 2>/dev/null || echo $(UV_BOOT)/bin/uv)
 
@@ -30,10 +46,11 @@ CELLS := $(shell [ -x $(PY) ] && $(PY) -m apscan cells 2>/dev/null)
 JOBS ?= $(shell nproc)
 B := build/cells
 CORNERS_ALL := tt27 ss125 ss150 ffm40 ssm40
-TOOLS := klayout ngspice xschem magic netgen openroad yosys iverilog
+TOOLS := klayout ngspice xschem magic netgen openroad sta yosys iverilog vvp git
 SRC := $(shell find apscan -name '*.py') $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all venv check-tools cells cell-steps cell corners hold scanpath test slow reports glitch views lib datasheets clean
+.PHONY: all venv check-tools cells cell-steps cell cell-one corners hold scanpath test slow unmet release reports glitch \
+  views lib datasheets clean
 # the Liberty (make lib) is committed and regenerated on purpose only: it takes half an hour
 all: venv check-tools
 	$(MAKE) cells views datasheets reports
@@ -41,12 +58,12 @@ all: venv check-tools
 # --- environment -----------------------------------------------------------------
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml Makefile
-	@[ -n "$(PY312)" ] || { echo "error: no Python 3.12 found (PATH or ~/.pyenv/versions/3.12*)"; exit 1; }
+	@[ -n "$(PY312)" ] || { scripts/python312 >/dev/null; exit 1; }
 	@[ -x "$(UV)" ] || { echo "uv not found: bootstrapping it into $(UV_BOOT)"; \
 	  $(PY312) -m venv $(UV_BOOT) && $(UV_BOOT)/bin/pip install -q uv; }
 	$(UV) venv --allow-existing -p $(PY312) $(VENV)
 	$(UV) pip install -p $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf \
-	  'klayout-pex==0.6.12' matplotlib pytest pytest-xdist
+	  'klayout-pex==0.6.12' matplotlib pyyaml pytest pytest-xdist
 	$(UV) pip install -p $(PY) --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
@@ -74,7 +91,10 @@ SCAN_CELLS := apscan_scelem_after_1 apscan_scelem_before_1
 $(B)/%/abut.ok: $(B)/%/drc.ok $(foreach n,$(NEIGHBOURS),$(B)/$(n)/gds.ok $(B)/$(n)/cdl.ok)
 	$(PY) -m apscan abut $*
 
+# a sub-make, so that a fresh clone reads the cell list after the venv exists
 cell: venv check-tools
+	@$(MAKE) --no-print-directory cell-one
+cell-one:
 	@[ -n "$(CELL)" ] || { echo "usage: make cell CELL=<name>; cells: $(CELLS)"; exit 2; }
 	@echo " $(CELLS) " | grep -q " $(CELL) " || { echo "error: unknown cell '$(CELL)'; cells: $(CELLS)"; exit 2; }
 	$(MAKE) $(foreach s,drc lvs pex sim abut,$(B)/$(CELL)/$(s).ok)
@@ -135,15 +155,23 @@ block: venv check-tools $(foreach c,$(BLOCK_CELLS),$(B)/$(c)/lvs.ok) \
 	$(PY) -m apscan.flow.block --corners $(BLOCK_CORNERS) --report
 
 # --- tests ------------------------------------------------------------------------------
-# one pytest worker per core (CI: 2); a cell's tests stay on one worker (tests/conftest.py)
+# one pytest worker per core (CI: 2); a cell's tests stay on one worker (tests/conftest.py);
+# each session's results go to build/results/<session>.json, read by `make unmet`
 TEST_JOBS ?= $(shell nproc)
 test: venv check-tools
-	$(PY) -m pytest -q -x -m "not slow" -n $(TEST_JOBS) --dist loadgroup --durations=15
+	APSCAN_RESULTS=test $(PY) -m pytest -q -m "not slow" -n $(TEST_JOBS) --dist loadgroup --durations=15
 
 # the long checks CI leaves out: far corners, 1 ms retention at ss150, hold at every
 # condition, the clock mux glitch sweep (pytest -m slow)
 slow: venv check-tools
-	$(PY) -m pytest -q -m slow -n $(TEST_JOBS) --dist loadgroup --durations=15
+	APSCAN_RESULTS=slow $(PY) -m pytest -q -m slow -n $(TEST_JOBS) --dist loadgroup --durations=15
+
+# --- the specification: what is not met yet, and the release it holds back -----------------
+unmet: venv
+	@$(PY) -m apscan.spec unmet
+
+release: venv
+	$(PY) -m apscan.spec release
 
 clean:
 	rm -rf build

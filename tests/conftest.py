@@ -1,8 +1,14 @@
 """Shared fixtures: every cell built once per session into build/test/<worker>/cells.
 
 Under pytest-xdist (`make test` runs two workers, one per CI core) each worker
-has its own build folder, and the tests of one cell go to one worker
-(xdist_group by the cell parameter), so a cell is extracted once.
+has its own run folder, build/test/<worker>/ (cells, the kit cells' extractions,
+the latch benches, the glitch sweep, the schematic checks), and the tests of one cell go to one
+worker (xdist_group by the cell parameter), so a cell is extracted once.
+
+The session's results (every test's outcome, the figures tests record with the
+`figure` fixture) go to build/results/<APSCAN_RESULTS or "pytest">.json, stamped
+with the sources' fingerprint: `make unmet` (apscan.spec) judges the specification
+by them.
 """
 from __future__ import annotations
 
@@ -12,12 +18,65 @@ from pathlib import Path
 
 import pytest
 
+from apscan import spec
 from apscan.cells import CELLS
 from apscan.flow import cell as flow
+from apscan.flow import glitch, kitref, latchrep
 
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
-TEST_BUILD = Path(__file__).resolve().parents[1] / "build" / "test" / WORKER / "cells"
+REPO = Path(__file__).resolve().parents[1]
+WORK = REPO / "build" / "test" / WORKER  # this worker's run folder
+TEST_BUILD = WORK / "cells"
 CELL_PARAMS = ("name", "cell")
+
+# outputs of the report modules go to this worker's folder, not the shared build/
+kitref.OUT = WORK / "kit"
+latchrep.OUT = WORK / "latchrep"
+glitch.OUT = WORK / "glitch"
+
+
+# --- results of the session, for apscan.spec ------------------------------------------------
+_outcomes: dict[str, str] = {}
+_figures: dict[str, dict] = {}
+_RANK = {"passed": 0, "skipped": 1, "failed": 2}
+
+
+def pytest_sessionstart(session):
+    session.config.apscan_fingerprint = spec.fingerprint()
+
+
+def pytest_runtest_logreport(report):
+    """Outcome per test (the worst of its phases; passed only if its call passed) and the
+    figures it recorded. Under xdist the controller sees every worker's reports."""
+    if report.when == "call" or report.outcome != "passed":
+        prev = _outcomes.get(report.nodeid)
+        if prev is None or _RANK[report.outcome] >= _RANK[prev]:
+            _outcomes[report.nodeid] = report.outcome
+    for name, value in report.user_properties:
+        if name == "figure":
+            _figures[value["key"]] = {**value, "test": report.nodeid}
+
+
+def pytest_sessionfinish(session):
+    if hasattr(session.config, "workerinput") or not _outcomes:
+        return  # a worker, or nothing ran: the controller writes the session's results
+    name = os.environ.get("APSCAN_RESULTS", "pytest")
+    spec.write_results(spec.RESULTS / f"{name}.json", session.config.apscan_fingerprint, _outcomes, _figures)
+
+
+@pytest.fixture
+def figure(request):
+    """Record a measured figure for the specification: figure(key, value, unit)."""
+    def record(key: str, value: float, unit: str = "") -> None:
+        request.node.user_properties.append(("figure", {"key": key, "value": float(value), "unit": unit}))
+    return record
+
+
+@pytest.fixture(scope="session")
+def work() -> Path:
+    """This worker's run folder."""
+    WORK.mkdir(parents=True, exist_ok=True)
+    return WORK
 
 
 def pytest_collection_modifyitems(items):

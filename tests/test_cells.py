@@ -40,10 +40,21 @@ def test_abutment_clean(step, name):
 
 @pytest.mark.parametrize("corner", kit.CI_CORNERS)
 @pytest.mark.parametrize("name", WITH_DEVICES)
-def test_function_after_extraction(extracted, build, name, corner):
+def test_function_after_extraction(extracted, build, figure, name, corner):
     r = function.run(name, extracted(name), corner, build / name / "sim")
     assert not r["failures"], r["failures"]
     assert all(v is not None and 0 < v < 5000 for v in r["ps"].values()), r["ps"]
+    for col, ps in r["ps"].items():  # the delays the specification's goals read (spec/targets.yaml)
+        figure(f"ps/{name}/{corner}/{col}", ps, "ps")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", [c for c in kit.CORNERS if c not in (*kit.CI_CORNERS, "tt25")])
+@pytest.mark.parametrize("name", WITH_DEVICES)
+def test_function_at_far_corners(extracted, build, name, corner):
+    """-40 C to 150 C: captures at ss 1.08 V -40 C, works at ss 150 C and ff 1.32 V -40 C."""
+    r = function.run(name, extracted(name), corner, build / name / "sim")
+    assert not r["failures"], r["failures"]
 
 
 CHECKS = [(n, k) for n in CELLS for k in cell(n).checks]

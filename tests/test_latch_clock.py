@@ -1,7 +1,7 @@
 """Latch and clock cells: behavioural models, the timing helpers on circuits with a
-known answer, and (slow) the cells at the far corners, 1 ms retention at ss150 and
-the clock mux glitch sweep. DRC, LVS, abutment and the CI-corner function tests come
-from tests/test_cells.py like every registered cell."""
+known answer, and (slow) 1 ms retention at ss150 and the clock mux glitch sweep.
+DRC, LVS, abutment and the function tests at every corner come from
+tests/test_cells.py like every registered cell."""
 from __future__ import annotations
 
 import textwrap
@@ -137,15 +137,6 @@ def test_glitch_analysis_catches_runts_and_short_pulses():
 
 
 # --- the cells (slow) ----------------------------------------------------------------------
-@pytest.mark.slow
-@pytest.mark.parametrize("corner", ["ssm40", "ss150"])
-@pytest.mark.parametrize("name", CELLS)
-def test_function_at_far_corners(extracted, build, name, corner):
-    """Captures at ss 1.08 V -40 C, and works at ss 150 C."""
-    r = function.run(name, extracted(name), corner, build / name / "sim")
-    assert not r["failures"], r["failures"]
-
-
 @pytest.mark.slow
 @pytest.mark.parametrize("cell,cond,steps,want", list(retention_cases()))
 def test_retention_1ms_ss150(extracted, build, cell, cond, steps, want):

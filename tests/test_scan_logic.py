@@ -7,14 +7,12 @@ the C-element of (a, b) from either stored state. See docs/scan_logic.md.
 from __future__ import annotations
 
 import itertools
-from pathlib import Path
 
 import pytest
 
 from apscan import switch
 from apscan.flow import cdl
 
-BUILD = Path(__file__).resolve().parents[1] / "build" / "test" / "scan_logic"
 PORTS = ["A", "B", "SI", "SC[2]", "SC[1]", "SC[0]", "Z", "VDD", "VSS"]
 # cell -> (expected devices, the paper's count, (x, Z) start values for stored Z=s)
 CELLS = {
@@ -52,9 +50,9 @@ def scl(devs):
 
 
 @pytest.fixture(scope="module", params=list(CELLS))
-def cell(request):
+def cell(request, work):
     name = request.param
-    path = cdl.netlist(name, BUILD / f"{name}.cdl")
+    path = cdl.netlist(name, work / "scan_logic" / f"{name}.cdl")
     return name, path, cdl.devices(path)
 
 

@@ -7,20 +7,45 @@ own KLayout DRC and LVS, extracted with klayout-pex and simulated with ngspice
 and the kit's models, and reported beside the nearest sg13g2_stdcell cell.
 
 The design follows Iwata, Yamasaki and Yamaguchi, *Verification and Validation
-with Prototype Chip Implemented with Layout Level Scan C-Elements* (Rohm 0.18 um);
-its numbers are context only.
+with Prototype Chip Implemented with Layout Level Scan C-Elements* (the source paper's
+0.18 um prototype); its numbers are context only. The next release adds the scan MUTEX
+(SN/SL control, the zero-hold problem) and the test-mode C-element (a C-element that is an
+AND or an OR gate in test): see what is not met yet below.
 
 ## Set up, build, test
 
 ```
 make          # creates .venv (uv, Python 3.12), builds every cell and reports/
 make test     # the test suite (what CI runs: .ci/run)
+make unmet    # what the specification asks that this build does not meet yet
 ```
 
-Needs on the machine: klayout, ngspice, xschem, magic, netgen, openroad, yosys,
+Needs on the machine: klayout, ngspice, xschem, magic, netgen, openroad, sta, yosys,
 iverilog on PATH, the kit at `$PDK_ROOT/ihp-sg13g2`, and a Python for the kit's
 scripts (`$PYTHON_EXE`, default /opt/eda/bin/python). `make` names whatever is
-missing. Recipes set `PDK=ihp-sg13g2` whatever your shell exports.
+missing in one line. Recipes set `PDK=ihp-sg13g2` whatever your shell exports (a
+different kit on make's command line, `make PDK=nokit`, is refused).
+
+Python 3.12 is found by `scripts/python312`: `$PY312` if set, else pyenv's versions under
+`$PYENV_ROOT` (or `pyenv root`), else `python3.12` on PATH; never by looking in your HOME.
+`make` creates `.venv` with uv (bootstrapped into `build/tools/uv` when not on PATH) and
+installs gdsfactory 9.51, klayout-pex, matplotlib, PyYAML and pytest, then ihp-gdsfactory
+2.0.1 with `--no-deps`, exactly as the brief names it, no substitute (tests/test_template.py
+checks our kit layer map against its LayerMapIHP; the slices are drawn with klayout.db). Every cache
+(uv, pip, matplotlib, fontconfig, KLayout, xschem's `~/.xschem`) lives in `build/cache/`:
+nothing is read from or written to HOME, and CI passes with an empty one
+(`HOME=$(mktemp -d) bash .ci/run`). `.ci/run` installs what it uses (Debian packages only if
+missing, after `apt-get update`), runs `make test`, prints the unmet list and, as its last
+line, pytest's closing line.
+
+## What is not met yet
+
+`spec/targets.yaml` lists every row of the brief (cells and drives, views, checks, planted
+faults) and our own targets (area no larger than the nearest kit cell's; latch and clock
+cells' clock-to-output within 1.1x their kit neighbour's; scan C-element tda_r, tdb_r at most
+250 ps at tt27), each with the tests that decide it. `make unmet` prints the rows this build
+does not meet, computed from the results of this build's test runs (docs/spec.md); CI prints
+it at the end of every run. `make release` refuses while it holds a row.
 
 `make` runs the cells' steps `JOBS` at a time (default: every core) and prints each
 step's cell and verdict as it ends; from a clean clone it took 38 min on 6 cores (most
@@ -74,7 +99,11 @@ C-elements, clock gate, clock mux, routed by OpenROAD) is described in [docs/blo
 | `docs/datasheets/` | one page and one picture per cell |
 | `docs/` | `template.md` (the slice template), `scan_logic.md` (the scan control logic) |
 | `block/` | the demonstrator block: Verilog netlist, OpenROAD Tcl |
-| `tests/` | pytest: template, every cell through DRC/LVS/abutment/extracted function, mutations, views, Liberty, block |
+| `spec/targets.yaml` | the specification: every row of the brief and our targets, with the tests that decide them ([docs/spec.md](docs/spec.md)) |
+| `apscan/spec.py` | `make unmet` and `make release`: the rows this build does not meet |
+| `apscan/tools.py`, `apscan/cli.py` | every external tool run (environment, missing tool, the one hung guard); one-line errors |
+| `scripts/python312` | finds Python 3.12 for the venv |
+| `tests/` | pytest: template, every cell through DRC/LVS/abutment/extracted function, mutations, views, Liberty, block, goals, spec, set-up; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
 Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice`,
 `drc/`, `lvs/`, `pex/`, `sim/`, `abut/`); `build/` is never committed.
