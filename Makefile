@@ -37,6 +37,8 @@ export UV_CACHE_DIR := $(CACHE)/uv
 export PIP_CACHE_DIR := $(CACHE)/pip
 export MPLCONFIGDIR := $(CACHE)/matplotlib
 export KLAYOUT_HOME := $(CACHE)/klayout
+# pip asks `rustc --version` for its user agent; rustup's proxy then writes its settings here
+export RUSTUP_HOME := $(CACHE)/rustup
 # Python 3.12 through $$PYENV_ROOT, `pyenv root` or PATH, never through ~/ (scripts/python312)
 PY312 ?= $(shell scripts/python312 2>/dev/null)
 UV_BOOT := build/tools/uv

@@ -4,7 +4,7 @@ DRC, LVS, abutment and the function tests at every corner come from
 tests/test_cells.py like every registered cell."""
 from __future__ import annotations
 
-import textwrap
+from pathlib import Path
 
 import pytest
 
@@ -81,18 +81,9 @@ def test_pwl_edges_centred_on_t50():
 
 
 @pytest.fixture
-def known(tmp_path):
+def known():
     """A subcircuit with a 20 fF input capacitor and a kit-model inverter driving 200 fF."""
-    net = tmp_path / "known.spice"
-    net.write_text(textwrap.dedent("""\
-        .subckt known A Y VDD VSS
-        C1 A VSS 20f
-        XN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-        XP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-        C2 Y VSS 200f
-        .ends
-        """))
-    return net
+    return Path(__file__).parent / "cases" / "known_inverter.spice"
 
 
 def test_input_charge_reads_a_known_capacitor(known, tmp_path):

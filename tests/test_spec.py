@@ -105,20 +105,10 @@ def test_malformed_spec_stops_with_one_line():
     p = subprocess.run([sys.executable, "-m", "apscan.spec", "unmet", "--spec", str(CASES / "spec_bad_key.yaml")],
                        capture_output=True, text=True, cwd=REPO)
     assert p.returncode == 1 and p.stderr.strip().count("\n") == 0 and "Traceback" not in p.stderr
-    for bad, msg in (({"id": "x", "kind": "wish", "what": "w", "tests": ["a"]}, "kind 'wish'"),
-                     ({"id": "x", "kind": "goal", "what": "w"}, "no test decides it"),
-                     ({"id": "x", "kind": "goal", "what": "w", "tests": ["a"], "limits": [{"figure": "f"}]},
-                      "a limit is")):
+    for case, msg in (("spec_bad_kind.yaml", "kind 'wish'"), ("spec_bad_notest.yaml", "no test decides it"),
+                      ("spec_bad_limit.yaml", "a limit is")):
         with pytest.raises(spec.SpecError, match=msg):
-            spec.load(_yaml(bad))
-
-
-def _yaml(row: dict) -> Path:
-    import tempfile
-    import yaml
-    f = Path(tempfile.mkdtemp()) / "spec.yaml"
-    f.write_text(yaml.safe_dump({"rows": [row]}))
-    return f
+            spec.load(CASES / case)
 
 
 def test_fingerprint_follows_the_sources_not_the_build(tmp_path):

@@ -211,8 +211,8 @@ def _leak_op(netlist: Path, cell: str, state: dict[str, int], out: dict[str, int
     lines += [".control", "op", "print i(VVDD)"] + [f"print v({pin})" for pin in out] + [".endc", ".end"]
     name = f"{cell}_{corner}_leak{tag}"
     deck = workdir / f"{name}.spice"
-    out = ngspice("\n".join(lines) + "\n", workdir, name, check=False)
-    got = {k.lower(): float(v) for k, v in re.findall(r"^(\S+) = ([-+0-9.eE]+)", out, re.M)}
+    stdout = ngspice("\n".join(lines) + "\n", workdir, name, check=False)
+    got = {k.lower(): float(v) for k, v in re.findall(r"^(\S+) = ([-+0-9.eE]+)", stdout, re.M)}
     for pin, bit in out.items():
         v = got.get(f"v({pin})".lower())
         if v is None or abs(v - bit * vdd) > 0.2 * vdd:

@@ -1,0 +1,2 @@
+rows:
+  - {id: x, kind: wish, what: a kind the format does not have, tests: ["t.py::test_a"]}

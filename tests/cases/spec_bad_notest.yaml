@@ -1,0 +1,2 @@
+rows:
+  - {id: x, kind: goal, what: a row that no test decides}

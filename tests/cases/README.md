@@ -7,5 +7,6 @@ Inputs the tests use that we wrote ourselves. Files taken from elsewhere go in
 |---|---|---|
 | `spec_small.yaml` | test_spec.py | a small specification: rows met, failed, not run, figures at and just past their limits (max, min, times a kit figure), a stale row marked met |
 | `results_small/session.json` | test_spec.py | the results that judge it (fingerprint `case`): outcomes and figures |
-| `spec_bad_key.yaml` | test_spec.py | a row with a key the format does not have: one-line error |
+| `spec_bad_*.yaml` | test_spec.py | malformed rows (a misspelt key, an unknown kind, no test, a limit without max or min): one-line errors |
+| `known_inverter.spice` | test_latch_clock.py | a circuit with a known answer (20 fF input, an inverter driving 200 fF) for the timing helpers |
 | `apscan_celem_1_stub.spice` | test_setup.py | a netlist with the cell's ports only, for the bad-input tests that stop before any simulation |
