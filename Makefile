@@ -75,7 +75,8 @@ check-tools:
 	@[ -x "$${PYTHON_EXE:-/opt/eda/bin/python}" ] || { echo "error: no Python for the kit scripts (set PYTHON_EXE)"; exit 1; }
 
 # --- one cell through the flow -----------------------------------------------------
-# every step writes build/cells/<cell>/<step>.ok only when it passes
+# every step writes build/cells/<cell>/<step>.ok only when it passes; make keeps them all
+.SECONDARY:
 $(B)/%/gds.ok: $(SRC) | venv
 	$(PY) -m apscan gds $*
 $(B)/%/cdl.ok: $(SRC) | venv

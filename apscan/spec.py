@@ -247,7 +247,7 @@ def unmet(rows: list[Row], res: Results) -> list[tuple[Row, list[str]]]:
 def report(rows: list[Row], res: Results, spec_path: Path = SPEC, limit: int = 4) -> str:
     """The unmet list as CI prints it: a heading, then each row with its reasons."""
     bad = unmet(rows, res)
-    src = "; ".join(res.sessions) or "none of these sources: run `make test`"
+    src = "; ".join(res.sessions) or "none for these sources: run `make test`"
     lines = [f"== Unmet: {len(bad)} of {len(rows)} rows of {_rel(spec_path)} (results of this build: {src})"]
     for row, why in bad:
         issue = f", issue {row.issue}" if row.issue else ""

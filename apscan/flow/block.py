@@ -277,13 +277,12 @@ def topmetal_fill_json(out: Path) -> Path:
 
 def route(place: Path, lef_path: Path, width: float, height: float, straps: dict, out: Path,
           verilog: Path = VERILOG) -> dict:
-    env = {}
-    env.update({"TECH_LEF": str(tech_lef()), "SITE_LEF": str(kit.stdcell("lef", "sg13g2_stdcell.lef")),
-                "APSCAN_LEF": str(lef_path), "VERILOG": str(verilog), "TOP": TOP,
-                "DIE_W": f"{width:.3f}", "DIE_H": f"{height:.3f}", "PLACE_TCL": str(place),
-                "SI_Y": f"{T.track_y(2):.3f}", "FILL_JSON": str(topmetal_fill_json(out)),
-                "OUT_DEF": str(out / f"{TOP}.def"), "DRC_RPT": str(out / "route_drc.rpt"),
-                **{k: f"{v:.3f}" for k, v in straps.items()}})
+    env = {"TECH_LEF": str(tech_lef()), "SITE_LEF": str(kit.stdcell("lef", "sg13g2_stdcell.lef")),
+           "APSCAN_LEF": str(lef_path), "VERILOG": str(verilog), "TOP": TOP,
+           "DIE_W": f"{width:.3f}", "DIE_H": f"{height:.3f}", "PLACE_TCL": str(place),
+           "SI_Y": f"{T.track_y(2):.3f}", "FILL_JSON": str(topmetal_fill_json(out)),
+           "OUT_DEF": str(out / f"{TOP}.def"), "DRC_RPT": str(out / "route_drc.rpt"),
+                **{k: f"{v:.3f}" for k, v in straps.items()}}
     log = out / "openroad.log"
     seconds = run(["openroad", "-exit", "-no_init", str(ROUTE_TCL)], log, env, out)
     text = log.read_text()
