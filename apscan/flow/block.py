@@ -282,7 +282,7 @@ def route(place: Path, lef_path: Path, width: float, height: float, straps: dict
            "DIE_W": f"{width:.3f}", "DIE_H": f"{height:.3f}", "PLACE_TCL": str(place),
            "SI_Y": f"{T.track_y(2):.3f}", "FILL_JSON": str(topmetal_fill_json(out)),
            "OUT_DEF": str(out / f"{TOP}.def"), "DRC_RPT": str(out / "route_drc.rpt"),
-                **{k: f"{v:.3f}" for k, v in straps.items()}}
+           **{k: f"{v:.3f}" for k, v in straps.items()}}
     log = out / "openroad.log"
     seconds = run(["openroad", "-exit", "-no_init", str(ROUTE_TCL)], log, env, out)
     text = log.read_text()
