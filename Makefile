@@ -28,7 +28,8 @@ export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
-# caches and tool state inside the clone: nothing is read from or written to HOME
+# caches and tool state inside the clone: nothing is read from or written to HOME (the tools
+# apscan runs get HOME=build/cache/home from apscan/tools.py)
 CACHE := $(CURDIR)/build/cache
 export XDG_CACHE_HOME := $(CACHE)
 export XDG_CONFIG_HOME := $(CACHE)/config
@@ -36,7 +37,6 @@ export XDG_DATA_HOME := $(CACHE)/share
 export UV_CACHE_DIR := $(CACHE)/uv
 export PIP_CACHE_DIR := $(CACHE)/pip
 export MPLCONFIGDIR := $(CACHE)/matplotlib
-export KLAYOUT_HOME := $(CACHE)/klayout
 # pip asks `rustc --version` for its user agent; rustup's proxy then writes its settings here
 export RUSTUP_HOME := $(CACHE)/rustup
 # Python 3.12 through $$PYENV_ROOT, `pyenv root` or PATH, never through ~/ (scripts/python312)

@@ -35,7 +35,7 @@ def env(extra: dict[str, str] | None = None, kit_env: bool = True) -> dict[str, 
         out["PDK_ROOT"] = str(kit.pdk_root().parent)
         out["PDK"] = kit.PDK
     out["HOME"] = str(TOOL_HOME)
-    out.setdefault("KLAYOUT_HOME", str(TOOL_HOME / ".klayout"))
+    out["KLAYOUT_HOME"] = str(TOOL_HOME / ".klayout")
     TOOL_HOME.mkdir(parents=True, exist_ok=True)
     return out | (extra or {})
 

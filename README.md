@@ -49,8 +49,11 @@ it at the end of every run. `make release` refuses while it holds a row.
 
 `make` runs the cells' steps `JOBS` at a time (default: every core) and prints each
 step's cell and verdict as it ends; from a clean clone it took 38 min on 6 cores (most
-of it the setup/hold bisections of reports/latch_clock.md), and `make test` 14 to 23 min
-on 2 cores. More targets: `make cell CELL=apscan_celem_1` (one cell through every step),
+of it the setup/hold bisections of reports/latch_clock.md; measured in stop 7). `.ci/run`
+from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took 28 min, venv
+included: 269 tests.
+
+More targets: `make cell CELL=apscan_celem_1` (one cell through every step),
 `make corners` (function tests at all five corners: tt27, ss125, ss150, ffm40,
 ssm40; CI runs tt27 and ss125), `make scanpath` (four scan slices abutted, all
 corners), `make hold` (1 ms hot hold at ss125/ss150 and 100-sample Monte Carlo),
