@@ -50,7 +50,7 @@ it at the end of every run. `make release` refuses while it holds a row.
 `make` runs the cells' steps `JOBS` at a time (default: every core) and prints each
 step's cell and verdict as it ends; from a clean clone it took 38 min on 6 cores (most
 of it the setup/hold bisections of reports/latch_clock.md; measured in stop 7). `.ci/run`
-from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took 28 min, venv
+from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took 22 and 28 min (two runs), venv
 included: 269 tests.
 
 More targets: `make cell CELL=apscan_celem_1` (one cell through every step),
