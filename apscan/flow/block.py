@@ -490,19 +490,6 @@ def fill_shapes(gds: Path) -> dict[str, int]:
     return out
 
 
-def drc_full(gds: Path, run_dir: Path) -> dict[str, int]:
-    """The kit's run_drc.py with its defaults: main and extra decks, density on."""
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    cmd = [kit.kit_python(), str(kit.run_drc_py()), f"--path={gds.resolve()}", f"--topcell={TOP}",
-           f"--run_dir={run_dir.resolve()}"]
-    tools.run(cmd, log=run_dir / "run_drc.out")
-    if not list(run_dir.glob("*.lyrdb")):
-        raise BlockError(f"run_drc.py wrote no report (see {run_dir}/run_drc.out)")
-    return drc.count_violations(run_dir)
-
-
 def lvs_deep(gds: Path, cdl: Path, run_dir: Path) -> tuple[bool, str]:
     """The kit's run_lvs.py in its hierarchical mode (--run_mode=deep), verdict as
     apscan.flow.lvs reads it. Flat mode (the default, which apscan.flow.lvs uses
@@ -601,7 +588,7 @@ def build(cells_dir: Path = BUILD, out: Path = OUT, extract: bool = True, verilo
                   "straps": straps})
     say("kit DRC and LVS" + (", kpex" if extract else "") + " side by side")
     with ThreadPoolExecutor(3) as pool:
-        drc_job = pool.submit(drc_full, gds, out / "drc")
+        drc_job = pool.submit(drc.run, gds, TOP, out / "drc", True)
         lvs_job = pool.submit(lvs_deep, gds, cdl, out / "lvs")
         pex_job = pool.submit(extract_timed, out, cells_dir) if extract else None
         counts = drc_job.result()

@@ -32,12 +32,14 @@ def count_violations(run_dir: Path) -> dict[str, int]:
     return counts
 
 
-def run(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
+def run(gds: Path, top: str, run_dir: Path, density: bool = False) -> dict[str, int]:
+    """Markers per rule of the kit's run_drc.py on gds: --no_density for a cell (the only
+    switch), the kit's defaults with density on for a chip-level block (density)."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.run_drc_py()), f"--path={gds.resolve()}", f"--topcell={top}",
-           f"--run_dir={run_dir.resolve()}", "--no_density"]
+           f"--run_dir={run_dir.resolve()}", *([] if density else ["--no_density"])]
     proc = tools.run(cmd, log=run_dir / "run_drc.out")
     # run_drc.py exits non-zero on violations too: the .lyrdb is the verdict
     if not list(run_dir.glob("*.lyrdb")):

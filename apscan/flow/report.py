@@ -57,7 +57,7 @@ ON_LATCH_BENCHES = {ours.cell for ours, _ in latchrep.cases()}
 
 def measure_kit(cell: str, corner: str) -> dict:
     f = KIT_FUNCTIONS[cell]
-    work = REPO / "build" / "kit" / cell / "neighbour"
+    work = kitref.OUT / cell / "neighbour"
     net, rc = kitref.extracted(cell)
     res, bad, leak = function.measure(cell, net, f, corner, work)
     ps = {col: (getattr(res, what)(arc) or float("nan")) * 1e12 for col, (arc, what) in f.report.items()}
