@@ -6,6 +6,8 @@
 #   make hold            hot-hold margins (1 ms at ss125/ss150) and Monte Carlo at ss150
 #   make scanpath        four scan slices abutted, shifting, at all five corners
 #   make views           views/cdl, views/lef, views/verilog (its Icarus testbench runs)
+#   make gds             build/gds/apscan.gds: every signed-off cell in one GDS (views/orfs/apscan.mk)
+#   make orfs            the mixed block through OpenROAD-flow-scripts with views/orfs/apscan.mk
 #   make lib             Liberty at five corners from ngspice (views/lib, ~32 min on 8 cores)
 #   make datasheets      docs/datasheets/<cell>.md and .png from views/lib and the build
 #   make glitch          the clock mux glitch sweep (reports/clkmux_glitch.md, long)
@@ -52,10 +54,10 @@ TOOLS := klayout ngspice xschem magic netgen openroad sta yosys iverilog vvp git
 SRC := $(shell find apscan -name '*.py') $(wildcard xschem/*.sch xschem/*.sym)
 
 .PHONY: all venv check-tools cells cell-steps cell cell-one corners hold scanpath test slow unmet release reports glitch \
-  views lib datasheets clean
+  views gds orfs lib datasheets clean
 # the Liberty (make lib) is committed and regenerated on purpose only: it takes half an hour
 all: venv check-tools
-	$(MAKE) cells views datasheets reports
+	$(MAKE) cells views gds datasheets reports
 
 # --- environment -----------------------------------------------------------------
 venv: $(VENV)/.done
@@ -124,6 +126,15 @@ scanpath: cells
 CHAR_CORNERS ?= $(CORNERS_ALL)
 views: venv
 	$(PY) -m apscan.flow.views
+
+# the library's GDS for a user's flow (not committed): every cell through the whole flow first
+gds: cells
+	$(PY) -m apscan.flow.views --gds
+
+# the mixed block (tests/cases/orfs_mixed) through the platform's whole ORFS flow with
+# views/orfs/apscan.mk, then its rails and the kit's DRC: build/orfs/orfs.json (~3 min)
+orfs: gds check-tools
+	$(PY) -m apscan.flow.orfs --jobs $(JOBS)
 
 lib: venv
 	$(MAKE) --no-print-directory $(foreach c,$(CELLS),$(B)/$(c)/pex.ok)

@@ -117,7 +117,9 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
-    "prBoundary": (189, 0),
+    # the cells' outline on the purpose the kit's own cells use (189/4): the kit's density
+    # deck takes prBoundary.drawing (189/0) as the chip's area, which a cell must not claim
+    "prBoundary.boundary": (189, 4),
 }
 
 
@@ -136,6 +138,12 @@ def rule(name: str) -> float:
     except (TypeError, ValueError):
         raise KitError(f"unknown design rule {name!r} in the kit's sg13g2_tech_mod.json") from None
 
+
+# OpenROAD-flow-scripts' ihp-sg13g2 platform (checked against its files by tests/test_orfs.py):
+# the tech LEF's Via2_XX/Via2_XY put a 0.29 x 0.21 Metal2 landing under the cut, and the
+# platform's make_tracks.tcl runs vertical Metal2 tracks every 0.42 um from the die's edge
+VIA2_M2_LANDING = (0.29, 0.21)  # along, across a horizontal Metal2 wire
+PLATFORM_M2_X_PITCH = 0.42
 
 # Devices and supply
 NMOS = "sg13_lv_nmos"

@@ -12,7 +12,7 @@ routing *tracks* are horizontal lines y = t * TRACK, t = 0 .. N_TRACKS.
 """
 from __future__ import annotations
 
-from .kit import rule
+from .kit import PLATFORM_M2_X_PITCH, VIA2_M2_LANDING, rule
 
 GRID = 0.005  # manufacturing grid
 
@@ -96,6 +96,15 @@ MIN_AREA = {"Metal1": rule("M1.d"), "Metal2": rule("Mn.d"), "Metal3": rule("Mn.d
 # Tracks where no signal Metal2 may run: the rails, where a block's power grid
 # drops its via stacks, and the slice edges.
 M2_FORBIDDEN = frozenset({0, N_TRACKS // 2, N_TRACKS})
+
+# --- pins and the row site (the LEF: apscan/flow/lef.py) --------------------------------
+# A Metal2 signal pin is as tall as the kit's Via2 landing (0.21: a Via2 from a router's
+# Metal3 never overhangs it; a 0.20 wire beside it on the next track keeps Mn.b) and long
+# enough that a vertical platform Metal2 track crosses it, with a whole landing, wherever
+# the slice is placed on the 0.48 site grid.
+PIN_W = VIA2_M2_LANDING[1]
+PIN_MIN_LEN = snap(PLATFORM_M2_X_PITCH + VIA2_M2_LANDING[0])  # 0.71
+SITE = "ApscanSite"  # one kit site wide, one slice (two kit rows) high: LEF SITE, ORFS ADDITIONAL_SITES
 
 # --- scan path and scan control ------------------------------------------------
 SCAN_TRACK = 2  # SI enters at x=0 and SO leaves at x=width on this Metal2 track

@@ -4,7 +4,7 @@
 #
 #   TECH_LEF    the kit's tech LEF (layers, vias, rules)
 #   SITE_LEF    the kit's stdcell LEF, read for SITE CoreSite only (no kit cell is used)
-#   APSCAN_LEF  our slices (CLASS BLOCK), written from the built GDS by apscan.flow.lef
+#   APSCAN_LEF  our slices (CLASS CORE, SITE ApscanSite), written from the built GDS by apscan.flow.lef
 #   VERILOG TOP the block's netlist (block/apscan_block.v)
 #   DIE_W DIE_H block size (um); PLACE_TCL the slices' places (apscan.flow.block)
 #   VDD_X VSS_X STRAP_W  centres and width of the Metal2 power straps (over apscan_tap slices)
@@ -36,14 +36,9 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 
 source [env PLACE_TCL]
 
-# Power. pdn treats CLASS BLOCK instances as macros and cuts the core grid around
-# them; our slices are two-row standard cells by construction (rails on the row
-# edges, width on the site grid), so for pdn they are told they are CORE cells.
-foreach master [[ord::get_db] getLibs] {
-  foreach m [$master getMasters] {
-    if {[string match apscan_* [$m getName]]} { $m setType CORE }
-  }
-}
+# Power. Our slices are row cells (CLASS CORE on ApscanSite); pdngen's followpins on the
+# kit's CoreSite row edges are the slices' own rails (VSS on a slice's edges, VDD on its
+# centre line, as it is placed on even rows).
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
@@ -57,7 +52,12 @@ add_pdn_stripe -grid core -layer Metal2 -width [env STRAP_W] -offset [env VDD_X]
   -spacing [expr {[env VSS_X] - [env VDD_X] - [env STRAP_W]}] -pitch [expr {2 * $W}] \
   -starts_with POWER -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal2}
+# the floorplan adds rows of our site (ApscanSite) for the slices; pdngen must see the
+# kit's rows only, as in a user's flow (views/orfs/apscan.mk: the same two hooks)
+set orfs_views [file join [file dirname [file normalize [info script]]] .. views orfs]
+source $orfs_views/apscan_pdn_pre.tcl
 pdngen
+source $orfs_views/apscan_pdn_post.tcl
 
 # Pins. SI on Metal2 where stage 1's SI stub meets the left edge (the scan path
 # enters by abutment); SO on Metal3 on the right edge, on the same track (it

@@ -36,6 +36,12 @@ def test_rows_keep_the_kit_rules():
     assert T.COL_PITCH - T.WIRE["Metal1"] / 2 - T.PAD / 2 >= r("M1.b") - 1e-9
     assert T.SC_LANE_PITCH == 2 * T.SITE_W
     assert T.SCAN_TRACK not in T.M2_FORBIDDEN
+    # Metal2 pins (a Via2 landing tall) beside a pin or a wire on the next track keep Mn.b
+    assert T.TRACK - T.PIN_W >= r("Mn.b") - 1e-9 and T.TRACK - (T.PIN_W + T.WIRE["Metal2"]) / 2 >= r("Mn.b") - 1e-9
+    assert T.PIN_W >= kit.VIA2_M2_LANDING[1] and T.PIN_MIN_LEN >= kit.PLATFORM_M2_X_PITCH + kit.VIA2_M2_LANDING[0] - 1e-9
+    # a lone Metal2 node (the shortest pin) is long enough for PIN_MIN_LEN
+    from apscan.layout.route import EXT, M2
+    assert 2 * EXT[M2] >= T.PIN_MIN_LEN
 
 
 def test_generators_refuse_bad_input():
@@ -64,5 +70,5 @@ def test_layer_map_matches_ihp_gdsfactory():
            for m in re.findall(r"^\s+(\w+): Layer = \((\d+), (\d+)\)", tech.read_text(), re.M)}
     for name, gds in kit.LAYERS.items():
         base, _, purpose = name.partition(".")
-        key = base + {"": "drawing", "pin": "pin", "text": "text"}[purpose]
+        key = base + {"": "drawing", "pin": "pin", "text": "text", "boundary": "boundary"}[purpose]
         assert ihp[key] == gds, name

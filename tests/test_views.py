@@ -21,7 +21,7 @@ def parse_lef(text: str) -> dict[str, dict]:
             continue
         if w[0] == "MACRO":
             cur = macros[w[1]] = {"pins": {}, "obs": {}}
-        elif w[0] == "SIZE":
+        elif w[0] == "SIZE" and cur is not None:  # a macro's, not the SITE's
             cur["size"] = (float(w[1]), float(w[3]))
         elif w[0] == "PIN":
             where = cur["pins"].setdefault(w[1], {})
@@ -40,8 +40,7 @@ def parse_lef(text: str) -> dict[str, dict]:
 
 
 @pytest.mark.parametrize("name", list(CELLS))
-def test_lef_pins_and_obs_are_the_gds(build, step, tmp_path, name):
-    step(name, "lvs")  # the LEF reads the diffusion areas from the LVS run
+def test_lef_pins_and_obs_are_the_gds(build, tmp_path, name):
     m = parse_lef(lef.write(tmp_path / "apscan.lef", cells=[name], build=build).read_text())[name]
     layout = kdb.Layout()
     layout.read(str(flow.paths(name, build)["gds"]))

@@ -327,7 +327,7 @@ def kit_fill(src: Path, gds: Path, out: Path) -> Path:
     layout = kdb.Layout()
     layout.read(str(src))
     top = layout.cell(TOP)
-    box = kdb.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["prBoundary"]))).bbox()
+    box = chip(layout, top).bbox()
     ring = layout.layer(*EDGE_SEAL)
     top.shapes(ring).insert(kdb.Region(box.enlarged(2000, 2000)) - kdb.Region(box))
     layout.write(str(work / "ringed.gds"))
@@ -367,6 +367,16 @@ def _region(layout: kdb.Layout, cell: kdb.Cell, ld: tuple[int, int]) -> kdb.Regi
     return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li)).merged()
 
 
+def chip(layout: kdb.Layout, top: kdb.Cell) -> kdb.Region:
+    """The block's outline: the DEF's DIEAREA, which def2stream draws in the top cell on
+    prBoundary.boundary (the platform's sg13g2.map), the purpose the cells' outlines use too."""
+    li = layout.find_layer(*kit.LAYERS["prBoundary.boundary"])
+    die = kdb.Region() if li is None else kdb.Region(top.shapes(li)).merged()
+    if die.count() != 1:
+        raise BlockError(f"{top.name}: want one die area on prBoundary.boundary in the top cell, found {die.count()}")
+    return die
+
+
 def fill_pieces(free: kdb.Region, box: kdb.Box, size: int, street: int, phase: tuple[int, int],
                 width: int, space: int) -> kdb.Region:
     """free cut by a grid of size x size squares (streets of `street` between them,
@@ -397,11 +407,11 @@ def metal_fill(src: Path, dst: Path) -> dict:
     layout = kdb.Layout()
     layout.read(str(src))
     top = layout.cell(TOP)
-    chip = _region(layout, top, kit.LAYERS["prBoundary"])
-    box, area = chip.bbox(), chip.area()
+    die = chip(layout, top)
+    box, area = die.bbox(), die.area()
     size, width = _um(kit.rule("MFil.a2")), _um(kit.rule("MFil.a1"))
     space, keep0, trans_keep = _um(kit.rule("MFil.b")), _um(kit.rule("MFil.c")), _um(kit.rule("MFil.d"))
-    inner = chip.sized(-keep0)
+    inner = die.sized(-keep0)
     others = _region(layout, top, TRANS).sized(trans_keep) + _region(layout, top, NO_MET_FILLER)
     facts = {}
     lo, hi = FILL_BAND
@@ -451,8 +461,8 @@ def feol_room(gds: Path) -> dict:
     layout.read(str(gds))
     top = layout.cell(TOP)
     r = lambda ld: _region(layout, top, ld)  # noqa: E731
-    chip = r(kit.LAYERS["prBoundary"])
-    area = chip.area()
+    die = chip(layout, top)
+    area = die.area()
     activ = (r((1, 0)) + r((1, 20))).merged()  # drawn and mask, as the density deck counts
     gp, cont, nwell, psd, nbl = r((5, 0)), r((6, 0)), r((31, 0)), r((14, 0)), r((32, 0))
     nsd_block, salblock, pwb, trans = r((7, 21)), r((28, 0)), r((46, 21)), r(TRANS)
@@ -467,7 +477,7 @@ def feol_room(gds: Path) -> dict:
             k = ((activ + gp + cont + psd + nsd_block + salblock).sized(_um(kit.rule("GFil.d")))
                  + ((nwell + nbl).sized(_um(kit.rule("GFil.e"))) - nwell - nbl)
                  + trans.sized(_um(kit.rule("GFil.f"))))
-        free = chip - k
+        free = die - k
         half = _um(w) // 2
         room = free.sized(-half).sized(half)
         out[name] = {"rule": rule, "limit_pct": round(100 * kit.rule(rule), 1),

@@ -676,7 +676,7 @@ def gds_area(cell: str, build: Path = BUILD) -> float:
     import klayout.db as kdb
     layout = kdb.Layout()
     layout.read(str(paths(cell, build)["gds"]))
-    box = kdb.Region(layout.cell(cell).begin_shapes_rec(layout.find_layer(*kit.LAYERS["prBoundary"]))).bbox()
+    box = kdb.Region(layout.cell(cell).begin_shapes_rec(layout.find_layer(*kit.LAYERS["prBoundary.boundary"]))).bbox()
     return box.width() * layout.dbu * box.height() * layout.dbu
 
 

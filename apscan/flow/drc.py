@@ -6,6 +6,7 @@ from the .lyrdb reports, never taken from the exit code.
 """
 from __future__ import annotations
 
+import re
 import shutil
 import sys
 import xml.etree.ElementTree as ET
@@ -45,6 +46,30 @@ def run(gds: Path, top: str, run_dir: Path, density: bool = False) -> dict[str, 
     if not list(run_dir.glob("*.lyrdb")):
         raise DrcError(f"run_drc.py failed on {gds} (exit {proc.returncode}, see {run_dir}/run_drc.out)")
     return count_violations(run_dir)
+
+
+# the density deck's word on the area it measures density over (rule_decks/density.drc)
+CHIP_AREA = re.compile(r"(Using prBoundary \(189/0\)|No prBoundary found\. Using layout extent|"
+                       r"Using EdgeSeal\.boundary \(39/4\)) for chip area: ([0-9.eE+-]+) um\^2")
+
+
+def density_area(gds: Path, top: str, run_dir: Path) -> tuple[str, float, dict[str, int]]:
+    """What the kit's density deck takes for the chip: (where from, area in um2, its
+    boundary sanity markers), from a density-only run with the deck's sanity markers on.
+    This measures what the deck sees; it is no sign-off (drc.run is)."""
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [kit.kit_python(), str(kit.run_drc_py()), f"--path={gds.resolve()}", f"--topcell={top}",
+           f"--run_dir={run_dir.resolve()}", "--density_only", "--density_sanity"]
+    proc = tools.run(cmd, log=run_dir / "run_drc.out")
+    text = (run_dir / "run_drc.out").read_text() + "".join(p.read_text() for p in run_dir.glob("*.log"))
+    found = CHIP_AREA.search(text)
+    if not found:
+        raise DrcError(f"the density deck named no chip area (exit {proc.returncode}, see {run_dir}/run_drc.out)")
+    source = next(k for k in ("extent", "prBoundary", "EdgeSeal") if k in found.group(1))
+    markers = {k: v for k, v in count_violations(run_dir).items() if k.startswith("DEN.BND")}
+    return source, float(found.group(2)), markers
 
 
 def main(argv: list[str]) -> int:

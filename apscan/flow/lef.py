@@ -1,25 +1,27 @@
-"""LEF of the library from the cells' GDS: slices as CLASS BLOCK macros.
+"""LEF of the library from the cells' GDS: slices as row cells (CLASS CORE) on the
+library's own site, one kit site wide and one slice (two kit rows) high.
 
-SIZE from prBoundary; pins from the pin layers (Metal1/2/3 .pin) named by the
-label inside each shape, or by the label of the net a shape connects to inside the
-slice (a pin net may have several Metal2 runs, one labelled: one PORT each);
-OBS = every other Metal1-3 shape; ANTENNAGATEAREA from the schematic's gates on
-an input, ANTENNADIFFAREA from the extracted diffusion areas (AS/AD) on an output.
-Power rails are USE POWER / GROUND, SHAPE ABUTMENT.
+SIZE from the outline (prBoundary.boundary); pins from the pin layers (Metal1/2/3 .pin)
+named by the label inside each shape, or by the label of the net a shape connects to
+inside the slice (a pin net may have several Metal2 runs, one labelled: one PORT each);
+OBS = every other Metal1-3 shape. Antenna data from the drawn layout: ANTENNAGATEAREA is
+the gate area (GatPoly over Activ) and ANTENNADIFFAREA the source/drain area (Activ
+outside GatPoly) on each signal pin's net, wherever the net has them. Power rails are
+USE POWER / GROUND, SHAPE ABUTMENT. A Metal2 pin narrower than the template's PIN_W or
+shorter than PIN_MIN_LEN stops the LEF (docs/template.md, "Pins").
 
     python -m apscan.flow.lef [out.lef]
 """
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import kit
+from .. import template as T
 from ..cells import CELLS
-from . import cdl
 from .cell import BUILD, paths
 
 REPO = Path(__file__).resolve().parents[2]
@@ -46,31 +48,40 @@ def shapes(region: kdb.Region, dbu: float) -> list[str]:
 
 
 # conductors a pin net can run on inside a slice, bottom up, with the cuts joining them;
-# Activ is left out: through it a transistor's source and drain would be one net
+# Activ is split by the gates (a transistor's source and drain are two nets): its parts
+# outside GatPoly ("SD") hang on Cont, its parts under GatPoly ("Gate") on the poly
 STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
 
 def connectivity(layout: kdb.Layout, cell: kdb.Cell) -> kdb.LayoutToNetlist:
-    """The cell's nets over the poly-contact-metal stack (flat)."""
+    """The cell's nets over the poly-contact-metal stack with its diffusion and gates (flat)."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     regs = {}
-    for name in STACK:
+    for name in STACK + ("Activ",):
         li = layout.find_layer(*kit.LAYERS[name])
         regs[name] = l2n.make_layer(li, name) if li is not None else l2n.make_layer(name)
+    sd, gate = regs["Activ"] - regs["GatPoly"], regs["Activ"] & regs["GatPoly"]
+    l2n.register(sd, "SD")
+    l2n.register(gate, "Gate")
     for name in STACK:
         l2n.connect(regs[name])
     for lo, cut, hi in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
         l2n.connect(regs[lo], regs[cut])
         l2n.connect(regs[cut], regs[hi])
+    l2n.connect(sd)
+    l2n.connect(sd, regs["Cont"])
+    l2n.connect(gate)
+    l2n.connect(gate, regs["GatPoly"])
     l2n.extract_netlist()
     return l2n
 
 
-def pins_of(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[tuple[str, kdb.Region]]]:
+def pins_of(layout: kdb.Layout, cell: kdb.Cell,
+            l2n: kdb.LayoutToNetlist | None = None) -> dict[str, list[tuple[str, kdb.Region]]]:
     """Pin name -> [(metal, region)] for every pin shape. A shape is named by the
     label inside it or, unlabelled (a net's other Metal2 runs, joined to the
     labelled one below Metal2), by the label of the net it connects to."""
-    l2n = connectivity(layout, cell)
+    l2n = l2n or connectivity(layout, cell)
     shapes_found: list[tuple[str, kdb.Polygon, set[str], int | None]] = []
     net_names: dict[int, set[str]] = {}  # net (cluster id) -> labels on its pin shapes
     for metal in METALS:
@@ -82,7 +93,8 @@ def pins_of(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[tuple[str, kdb
                   if s.is_text()] if txt_li is not None else []
         for poly in kdb.Region(cell.begin_shapes_rec(pin_li)).merged().each():
             names = {n for n, p in labels if poly.inside(kdb.Point(p.x, p.y))}
-            net = _net_at(l2n, metal, poly)
+            found = _net(l2n, metal, poly)
+            net = None if found is None else found.cluster_id
             if names and net is not None:
                 net_names.setdefault(net, set()).update(names)
             shapes_found.append((metal, poly, names, net))
@@ -96,39 +108,56 @@ def pins_of(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[tuple[str, kdb
     return out
 
 
-def _net_at(l2n: kdb.LayoutToNetlist, metal: str, poly: kdb.Polygon) -> int | None:
-    """The cluster id of the metal net under a pin shape (None if there is no metal)."""
+def _net(l2n: kdb.LayoutToNetlist, metal: str, poly: kdb.Polygon) -> kdb.Net | None:
+    """The metal net under a pin shape (None if there is no metal)."""
     for part in kdb.Region(poly).decompose_trapezoids_to_region().each():
         net = l2n.probe_net(l2n.layer_by_name(metal), part.bbox().center())
         if net is not None:
-            return net.cluster_id
+            return net
     return None
 
 
-def diff_areas(name: str, build: Path = BUILD) -> dict[str, float]:
-    """Net -> drain/source diffusion area (um2) from the LVS extraction (AS/AD)."""
-    cir = build / name / "lvs" / f"{name}_extracted.cir"
-    areas: dict[str, float] = {}
-    if not cir.exists():
-        return areas
-    text = cir.read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        if not line.startswith("M"):
+def antenna(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, tuple[float, float]]:
+    """Signal pin -> (gate area, diffusion area) in um2 of its net, from the drawn layout."""
+    l2n = connectivity(layout, cell)
+    return antenna_areas(l2n, pins_of(layout, cell, l2n), layout.dbu)
+
+
+def antenna_areas(l2n: kdb.LayoutToNetlist, pins: dict[str, list[tuple[str, kdb.Region]]],
+                  dbu: float) -> dict[str, tuple[float, float]]:
+    um2 = dbu ** 2
+    out = {}
+    for pin, shapes in pins.items():
+        if pin in POWER:
             continue
-        w = line.split()
-        d, s = w[1], w[3]
-        get = lambda k: float(re.search(rf"\b{k}=([0-9.eE+-]+)p", line).group(1))  # noqa: E731
-        areas[d] = areas.get(d, 0.0) + get("AD")
-        areas[s] = areas.get(s, 0.0) + get("AS")
-    return areas
+        metal, reg = shapes[0]
+        net = _net(l2n, metal, next(iter(reg.each())))
+        if net is None:
+            out[pin] = (0.0, 0.0)
+            continue
+        area = lambda name: l2n.shapes_of_net(net, l2n.layer_by_name(name), True).merged().area() * um2  # noqa: E731
+        out[pin] = (round(area("Gate"), 4), round(area("SD"), 4))
+    return out
 
 
-def gate_areas(name: str, build: Path = BUILD) -> dict[str, float]:
-    areas: dict[str, float] = {}
-    for d in cdl.devices(paths(name, build)["cdl"]):
-        g = d["nets"]["g"]
-        areas[g] = areas.get(g, 0.0) + d["w"] * d["l"] * d["m"]
-    return areas
+def check_pins(name: str, pins: dict[str, list[tuple[str, kdb.Region]]], dbu: float) -> None:
+    """Every Metal2 signal pin takes a Via2 landing and crosses a platform Metal2 track."""
+    for pin, shapes in pins.items():
+        for metal, reg in shapes:
+            if metal != "Metal2":
+                continue
+            for poly in reg.each():
+                b = poly.bbox()
+                tall, long = min(b.width(), b.height()) * dbu, max(b.width(), b.height()) * dbu
+                if tall < T.PIN_W - 1e-6 or long < T.PIN_MIN_LEN - 1e-6:
+                    raise ValueError(f"{name}: Metal2 pin {pin} at {b} is {long:.3f} x {tall:.3f} um; "
+                                     f"pins are at least {T.PIN_MIN_LEN} x {T.PIN_W} um")
+
+
+def site() -> list[str]:
+    """The library's site: rows of it start at a VSS rail (the kit's R0 rows)."""
+    return [f"SITE {T.SITE}", "  CLASS CORE ;", "  SYMMETRY X Y ;",
+            f"  SIZE {T.SITE_W:g} BY {T.HEIGHT:g} ;", f"END {T.SITE}", ""]
 
 
 def macro(name: str, build: Path = BUILD) -> list[str]:
@@ -138,23 +167,28 @@ def macro(name: str, build: Path = BUILD) -> list[str]:
     layout.read(str(paths(name, build)["gds"]))
     cell = layout.cell(name)
     dbu = layout.dbu
-    bnd = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*kit.LAYERS["prBoundary"]))).bbox()
+    bnd = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*kit.LAYERS["prBoundary.boundary"]))).bbox()
     scan = spec.si_net is not None or spec.so_net is not None
-    lines = [f"MACRO {name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+    # a scan slice is never mirrored left to right: its SI/SO stubs would meet the wrong way
+    lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {_um(bnd.width(), dbu)} BY {_um(bnd.height(), dbu)} ;",
-             f"  SYMMETRY {'X' if scan else 'X Y'} ;"]
-    pins = pins_of(layout, cell)
-    gates, diffs = gate_areas(name, build), diff_areas(name, build)
+             f"  SYMMETRY {'X' if scan else 'X Y'} ;", f"  SITE {T.SITE} ;"]
+    l2n = connectivity(layout, cell)
+    pins = pins_of(layout, cell, l2n)
+    check_pins(name, pins, dbu)
+    areas = antenna_areas(l2n, pins, dbu)
     for pin in sorted(pins, key=lambda p: (p in POWER, p)):
         direction = "INOUT" if pin in POWER else spec.pins.get(pin, "input").upper()
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;",
                   f"    USE {POWER.get(pin, 'SIGNAL')} ;"]
         if pin in POWER:
             lines.append("    SHAPE ABUTMENT ;")
-        elif direction == "INPUT" and gates.get(pin):
-            lines += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {gates[pin]:.4f} LAYER Metal1 ;"]
-        elif direction == "OUTPUT" and diffs.get(pin):
-            lines.append(f"    ANTENNADIFFAREA {diffs[pin]:.4f} LAYER Metal1 ;")
+        else:
+            gate, diff = areas[pin]
+            if gate:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {gate:.4f} ;"]
+            if diff:
+                lines.append(f"    ANTENNADIFFAREA {diff:.4f} ;")
         for metal, reg in pins[pin]:
             edge = spec.so_net == pin and metal == "Metal2" and reg.bbox().right == bnd.right
             lines += ["    PORT" + ("  # SO: scan-out at the right edge, the same net" if edge else ""),
@@ -182,7 +216,7 @@ def write(out: Path = OUT, cells=None, build: Path = BUILD) -> Path:
     """The LEF of cells (all by default) from their GDS in build (build/cells)."""
     lines = ["# Apscan slices for IHP SG13G2: generated by apscan/flow/lef.py from the GDS",
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;",
-             "END UNITS", ""]
+             "END UNITS", "", *site()]
     for name in cells or CELLS:
         lines += macro(name, build)
     lines.append("END LIBRARY")

@@ -53,7 +53,7 @@ def draw(png: Path, ncols: int = 6) -> Path:
         ax.plot([x, x], [T.track_y(t0), T.track_y(t1)], color="#e07b00", lw=2.5, alpha=0.7,
                 label="SC Metal3 lanes" if col == 0 else None)
         ax.text(x, h + 0.15, lane, fontsize=6, ha="center", rotation=90, va="bottom")
-    box(0, 0, w, h, fill=False, ec="black", lw=1.2, label="prBoundary 189/0")
+    box(0, 0, w, h, fill=False, ec="black", lw=1.2, label="prBoundary 189/4")
     ax.set_xlim(-1.2, w + 2.2)
     ax.set_ylim(-0.5, h + 1.1)
     ax.set_aspect("equal")

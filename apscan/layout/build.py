@@ -18,7 +18,7 @@ POWER_NETS = ("VDD", "VSS")
 def edge_stubs(cv: Canvas, grid: R.Grid, sl: Slice) -> dict[str, list[set[R.Node]]]:
     """SI at the left edge and SO at the right edge, on the scan Metal2 track."""
     spec, terms = sl.spec, {}
-    t, y, hw = T.SCAN_TRACK, T.track_y(T.SCAN_TRACK), T.WIRE["Metal2"] / 2
+    t, y, hw = T.SCAN_TRACK, T.track_y(T.SCAN_TRACK), T.PIN_W / 2
     for net, col, x_edge, pin in ((spec.si_net, 0, 0.0, "SI"),
                                   (spec.so_net, spec.ncols - 1, spec.width, "SO")):
         if net is None:
@@ -176,7 +176,8 @@ def placed_slice(name: str, lower: list, upper: list, pins: dict[str, str], si: 
 
 
 def mark_pins(cv: Canvas, grid: R.Grid, routing: R.Routing, spec: SliceSpec) -> None:
-    """Signal pins are the net's Metal2 shapes (pin purpose) with one label."""
+    """Signal pins are the net's Metal2 runs, PIN_W tall (a Via2 landing), on the pin
+    purpose too, with one label."""
     for pin in spec.pins:
         if pin in spec.lanes.values() or pin == "SI":
             continue
@@ -185,7 +186,8 @@ def mark_pins(cv: Canvas, grid: R.Grid, routing: R.Routing, spec: SliceSpec) -> 
             raise T.TemplateError(f"{spec.name}: pin {pin} got no Metal2")
         longest = max(R.runs(grid, m2), key=len)
         for run in R.runs(grid, m2):
-            R.draw_run(cv, grid, run, purpose=".pin")
+            for purpose in ("", ".pin"):
+                R.draw_run(cv, grid, run, purpose=purpose, width=T.PIN_W)
         _, c, t = longest[len(longest) // 2]
         cv.label("Metal2.text", pin, T.col_x(c), T.track_y(t))
 

@@ -285,12 +285,13 @@ def _adjacent(a: Node, b: Node) -> bool:
     return abs(a[1] - b[1]) + abs(a[2] - b[2]) == 1
 
 
-def draw_run(cv: Canvas, grid: Grid, run: list[Node], purpose: str = "") -> None:
+def draw_run(cv: Canvas, grid: Grid, run: list[Node], purpose: str = "", width: float | None = None) -> None:
+    """A straight run as one rectangle, the layer's wire width unless `width` is given."""
     layer = run[0][0]
     name = LAYER[layer]
     lo, hi = grid.pos(run[0]), grid.pos(run[-1])
     e = DRAW_EXT[layer] if len(run) > 1 or layer != M2 else EXT[M2]
-    hw = T.WIRE[name] / 2
+    hw = (width or T.WIRE[name]) / 2
     if VERTICAL[layer]:
         x = T.col_x(run[0][1])
         cv.rect(name + purpose, x - hw, lo - e, x + hw, hi + e)

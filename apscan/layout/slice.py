@@ -208,7 +208,7 @@ class Slice:
 
     def draw_frame(self, cv: Canvas) -> None:
         w, h = self.spec.width, T.HEIGHT
-        cv.rect("prBoundary", 0, 0, w, h)
+        cv.rect("prBoundary.boundary", 0, 0, w, h)
         hr = T.RAIL_W / 2
         for net, ys in T.RAILS.items():
             for y in ys:

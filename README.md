@@ -63,7 +63,9 @@ an hour on 8 cores, `JOBS=` sets the workers), `make datasheets` (docs/datasheet
 `make reports`, `make glitch` (the clock mux's S sweep over every phase of two unrelated clocks,
 both cells at tt27 and ss125, reports/clkmux_glitch.md; long), `make block` (the routed demonstrator, build/block),
 `make slow` (the long tests CI leaves out: far corners, 1 ms retention at ss150, the clock
-mux glitch sweep), `make clean`. The placements of the scan, latch and clock
+mux glitch sweep), `make gds` (build/gds/apscan.gds, every signed-off cell in one GDS for a
+user's flow), `make orfs` (the mixed example block through OpenROAD-flow-scripts with the
+library's include, build/orfs), `make clean`. The placements of the scan, latch and clock
 slices come from a search of a few minutes, kept in `apscan/cells/placements/`
 (committed, keyed by the devices and the layout code): a clean build reuses them, and a
 change to either searches again and replaces the file.
@@ -87,6 +89,17 @@ kit's cells: [reports/cells.md](reports/cells.md), [reports/latch_clock.md](repo
 datasheets in [docs/datasheets/](docs/datasheets/). The demonstrator block (eight scan
 C-elements, clock gate, clock mux, routed by OpenROAD) is described in [docs/block.md](docs/block.md).
 
+## Using the library
+
+The slices are row cells (LEF CLASS CORE on their own site, `ApscanSite`, 0.48 x 7.56 um)
+that OpenROAD places beside the kit's cells. In an OpenROAD-flow-scripts design on the
+ihp-sg13g2 platform one include does it:
+
+    export APSCAN_HOME = /path/to/apscan
+    include $(APSCAN_HOME)/views/orfs/apscan.mk
+
+Step by step, and for plain OpenROAD: [docs/using.md](docs/using.md).
+
 ## Where things are
 
 | path | what |
@@ -95,10 +108,10 @@ C-elements, clock gate, clock mux, routed by OpenROAD) is described in [docs/blo
 | `apscan/template.py` | the slice template, every number (explained in [docs/template.md](docs/template.md)) |
 | `apscan/layout/` | slice drawing (`slice.py`), the in-slice router (`route.py`), GDS writer (`build.py`) |
 | `apscan/cells/` | one module per cell family: columns, sizes (argued), function vectors |
-| `apscan/flow/` | the flow steps: `cdl` (xschem), `drc`, `lvs`, `pex`, `function`, `abut`, `report`, `kitref` |
+| `apscan/flow/` | the flow steps: `cdl` (xschem), `drc`, `lvs`, `pex`, `function`, `abut`, `report`, `kitref`; `rows` (slices placed and powered among kit cells in plain OpenROAD), `orfs` (the example block through ORFS) |
 | `xschem/` | the hand-drawn schematics and symbols; CDL is netlisted from them |
 | `reports/` | `cells.md` (numbers beside the kit's), `scan_celement.md`, `hold.md`, `bench_proof.md` (bench vs kit Liberty), `clkmux_glitch.md` (the S sweep), `latch_clock.md` (latch and clock cells beside the kit's), `block.md` |
-| `views/` | `cdl/apscan.cdl`, `lef/apscan.lef`, `verilog/apscan.v` (+ `tb_apscan.v`), `lib/apscan_<corner>.lib`: how they are made in [docs/views.md](docs/views.md) |
+| `views/` | `cdl/apscan.cdl`, `lef/apscan.lef`, `verilog/apscan.v` (+ `tb_apscan.v`), `lib/apscan_<corner>.lib`: how they are made in [docs/views.md](docs/views.md); `orfs/` the ORFS include and its Tcl hooks ([docs/using.md](docs/using.md)) |
 | `docs/datasheets/` | one page and one picture per cell |
 | `docs/` | `template.md` (the slice template), `scan_logic.md` (the scan control logic) |
 | `block/` | the demonstrator block: Verilog netlist, OpenROAD Tcl |

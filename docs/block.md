@@ -54,9 +54,9 @@ whose scan slices do not form one path SI -> ... -> SO stops with a message.
 ## Power and routing (block/route.tcl)
 
 OpenROAD reads the kit's tech LEF, the kit's stdcell LEF (for the CoreSite only)
-and our LEF (apscan.flow.lef, from the built GDS). The slices are CLASS BLOCK in the
-LEF and are told they are CORE cells in OpenROAD, so pdngen draws Metal1 followpin
-rails that coincide with the slices' own rails and one VDD and one VSS Metal2 strap
+and our LEF (apscan.flow.lef, from the built GDS). The slices are row cells (CLASS CORE
+on their own site, ApscanSite) and the block's rows are the kit's CoreSite rows only,
+so pdngen draws Metal1 followpin rails that coincide with the slices' own rails and one VDD and one VSS Metal2 strap
 over the tap slices. Tracks on every routing layer: x pitch 0.48, y pitch 0.42,
 offset 0 (the slices' pin grid). SI and SO are placed on the scan track; every other
 pin is put on the top and bottom edges by place_pins. Global and detailed route on

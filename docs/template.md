@@ -16,7 +16,8 @@ apscan_celem_1, rendered from its GDS (`python -m apscan.flow.render`).
 |---|---|---|
 | height | 7.56 um = 18 tracks of 0.42 | two kit rows of 3.78 back to back |
 | width | a multiple of 0.48 um | the kit's CoreSite width; generators refuse anything else |
-| outline | prBoundary 189/0, (0,0)-(width,7.56) | |
+| outline | prBoundary.boundary 189/4, (0,0)-(width,7.56) | the purpose the kit's cells use; the kit's density deck takes prBoundary.drawing (189/0) for a chip's area |
+| site | `ApscanSite`, 0.48 x 7.56, CLASS CORE | the LEF's row site (`template.SITE`): one kit site wide, two kit rows high; its rows start at a VSS rail |
 
 ## Rails, wells and taps
 - **Metal1 rails**, 0.44 wide like the kit's: VSS centred on y = 0 and y = 7.56 (outer), VDD
@@ -71,8 +72,13 @@ inside the left and right edges.
 
 ## Pins
 - **Signal pins** are Metal2 shapes (Metal2.pin 10/2, label on Metal2.text 10/25)
-  on the 0.42 tracks: exactly the kit's Metal3 track pitch and offset, so a router
-  reaches them with Metal3 and one Via2 from above.
+  on the 0.42 tracks: exactly the kit's Metal3 track pitch and offset (tech LEF), so a
+  router reaches them with Metal3 and one Via2 from above. A pin is **0.21 um tall**
+  (`PIN_W`: the Metal2 landing of the platform's Via2_XX/Via2_XY, 0.29 x 0.21, so a Via2
+  never overhangs it; a 0.20 wire on the next track still keeps Mn.b = 0.21) and at least
+  **0.71 um long** (`PIN_MIN_LEN` = the platform's vertical Metal2 track pitch 0.42 + a
+  0.29 landing: a platform Metal2 track crosses every pin with a whole landing wherever the
+  slice sits on the 0.48 grid). The LEF refuses a pin short of either.
 - **Scan path.** SI enters on Metal2 **track 2 (y = 0.84)** at x = 0 and SO leaves on
   the same track at x = width: slices abutted left to right form the scan path with
   no routing. A scan slice is not mirrored in X next to another scan slice (that

@@ -6,7 +6,9 @@ describe another cell. The small text views are committed under `views/`.
 | view | made by | from |
 |---|---|---|
 | `views/cdl/apscan.cdl` | `make views` (apscan/flow/views.py) | the xschem netlists (lvs mode) of every cell |
-| `views/lef/apscan.lef` | `make views` (apscan/flow/lef.py) | the GDS: SIZE, pin shapes, OBS, antenna areas |
+| `views/lef/apscan.lef` | `make views` (apscan/flow/lef.py) | the GDS: SITE ApscanSite, CLASS CORE, SIZE, pin shapes, OBS, antenna areas from the drawn diffusion and gates |
+| `views/orfs/` | by hand | apscan.mk (the fragment a user's ORFS design includes) and its pdngen hooks: docs/using.md |
+| `build/gds/apscan.gds` (not committed) | `make gds` (apscan/flow/views.py) | every signed-off cell's GDS in one file |
 | `views/verilog/apscan.v`, `tb_apscan.v` | `make views` (apscan/flow/verilog.py) | the cells' LibSpec: UDPs, specify paths = Liberty arcs |
 | `views/lib/apscan_<corner>.lib` | `make lib` (apscan/flow/char.py, libwrite.py) | ngspice on the klayout-pex netlists, five corners |
 | `docs/datasheets/<cell>.md`, `.png`, `_sym.svg` | `make datasheets` (apscan/flow/datasheet.py) | views/lib, the GDS, the CDL, the xschem symbol |

@@ -10,3 +10,4 @@ Inputs the tests use that we wrote ourselves. Files taken from elsewhere go in
 | `spec_bad_*.yaml` | test_spec.py | malformed rows (a misspelt key, an unknown kind, no test, a limit without max or min): one-line errors |
 | `known_inverter.spice` | test_latch_clock.py | a circuit with a known answer (20 fF input, an inverter driving 200 fF) for the timing helpers |
 | `apscan_celem_1_stub.spice` | test_setup.py | a netlist with the cell's ports only, for the bad-input tests that stop before any simulation |
+| `orfs_mixed/` (`mixed.v`, `config.mk`, `constraint.sdc`) | test_orfs.py, `make orfs` | a small user design: every slice with a function among kit cells; the rails check places it in plain OpenROAD (apscan/flow/rows.py), and its config.mk (one include of views/orfs/apscan.mk) runs it through the platform's ORFS flow (apscan/flow/orfs.py) |
