@@ -338,11 +338,12 @@ def test_orfs_mixed_block(fresh_lef, build, work, figure):
 
 CLEAN = {"detailedplace__design__violations": 0, "detailedroute__route__drc_errors": 0,
          "detailedroute__antenna__violating__nets": 0, "detailedroute__antenna__violating__pins": 0,
-         "psm_VDD": 1, "psm_VSS": 1}
+         "psm_VDD": 1, "psm_VSS": 1, "pins_without_access": 0}
 
 
 @pytest.mark.parametrize("fault", [None, "detailedplace__design__violations", "detailedroute__route__drc_errors",
-                                   "detailedroute__antenna__violating__nets", "psm_VSS", "rail"])
+                                   "detailedroute__antenna__violating__nets", "pins_without_access", "psm_VSS",
+                                   "rail"])
 def test_orfs_verdict_limits(fault):
     """The run's verdict at its limits: clean is clean; one of anything is a problem."""
     r = orfs.Result(metrics=dict(CLEAN))

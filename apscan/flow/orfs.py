@@ -20,6 +20,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 import time
@@ -63,6 +64,8 @@ class Result:
         for k in ("detailedroute__antenna__violating__nets", "detailedroute__antenna__violating__pins"):
             if m.get(k) != 0:
                 bad.append(f"{k} = {m.get(k)}")
+        if m.get("pins_without_access") != 0:
+            bad.append(f"routing: {m.get('pins_without_access')} cell pins without an access point")
         for net in ("VDD", "VSS"):
             if m.get(f"psm_{net}") != 1:
                 bad.append(f"final power grid: net {net} not reported connected (PSM-0040)")
@@ -107,6 +110,8 @@ def run(out: Path = OUT, apscan_home: Path = REPO, jobs: int = 1, config: Path =
     base = out / "logs" / "ihp-sg13g2" / "mixed" / "base"
     for f in sorted(base.glob("*.json")):
         res.metrics.update({k: v for k, v in json.loads(f.read_text()).items() if isinstance(v, (int, float))})
+    noap = re.findall(r"#stdCellPinNoAp\s*=\s*(\d+)", (base / "5_2_route.log").read_text())
+    res.metrics["pins_without_access"] = int(noap[-1]) if noap else -1
     report = (base / "6_report.log").read_text()
     for net in ("VDD", "VSS"):
         res.metrics[f"psm_{net}"] = int(f"PSM-0040] All shapes on net {net} are connected" in report)

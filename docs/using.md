@@ -39,7 +39,7 @@ What `views/orfs/apscan.mk` sets, and why:
 | `ADDITIONAL_TYP_LIBS`, `_SLOW_`, `_FAST_` | `apscan_tt_1p20V_27C`, `apscan_ss_1p08V_125C`, `apscan_ff_1p32V_m40C` | the platform's three corners; it ignores `ADDITIONAL_LIBS` |
 | `ADDITIONAL_GDS` | `build/gds/apscan.gds` | the final GDS merge |
 | `ADDITIONAL_SITES` | `ApscanSite` | rows of our site beside the kit's (floorplan's `-additional_sites`) |
-| `PRE_PDN_TCL`, `POST_PDN_TCL` | `views/orfs/apscan_pdn_pre.tcl`, `_post.tcl` | pdngen lays a followpin on both edges of every row and takes an R0 row's top edge for VDD: from a 7.56 um slice row it would put VDD on a VSS rail. Our rows are set aside while pdngen runs and put back after, so the followpins come from the kit's rows alone |
+| `PRE_PDN_TCL`, `POST_PDN_TCL` | `views/orfs/apscan_pdn_pre.tcl`, `_post.tcl` | pdngen lays a followpin on both edges of every row and takes an R0 row's top edge for VDD: from a 7.56 um slice row it would put VDD on a VSS rail. Our rows are set aside while pdngen runs and put back after, so the followpins come from the kit's rows alone. They come back less the sites under each vertical power stripe (and 0.24 um either side): there the grid drops a via stack onto the rails whose Metal2-Metal5 pads would come within the spacing rules of a slice's own Metal2/Metal3 beside its rails (kit cells may sit there) |
 | `DONT_USE_CELLS` | `apscan_*` | synthesis, repair and CTS never insert a slice of their own accord |
 
 The fragment stops with one line if `APSCAN_HOME` is not set, if `PLATFORM` is not
@@ -48,6 +48,18 @@ ihp-sg13g2, or if `build/gds/apscan.gds` has not been built. If your design has 
 
 The worked example is `tests/cases/orfs_mixed/` (every slice with a function among kit
 cells); `make orfs` runs it through the whole platform flow into `build/orfs/`.
+
+**Pins and tracks.** Signal pins are horizontal Metal2 strips 0.21 um tall (the platform's
+Via2 landing) and at least 0.71 um long, on y = 0.42 t inside the slice: a vertical
+platform Metal2 track (0.42 um pitch) crosses every pin wherever the slice sits. The
+platform's horizontal Metal3 tracks are 0.48 um apart and cannot meet every row (rows are
+3.78 um apart), so the pins stay on the tech LEF's own 0.42 um Metal3 grid; the router
+reaches all of them (no pin without an access point in the example's run).
+
+**Scan slices** join a scan path by abutment (SI on the left edge, SO = Z on the right, on
+one Metal2 track). Placed freely, two scan slices side by side are joined that way whether
+the netlist says so or not: `apscan_check_scan_abutment` (views/orfs/apscan_rails.tcl)
+lists every such pair the netlist does not join, and the example's run checks it.
 
 ## 3. Plain OpenROAD
 
@@ -61,19 +73,23 @@ cells); `make orfs` runs it through the whole platform flow into `build/orfs/`.
     initialize_floorplan -die_area {0 0 100 100} -core_area {20 20 80 80} \
       -site CoreSite -additional_sites ApscanSite
     source $PLATFORM_DIR/make_tracks.tcl
-    place_pins -hor_layers Metal3 -ver_layers Metal2
-    global_placement -density 0.5
-    detailed_placement
-    check_placement
     source $APSCAN_HOME/views/orfs/apscan_pdn_pre.tcl
     source $PLATFORM_DIR/pdn.tcl
     pdngen
     source $APSCAN_HOME/views/orfs/apscan_pdn_post.tcl
+    place_pins -hor_layers Metal3 -ver_layers Metal2
+    global_placement -density 0.5
+    detailed_placement
+    check_placement
     check_power_grid -net VDD
     check_power_grid -net VSS
+    source $APSCAN_HOME/views/orfs/apscan_rails.tcl
+    apscan_check_rails              ;# {slices checked, then any rail off its followpin}
+    apscan_check_scan_abutment      ;# scan slices side by side that the netlist does not join
 
-`apscan/flow/rows.tcl` is this script with the checks the tests make
-(`python -m apscan.flow.rows`): every slice's rails on followpins of their own net.
+The power grid comes before placement, as in ORFS, so that placement already sees our
+rows cut around the stripes. `apscan/flow/rows.tcl` is this script as the tests run it
+(`python -m apscan.flow.rows`).
 
 ## What is checked (tests/test_orfs.py)
 
@@ -84,6 +100,11 @@ cells); `make orfs` runs it through the whole platform flow into `build/orfs/`.
   platform Metal2 track crosses each, wherever the slice sits);
 - placement among kit cells with rails on the followpins, and a slice forced onto a row
   that starts at VDD flagged by check_placement, check_power_grid and the rails check;
+  two scan slices put side by side: flagged unless the netlist joins them that way;
 - the kit's density deck measures a merged array of slices and kit cells over its extent
   (the slices' outlines are on prBoundary.boundary, 189/4, as the kit's);
-- the fragment: what it sets and its one-line errors; the ORFS run of the example.
+- the fragment: what it sets and its one-line errors; the ORFS run of the example (in CI,
+  about 4 minutes on one core): placement, routing, antenna, the final power-grid check,
+  every slice's rails and scan abutments clean. The kit's DRC on its final GDS is measured
+  too: it still finds NW.d where a slice's NWell overhang meets some kit cells' NMOS, held in
+  the unmet list (spec row check.orfs_block_kit_drc) for the kit-neighbour template work.
