@@ -321,7 +321,7 @@ def kit_fill(src: Path, gds: Path, out: Path) -> Path:
     dummies by the kit's own rules (Metal1-5 are filled by metal_fill, whose
     fill the kit's metal filler could only space out further: -rd no_metal). It
     fills the inside of the seal ring, which a block has not: a ring on EdgeSeal
-    is drawn around the prBoundary for the filler only and removed from its output."""
+    is drawn around the die area for the filler only and removed from its output."""
     work = out / "fill"
     work.mkdir(exist_ok=True)
     layout = kdb.Layout()
@@ -401,7 +401,7 @@ def metal_fill(src: Path, dst: Path) -> dict:
     (2.0 um in the kit's tech json; its deck checks 1.0, M*Fil.a1), keeps MFil.b
     (0.6; deck 0.42, M*Fil.b) from other fill, at least MFil.c (0.42, M*Fil.c)
     from the layer's drawn shapes and pins, MFil.d (1.0) from TRANS, out of the
-    layer's nofill, slit and NoMetFiller, and MFil.c inside the prBoundary (so a
+    layer's nofill, slit and NoMetFiller, and MFil.c inside the die area (so a
     neighbour's metal at its own edge is never nearer). Per layer the keep
     distance and street are chosen by FILL_BAND. Returns the facts per layer."""
     layout = kdb.Layout()

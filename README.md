@@ -119,7 +119,7 @@ Step by step, and for plain OpenROAD: [docs/using.md](docs/using.md).
 | `apscan/spec.py` | `make unmet` and `make release`: the rows this build does not meet |
 | `apscan/tools.py`, `apscan/cli.py` | every external tool run (environment, missing tool, the one hung guard); one-line errors |
 | `scripts/python312` | finds Python 3.12 for the venv |
-| `tests/` | pytest: template, every cell through DRC/LVS/abutment/extracted function, mutations, views, Liberty, block, goals, spec, set-up; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `tests/` | pytest: template, every cell through DRC/LVS/abutment/extracted function, mutations, views, Liberty, block, row cells in OpenROAD and ORFS (`test_orfs.py`), goals, spec, set-up; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
 Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice`,
 `drc/`, `lvs/`, `pex/`, `sim/`, `abut/`); `build/` is never committed.

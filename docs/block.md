@@ -68,8 +68,10 @@ DEF -> GDS with ORFS's def2stream.py and our cells' GDS.
 
 The final GDS is signed off with the kit's `run_drc.py` with its defaults: main and
 extra decks, **density on**, nothing switched off. The density deck computes its
-global rules over the top cell's prBoundary, as if the block were the chip, so the
-block is filled to meet them by itself. Three fills, in this order:
+global rules over the block's extent, as if the block were the chip (no cell draws
+prBoundary.drawing, 189/0, which the deck would take for the chip: the slices' outlines
+are on 189/4 like the kit's, and so is the DEF's die area), so the block is filled to
+meet them by itself. Three fills, in this order:
 
 - **Metal1-5: `apscan.flow.block.metal_fill`**, our own generator (klayout.db) that
   draws Metal*:filler (datatype 22) by the kit's filler rules, the stricter value
@@ -77,7 +79,7 @@ block is filled to meet them by itself. Three fills, in this order:
   (M*Fil.a2), is at least 2.0 um wide (MFil.a1 in the json; the deck checks 1.0),
   keeps 0.6 um from other fill (MFil.b; deck 0.42), at least 0.42 um from every
   drawn shape and pin of its layer (M*Fil.c), 1.0 um from TRANS, stays out of the
-  layer's nofill, slit and NoMetFiller, and 0.42 um inside the prBoundary (so a
+  layer's nofill, slit and NoMetFiller, and 0.42 um inside the die area (so a
   neighbour's metal at its own edge is never nearer than M*Fil.c). The pieces are
   the free area cut by a grid of 5 um squares (streets between them) and opened by
   the minimum width; a piece that still has a neck or a gap below the rules is
@@ -93,7 +95,7 @@ block is filled to meet them by itself. Three fills, in this order:
 - **Activ, GatPoly (and TopMetal)**: the **kit's filler** (`libs.tech/klayout/tech/
   scripts/filler.py`, with `-rd no_metal`). It fills inside the chip's seal ring
   (EdgeSeal holes); a block has no seal ring, so an EdgeSeal ring is drawn around
-  the prBoundary for its run only and removed from its output. It places no Activ
+  the die area for its run only and removed from its output. It places no Activ
   or GatPoly fill here, and no rule of the kit allows any, see below.
 
 Why not the kit's or the platform's metal fill: the kit filler's metal squares (3.5
