@@ -343,12 +343,14 @@ CLEAN = {"detailedplace__design__violations": 0, "detailedroute__route__drc_erro
 
 @pytest.mark.parametrize("fault", [None, "detailedplace__design__violations", "detailedroute__route__drc_errors",
                                    "detailedroute__antenna__violating__nets", "pins_without_access", "psm_VSS",
-                                   "rail"])
+                                   "rail", "scan"])
 def test_orfs_verdict_limits(fault):
     """The run's verdict at its limits: clean is clean; one of anything is a problem."""
     r = orfs.Result(metrics=dict(CLEAN))
     if fault == "rail":
         r.rail_bad = ["c0 VSS 26.46 on VDD"]
+    elif fault == "scan":
+        r.scan_bad = ["s1 s0"]
     elif fault == "psm_VSS":
         r.metrics["psm_VSS"] = 0
     elif fault:

@@ -4,10 +4,10 @@ tests/cases/orfs_mixed/config.mk is a user's design: every slice with a function
 kit cells, and the one include of views/orfs/apscan.mk. The platform's whole flow runs
 (synthesis, floorplan, power grid, placement, CTS, routing, fill, the final report and
 GDS merge) into <out>/ (ORFS's WORK_HOME); nothing is written into $FLOW_HOME. Then:
-the flow's own verdicts (detailed placement, routing DRC, antenna, the final power-grid
-analysis, from its metrics), every slice's rails on the followpins of the final database
-and no scan slices abutting unjoined (views/orfs/apscan_rails.tcl); and, measured apart,
-the kit's DRC (run_drc.py --no_density) on the final GDS.
+the flow's own verdicts (detailed placement, routing DRC, pin access, antenna, the final
+power-grid analysis, from its metrics and logs), every slice's rails on the followpins of
+the final database and no scan slices abutting unjoined (views/orfs/apscan_rails.tcl);
+and, measured apart, the kit's DRC (run_drc.py --no_density) on the final GDS.
 
 APSCAN_HOME is the library the design includes: the repository (its committed views and
 build/gds/apscan.gds, `make orfs`), or a folder made by `home()` from a build's own LEF
@@ -48,13 +48,14 @@ class Result:
     seconds: dict[str, float] = field(default_factory=dict)  # stage -> wall time
     metrics: dict[str, float] = field(default_factory=dict)
     rail_bad: list[str] = field(default_factory=list)
+    scan_bad: list[str] = field(default_factory=list)  # "left right": scan slices abutting unjoined
     slices: int = 0
     drc: dict[str, int] = field(default_factory=dict)
 
     @property
     def problems(self) -> list[str]:
-        """Why the flow's run is not clean: placement, routing, antenna, the final power
-        grid, the rails. The kit's DRC on the result is measured apart (drc): beside some
+        """Why the flow's run is not clean: placement, routing, pin access, antenna, the final
+        power grid, the rails, scan abutments. The kit's DRC on the result is measured apart (drc): beside some
         kit cells a slice's NWell still breaks NW.d, which the spec holds as unmet (issue 11)."""
         m, bad = self.metrics, []
         if m.get("detailedplace__design__violations") != 0:
@@ -70,6 +71,7 @@ class Result:
             if m.get(f"psm_{net}") != 1:
                 bad.append(f"final power grid: net {net} not reported connected (PSM-0040)")
         bad += [f"rail off its followpin: {r}" for r in self.rail_bad]
+        bad += [f"scan slices abut, the left one's Z not the right one's SI: {p}" for p in self.scan_bad]
         return bad
 
 
@@ -116,28 +118,28 @@ def run(out: Path = OUT, apscan_home: Path = REPO, jobs: int = 1, config: Path =
     for net in ("VDD", "VSS"):
         res.metrics[f"psm_{net}"] = int(f"PSM-0040] All shapes on net {net} are connected" in report)
     final = out / "results" / "ihp-sg13g2" / "mixed" / "base"
-    res.slices, res.rail_bad = final_rails(final / "6_final.odb", out)
+    res.slices, res.rail_bad, res.scan_bad = final_rails(final / "6_final.odb", out)
     print("[orfs] the kit's DRC on 6_final.gds", flush=True)
     res.drc = drc.run(final / "6_final.gds", "mixed", out / "kit_drc")
     (out / "orfs.json").write_text(json.dumps({"seconds": res.seconds, "slices": res.slices,
-                                               "rail_bad": res.rail_bad, "drc": res.drc,
+                                               "rail_bad": res.rail_bad, "scan_bad": res.scan_bad, "drc": res.drc,
                                                "problems": res.problems}, indent=1))
     return res
 
 
-def final_rails(odb: Path, out: Path) -> tuple[int, list[str]]:
+def final_rails(odb: Path, out: Path) -> tuple[int, list[str], list[str]]:
     """apscan_check_rails and apscan_check_scan_abutment on the flow's final database."""
     tcl = out / "rails.tcl"
     tcl.write_text(f"read_db {odb}\nsource {REPO / 'views' / 'orfs' / 'apscan_rails.tcl'}\n"
                    f"set r [apscan_check_rails {{{rails()}}} {T.SITE}]\n"
                    "puts \"SLICES [lindex $r 0]\"\nforeach b [lrange $r 1 end] { puts \"BAD $b\" }\n"
-                   "foreach p [apscan_check_scan_abutment] { puts \"BAD scan slices abut without SO -> SI: $p\" }\n")
+                   "foreach p [apscan_check_scan_abutment] { puts \"SCAN $p\" }\n")
     proc = tools.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], log=out / "rails.log")
     lines = (proc.stdout or "").splitlines()
     n = [int(x.split()[1]) for x in lines if x.startswith("SLICES ")]
     if proc.returncode != 0 or not n:
         raise OrfsError(f"the rails check did not run (see {out}/rails.log)")
-    return n[0], [x[4:] for x in lines if x.startswith("BAD ")]
+    return n[0], [x[4:] for x in lines if x.startswith("BAD ")], [x[5:] for x in lines if x.startswith("SCAN ")]
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -50,8 +50,8 @@ it at the end of every run. `make release` refuses while it holds a row.
 `make` runs the cells' steps `JOBS` at a time (default: every core) and prints each
 step's cell and verdict as it ends; from a clean clone it took 38 min on 6 cores (most
 of it the setup/hold bisections of reports/latch_clock.md; measured in stop 7). `.ci/run`
-from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took 22 and 28 min (two runs), venv
-included: 269 tests.
+from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took about 25 min, venv
+included: 301 tests, the example block's whole ORFS run among them (about 4 min on one core).
 
 More targets: `make cell CELL=apscan_celem_1` (one cell through every step),
 `make corners` (function tests at all five corners: tt27, ss125, ss150, ffm40,
