@@ -139,6 +139,10 @@ def rule(name: str) -> float:
         raise KitError(f"unknown design rule {name!r} in the kit's sg13g2_tech_mod.json") from None
 
 
+# OpenROAD-flow-scripts and its platform for the kit (block, rows and orfs flows)
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+ORFS_PLATFORM = FLOW_HOME / "platforms" / PDK
+
 # OpenROAD-flow-scripts' ihp-sg13g2 platform (checked against its files by tests/test_orfs.py):
 # the tech LEF's Via2_XX/Via2_XY put a 0.29 x 0.21 Metal2 landing under the cut, and the
 # platform's make_tracks.tcl runs vertical Metal2 tracks every 0.42 um from the die's edge

@@ -31,27 +31,9 @@ from apscan.cells import CELLS
 from apscan.cells import spec as cell_spec
 from apscan.flow import cell as flow
 from apscan.flow import drc, lef, orfs, rows
-from apscan.flow.block import PLATFORM
 
 REPO = Path(__file__).resolve().parents[1]
 FRAGMENT = REPO / "views" / "orfs" / "apscan.mk"
-
-
-def macros(text: str) -> dict[str, dict]:
-    """Macro -> {class, site, symmetry, size} from a LEF's text."""
-    out, cur = {}, None
-    for line in text.splitlines():
-        w = line.split()
-        if not w:
-            continue
-        if w[0] == "MACRO":
-            cur = out[w[1]] = {}
-        elif cur is not None and w[0] in ("CLASS", "SITE", "SYMMETRY", "SIZE") and line.startswith("  ") \
-                and not line.startswith("   "):
-            cur[w[0].lower()] = " ".join(w[1:]).rstrip(" ;")
-        elif w[0] == "END" and cur is not None and len(w) == 2 and w[1] in out:
-            cur = None
-    return out
 
 
 def row_cell_problems(text: str) -> list[str]:
@@ -60,7 +42,7 @@ def row_cell_problems(text: str) -> list[str]:
     site = re.search(rf"^SITE {T.SITE}\n(.*?)^END {T.SITE}", text, re.S | re.M)
     if not site or "CLASS CORE" not in site.group(1) or f"SIZE {T.SITE_W:g} BY {T.HEIGHT:g}" not in site.group(1):
         bad.append(f"no SITE {T.SITE} CLASS CORE {T.SITE_W:g} x {T.HEIGHT:g}")
-    for name, m in macros(text).items():
+    for name, m in lef.read(text).items():
         s = cell_spec(name)
         scan = s.si_net is not None or s.so_net is not None
         if m.get("class") != "CORE":
@@ -80,11 +62,11 @@ def fresh_lef(build, work):
 
 def test_lef_row_cells(fresh_lef):
     text = fresh_lef.read_text()
-    assert set(macros(text)) == set(CELLS)
+    assert set(lef.read(text)) == set(CELLS)
     assert row_cell_problems(text) == []
     # OpenROAD reads it with the kit's LEFs: our site, every macro CORE on it
     tcl = fresh_lef.with_name("read.tcl")
-    tcl.write_text(f"read_lef {PLATFORM}/lef/sg13g2_tech.lef\nread_lef {PLATFORM}/lef/sg13g2_stdcell.lef\n"
+    tcl.write_text(f"read_lef {kit.ORFS_PLATFORM}/lef/sg13g2_tech.lef\nread_lef {kit.ORFS_PLATFORM}/lef/sg13g2_stdcell.lef\n"
                    f"read_lef {fresh_lef}\n"
                    "foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] {\n"
                    "  if {[string match apscan_* [$m getName]]} {\n"
@@ -167,14 +149,14 @@ def test_antenna_on_every_signal_pin(fresh_lef):
 # --- pins -----------------------------------------------------------------------------------------
 def test_platform_facts():
     """kit.VIA2_M2_LANDING and PLATFORM_M2_X_PITCH are the platform's own numbers."""
-    tech = (PLATFORM / "lef" / "sg13g2_tech.lef").read_text()
+    tech = (kit.ORFS_PLATFORM / "lef" / "sg13g2_tech.lef").read_text()
     m2 = set()
     for via in ("Via2_XX", "Via2_XY"):
         body = re.search(rf"Via\s+{via} DEFAULT(.*?)END {via}\b", tech, re.S).group(1)
         x0, y0, x1, y1 = map(float, re.search(r"LAYER Metal2 ;\s*RECT ([-0-9. ]+);", body).group(1).split())
         m2.add((round(x1 - x0, 3), round(y1 - y0, 3)))
     assert m2 == {kit.VIA2_M2_LANDING}
-    tracks = (PLATFORM / "make_tracks.tcl").read_text()
+    tracks = (kit.ORFS_PLATFORM / "make_tracks.tcl").read_text()
     assert float(re.search(r"make_tracks Metal2 .*-x_pitch ([0-9.]+)", tracks).group(1)) == kit.PLATFORM_M2_X_PITCH
 
 
@@ -257,10 +239,7 @@ def merged_array(build: Path, out: Path, drawing_outline: str | None = None) -> 
     gds = out / "merged.gds"
     out.mkdir(parents=True, exist_ok=True)
     top.write(str(gds))
-    b = kdb.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["prBoundary.boundary"]))).bbox()
-    box = top.bbox()
-    assert b.width() and box.width()
-    return gds, box.area() * 1e-6
+    return gds, top.bbox().area() * 1e-6
 
 
 def test_density_deck_measures_a_merged_array(build, work):

@@ -12,36 +12,22 @@ from apscan.flow import lef
 from apscan.flow import cell as flow
 
 
-def parse_lef(text: str) -> dict[str, dict]:
-    """Macro -> {size, pins: {name: {layer: Region}}, obs: {layer: Region}} (um -> nm)."""
-    macros, cur, where, layer = {}, None, None, None
-    for line in text.splitlines():
-        w = line.split("#")[0].split()
-        if not w:
-            continue
-        if w[0] == "MACRO":
-            cur = macros[w[1]] = {"pins": {}, "obs": {}}
-        elif w[0] == "SIZE" and cur is not None:  # a macro's, not the SITE's
-            cur["size"] = (float(w[1]), float(w[3]))
-        elif w[0] == "PIN":
-            where = cur["pins"].setdefault(w[1], {})
-        elif w[0] == "OBS":
-            where = cur["obs"]
-        elif w[0] == "LAYER" and where is not None:
-            layer = w[1]
-        elif w[0] in ("RECT", "POLYGON"):
-            nums = [int(round(float(v) * 1000)) for v in w[1:-1]]
-            pts = [kdb.Point(nums[i], nums[i + 1]) for i in range(0, len(nums), 2)]
-            poly = kdb.Polygon(kdb.Box(pts[0], pts[1])) if w[0] == "RECT" else kdb.Polygon(pts)
-            where.setdefault(layer, kdb.Region()).insert(poly)
-        elif w[0] == "END" and len(w) > 1 and cur is not None and w[1] in cur["pins"]:
-            where = None
-    return macros
+def regions(shapes: dict[str, list]) -> dict[str, kdb.Region]:
+    """lef.read's shapes per layer as regions in nm."""
+    out = {}
+    for layer, polys in shapes.items():
+        reg = out.setdefault(layer, kdb.Region())
+        for pts in polys:
+            p = [kdb.Point(round(x * 1000), round(y * 1000)) for x, y in pts]
+            reg.insert(kdb.Polygon(kdb.Box(p[0], p[1])) if len(p) == 2 else kdb.Polygon(p))
+    return out
 
 
 @pytest.mark.parametrize("name", list(CELLS))
 def test_lef_pins_and_obs_are_the_gds(build, tmp_path, name):
-    m = parse_lef(lef.write(tmp_path / "apscan.lef", cells=[name], build=build).read_text())[name]
+    m = lef.read(lef.write(tmp_path / "apscan.lef", cells=[name], build=build).read_text())[name]
+    m["pins"] = {pin: regions(shapes) for pin, shapes in m["pins"].items()}
+    m["obs"] = regions(m["obs"])
     layout = kdb.Layout()
     layout.read(str(flow.paths(name, build)["gds"]))
     cell = layout.cell(name)

@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import shutil
 import sys
@@ -50,8 +49,7 @@ TOP = "apscan_block"
 TAP = "apscan_tap"
 FILLS = ("apscan_fill_4", "apscan_fill_2", "apscan_fill_1")
 POWER = ("VDD", "VSS")
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
+FLOW_HOME, PLATFORM = kit.FLOW_HOME, kit.ORFS_PLATFORM
 
 
 class BlockError(RuntimeError):

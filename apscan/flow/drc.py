@@ -1,8 +1,10 @@
 """DRC with the kit's run_drc.py: main and extra decks, density off (--no_density).
 
 Density is a chip-level fill rule; --no_density is the kit's documented
-switch for a lone cell and the only switch we use. Violations are counted
-from the .lyrdb reports, never taken from the exit code.
+switch for a lone cell and the only switch a sign-off uses (a block signs off
+with density on). Violations are counted from the .lyrdb reports, never taken
+from the exit code. density_area runs the density deck alone, with its boundary
+sanity markers, only to read which area it measures a layout over: no sign-off.
 """
 from __future__ import annotations
 
@@ -33,15 +35,20 @@ def count_violations(run_dir: Path) -> dict[str, int]:
     return counts
 
 
-def run(gds: Path, top: str, run_dir: Path, density: bool = False) -> dict[str, int]:
-    """Markers per rule of the kit's run_drc.py on gds: --no_density for a cell (the only
-    switch), the kit's defaults with density on for a chip-level block (density)."""
+def _run_drc_py(gds: Path, top: str, run_dir: Path, switches: list[str]):
+    """The kit's run_drc.py on gds into a fresh run_dir, with the given switches."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.run_drc_py()), f"--path={gds.resolve()}", f"--topcell={top}",
-           f"--run_dir={run_dir.resolve()}", *([] if density else ["--no_density"])]
-    proc = tools.run(cmd, log=run_dir / "run_drc.out")
+           f"--run_dir={run_dir.resolve()}", *switches]
+    return tools.run(cmd, log=run_dir / "run_drc.out")
+
+
+def run(gds: Path, top: str, run_dir: Path, density: bool = False) -> dict[str, int]:
+    """Markers per rule of the kit's run_drc.py on gds: --no_density for a cell (the only
+    switch), the kit's defaults with density on for a chip-level block (density)."""
+    proc = _run_drc_py(gds, top, run_dir, [] if density else ["--no_density"])
     # run_drc.py exits non-zero on violations too: the .lyrdb is the verdict
     if not list(run_dir.glob("*.lyrdb")):
         raise DrcError(f"run_drc.py failed on {gds} (exit {proc.returncode}, see {run_dir}/run_drc.out)")
@@ -57,12 +64,7 @@ def density_area(gds: Path, top: str, run_dir: Path) -> tuple[str, float, dict[s
     """What the kit's density deck takes for the chip: (where from, area in um2, its
     boundary sanity markers), from a density-only run with the deck's sanity markers on.
     This measures what the deck sees; it is no sign-off (drc.run is)."""
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    cmd = [kit.kit_python(), str(kit.run_drc_py()), f"--path={gds.resolve()}", f"--topcell={top}",
-           f"--run_dir={run_dir.resolve()}", "--density_only", "--density_sanity"]
-    proc = tools.run(cmd, log=run_dir / "run_drc.out")
+    proc = _run_drc_py(gds, top, run_dir, ["--density_only", "--density_sanity"])
     text = (run_dir / "run_drc.out").read_text() + "".join(p.read_text() for p in run_dir.glob("*.log"))
     found = CHIP_AREA.search(text)
     if not found:

@@ -15,11 +15,12 @@ from .. import kit, tools
 from ..cells import CELLS
 from ..cells import cell as get_cell
 from . import char, libwrite
+from . import lef as leflib
 from .bench import Arc, Bench
 from .liberty import Group, _floats, read_cell
 
 REPO = Path(__file__).resolve().parents[2]
-LEF = REPO / "views" / "lef" / "apscan.lef"
+LEF = leflib.OUT
 SPOT = ((1, 2), (3, 4), (5, 1))  # (slew index, load index) of the three spot points per cell
 SPOT_TOL = 0.05
 
@@ -99,15 +100,7 @@ def openroad_read(libs: list[Path], lef: Path = LEF) -> list[str]:
 
 
 def lef_pins(lef: Path) -> dict[str, set[str]]:
-    out: dict[str, set[str]] = {}
-    macro = None
-    for line in lef.read_text().splitlines():
-        w = line.split()
-        if w[:1] == ["MACRO"]:
-            macro = out.setdefault(w[1], set())
-        elif w[:1] == ["PIN"] and macro is not None:
-            macro.add(w[1])
-    return out
+    return {name: set(m["pins"]) for name, m in leflib.read(lef.read_text()).items()}
 
 
 def lef_vs_liberty(lef: Path, libs: list[Path]) -> list[str]:

@@ -27,10 +27,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import kit, tools
 from .. import template as T
-from .. import tools
 from . import drc, views
-from .block import FLOW_HOME
 from .rows import CASE, rails
 
 REPO = Path(__file__).resolve().parents[2]
@@ -94,12 +93,12 @@ def run(out: Path = OUT, apscan_home: Path = REPO, jobs: int = 1, config: Path =
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    env = {"APSCAN_HOME": str(apscan_home.resolve()), "FLOW_HOME": str(FLOW_HOME),
+    env = {"APSCAN_HOME": str(apscan_home.resolve()), "FLOW_HOME": str(kit.FLOW_HOME),
            "XDG_RUNTIME_DIR": str(out / "runtime"), "TMPDIR": str(out / "tmp")}
     for d in ("runtime", "tmp"):
         (out / d).mkdir(mode=0o700)
     res = Result()
-    make = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={config.resolve()}", f"WORK_HOME={out}",
+    make = ["make", "-C", str(kit.FLOW_HOME), f"DESIGN_CONFIG={config.resolve()}", f"WORK_HOME={out}",
             f"NUM_CORES={jobs}"]
     for k, stage in enumerate(STAGES):
         print(f"[orfs] {stage} ({k + 1}/{len(STAGES)})", flush=True)

@@ -20,10 +20,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import kit, tools
 from .. import template as T
-from .. import tools
 from . import lef as leflib
-from .block import PLATFORM
 
 REPO = Path(__file__).resolve().parents[2]
 TCL = Path(__file__).with_name("rows.tcl")
@@ -90,7 +89,7 @@ def run(out: Path = OUT, lef: Path = leflib.OUT, force: str = "", abut: str = ""
     out.mkdir(parents=True, exist_ok=True)
     res = out / "rows.txt"
     res.unlink(missing_ok=True)
-    env = {"PLATFORM_DIR": str(PLATFORM), "APSCAN_LEF": str(lef.resolve()), "APSCAN_LIB": str(lib.resolve()),
+    env = {"PLATFORM_DIR": str(kit.ORFS_PLATFORM), "APSCAN_LEF": str(lef.resolve()), "APSCAN_LIB": str(lib.resolve()),
            "SITE": T.SITE, "ORFS_VIEWS": str(ORFS_VIEWS), "VERILOG": str(VERILOG), "TOP": TOP, "DIE": " ".join(map(str, DIE)),
            "CORE": " ".join(map(str, CORE)), "RAILS": rails(), "FORCE": force, "ABUT": abut,
            "OUT": str(res)}

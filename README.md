@@ -35,8 +35,8 @@ checks our kit layer map against its LayerMapIHP; the slices are drawn with klay
 (uv, pip, matplotlib, fontconfig, KLayout, xschem's `~/.xschem`) lives in `build/cache/`:
 nothing is read from or written to HOME, and CI passes with an empty one
 (`HOME=$(mktemp -d) bash .ci/run`). `.ci/run` installs what it uses (Debian packages only if
-missing, after `apt-get update`), runs `make test`, prints the unmet list and, as its last
-line, pytest's closing line.
+missing, after `apt-get update`), runs `make test`, prints its verdict with pytest's closing line
+and ends with the unmet list (`make unmet`) as its last block.
 
 ## What is not met yet
 

@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_clkmux2_1.sch](../../xschem/apscan_clkmux2_
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 9.10 | clock |
-| CLK1 | input | 8.33 | clock |
-| S | input | 8.77 |  |
+| CLK0 | input | 9.20 | clock |
+| CLK1 | input | 8.34 | clock |
+| S | input | 8.82 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,18 +53,18 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK0->CLKO delay rise (ps) | 273.6 | 422.1 | 423.3 | 190.5 | 412.8 |
-| CLK0->CLKO delay fall (ps) | 260.2 | 401.9 | 400.1 | 176.1 | 401.5 |
-| CLK0->CLKO slew rise (ps) | 175.2 | 271.3 | 271.1 | 113.5 | 252.7 |
-| CLK0->CLKO slew fall (ps) | 137 | 224.3 | 228.4 | 93.34 | 207.4 |
-| CLK0->CLKO energy rise (fJ) | 35.46 | 29.22 | 29.54 | 42.97 | 27.52 |
-| CLK0->CLKO energy fall (fJ) | 31.26 | 25.25 | 25.31 | 38.32 | 24.89 |
-| CLK1->CLKO delay rise (ps) | 245.2 | 375.5 | 375.1 | 170.4 | 373.5 |
-| CLK1->CLKO delay fall (ps) | 228.3 | 350.3 | 350 | 158 | 348 |
-| CLK1->CLKO slew rise (ps) | 173.6 | 268.3 | 267.3 | 112.2 | 251.8 |
-| CLK1->CLKO slew fall (ps) | 134.2 | 220.1 | 224.3 | 91.72 | 204.4 |
-| CLK1->CLKO energy rise (fJ) | 32.51 | 26.61 | 26.75 | 39.48 | 25.99 |
-| CLK1->CLKO energy fall (fJ) | 28.13 | 22.92 | 22.99 | 34.5 | 22.59 |
+| CLK0->CLKO delay rise (ps) | 273.6 | 422.2 | 423.4 | 190.6 | 412.8 |
+| CLK0->CLKO delay fall (ps) | 260.2 | 402 | 400.2 | 176.2 | 401.6 |
+| CLK0->CLKO slew rise (ps) | 175.2 | 271.3 | 271.2 | 113.5 | 252.7 |
+| CLK0->CLKO slew fall (ps) | 137 | 224.3 | 228.5 | 93.37 | 207.4 |
+| CLK0->CLKO energy rise (fJ) | 35.47 | 29.23 | 29.55 | 42.99 | 27.53 |
+| CLK0->CLKO energy fall (fJ) | 31.29 | 25.27 | 25.33 | 38.35 | 24.91 |
+| CLK1->CLKO delay rise (ps) | 245.3 | 375.6 | 375.2 | 170.5 | 373.6 |
+| CLK1->CLKO delay fall (ps) | 228.4 | 350.4 | 350.1 | 158 | 348 |
+| CLK1->CLKO slew rise (ps) | 173.6 | 268.3 | 267.8 | 112.2 | 251.8 |
+| CLK1->CLKO slew fall (ps) | 134.2 | 220.1 | 224.4 | 91.73 | 204.5 |
+| CLK1->CLKO energy rise (fJ) | 32.52 | 26.62 | 26.76 | 39.49 | 26 |
+| CLK1->CLKO energy fall (fJ) | 28.13 | 22.92 | 23 | 34.51 | 22.6 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
@@ -74,11 +74,11 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 | min pulse CLK0 low (ps) | 111.1 | 174.5 | 172.6 | 71.4 | 180.5 |
 | min pulse CLK1 high (ps) | 89.25 | 146.8 | 146.8 | 61.49 | 148.8 |
 | min pulse CLK1 low (ps) | 89.25 | 138.8 | 136.9 | 57.52 | 142.8 |
-| setup_falling S rise / CLK0 (ps) | 6.041 | 16.11 | 22.15 | 10.07 | 6.041 |
-| hold_falling S rise / CLK0 (ps) | -4.027 | -14.1 | -20.14 | -8.055 | -4.027 |
+| setup_falling S rise / CLK0 (ps) | 6.041 | 16.11 | 22.15 | 8.055 | 6.041 |
+| hold_falling S rise / CLK0 (ps) | -4.027 | -14.1 | -20.14 | -6.041 | -4.027 |
 | setup_falling S fall / CLK1 (ps) | 44.3 | 74.51 | 76.52 | 34.23 | 62.42 |
 | hold_falling S fall / CLK1 (ps) | -42.29 | -72.49 | -74.51 | -32.22 | -60.41 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| leakage, mean over states (nW) | 0.859 | 4.157 | 14.37 | 1.696 | 0.03987 |
+| leakage, mean over states (nW) | 0.859 | 4.157 | 14.04 | 1.696 | 0.03987 |

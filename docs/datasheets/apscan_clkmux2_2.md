@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_clkmux2_2.sch](../../xschem/apscan_clkmux2_
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 6.48 | clock |
-| CLK1 | input | 8.23 | clock |
-| S | input | 8.66 |  |
+| CLK0 | input | 6.49 | clock |
+| CLK1 | input | 8.26 | clock |
+| S | input | 8.69 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,18 +53,18 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK0->CLKO delay rise (ps) | 224.9 | 343.1 | 344.5 | 161.9 | 338.6 |
-| CLK0->CLKO delay fall (ps) | 224.4 | 338.4 | 334.8 | 153.1 | 346.4 |
-| CLK0->CLKO slew rise (ps) | 101.4 | 157.6 | 158.6 | 67.78 | 144.9 |
-| CLK0->CLKO slew fall (ps) | 86.28 | 138.8 | 140.9 | 58.37 | 129 |
-| CLK0->CLKO energy rise (fJ) | 35.9 | 29.05 | 29.28 | 44.17 | 28.04 |
-| CLK0->CLKO energy fall (fJ) | 36.06 | 29.1 | 29.17 | 44.21 | 28.76 |
-| CLK1->CLKO delay rise (ps) | 201.6 | 304 | 303.5 | 144.6 | 307.1 |
-| CLK1->CLKO delay fall (ps) | 196.8 | 293.9 | 291.7 | 138 | 298.6 |
-| CLK1->CLKO slew rise (ps) | 99.39 | 154.5 | 154.8 | 66.25 | 143.9 |
-| CLK1->CLKO slew fall (ps) | 83.41 | 134.2 | 136.6 | 56.49 | 125.5 |
-| CLK1->CLKO energy rise (fJ) | 34.45 | 27.85 | 27.96 | 42.29 | 27.36 |
-| CLK1->CLKO energy fall (fJ) | 32.34 | 26.3 | 26.38 | 39.74 | 26.06 |
+| CLK0->CLKO delay rise (ps) | 225 | 343.2 | 344.5 | 162 | 338.7 |
+| CLK0->CLKO delay fall (ps) | 224.4 | 338.5 | 334.8 | 153.1 | 346.5 |
+| CLK0->CLKO slew rise (ps) | 101.4 | 157.7 | 158.6 | 67.79 | 144.9 |
+| CLK0->CLKO slew fall (ps) | 86.29 | 138.8 | 140.9 | 58.39 | 129 |
+| CLK0->CLKO energy rise (fJ) | 35.91 | 29.05 | 29.28 | 44.17 | 28.04 |
+| CLK0->CLKO energy fall (fJ) | 36.07 | 29.1 | 29.18 | 44.23 | 28.77 |
+| CLK1->CLKO delay rise (ps) | 201.6 | 304.1 | 303.5 | 144.6 | 307.2 |
+| CLK1->CLKO delay fall (ps) | 196.8 | 294 | 291.7 | 138 | 298.6 |
+| CLK1->CLKO slew rise (ps) | 99.4 | 154.6 | 154.8 | 66.26 | 143.9 |
+| CLK1->CLKO slew fall (ps) | 83.43 | 134.2 | 136.6 | 56.5 | 125.5 |
+| CLK1->CLKO energy rise (fJ) | 34.46 | 27.86 | 27.97 | 42.31 | 27.37 |
+| CLK1->CLKO energy fall (fJ) | 32.34 | 26.31 | 26.38 | 39.74 | 26.06 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
@@ -74,8 +74,8 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 | min pulse CLK0 low (ps) | 121 | 186.4 | 182.5 | 79.34 | 192.4 |
 | min pulse CLK1 high (ps) | 97.19 | 156.7 | 156.7 | 69.42 | 158.7 |
 | min pulse CLK1 low (ps) | 99.17 | 152.7 | 150.7 | 67.44 | 156.7 |
-| setup_falling S rise / CLK0 (ps) | 8.055 | 22.15 | 28.19 | 12.08 | 10.07 |
-| hold_falling S rise / CLK0 (ps) | -6.041 | -20.14 | -26.18 | -10.07 | -8.055 |
+| setup_falling S rise / CLK0 (ps) | 10.07 | 22.15 | 28.19 | 12.08 | 10.07 |
+| hold_falling S rise / CLK0 (ps) | -8.055 | -20.14 | -26.18 | -10.07 | -8.055 |
 | setup_falling S fall / CLK1 (ps) | 58.4 | 96.66 | 100.7 | 42.29 | 86.59 |
 | hold_falling S fall / CLK1 (ps) | -56.38 | -94.64 | -98.67 | -40.27 | -84.57 |
 

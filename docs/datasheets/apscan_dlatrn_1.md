@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_dlatrn_1.sch](../../xschem/apscan_dlatrn_1.
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Q | output |  | function IQ |
-| D | input | 3.06 |  |
-| G | input | 5.92 | clock |
-| RN | input | 3.30 |  |
+| D | input | 3.07 |  |
+| G | input | 5.93 | clock |
+| RN | input | 3.31 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -40,21 +40,21 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| D->Q delay rise (ps) | 367 | 560.4 | 557.3 | 248.3 | 559.5 |
-| D->Q delay fall (ps) | 328.5 | 506.7 | 507.5 | 225.8 | 503.7 |
+| D->Q delay rise (ps) | 367 | 560.5 | 557.3 | 248.3 | 559.5 |
+| D->Q delay fall (ps) | 328.5 | 506.8 | 507.6 | 225.8 | 503.8 |
 | D->Q slew rise (ps) | 172.2 | 264.4 | 264.9 | 111.3 | 250.6 |
 | D->Q slew fall (ps) | 130.3 | 214.1 | 218.3 | 89.25 | 198.9 |
-| D->Q energy rise (fJ) | 24.06 | 19.22 | 19.28 | 29.84 | 18.93 |
-| D->Q energy fall (fJ) | 20.75 | 16.7 | 16.78 | 25.72 | 16.5 |
-| G->Q delay rise (ps) | 351.2 | 537.8 | 534.8 | 237.5 | 538.8 |
-| G->Q delay fall (ps) | 259.9 | 400.8 | 401.9 | 180.4 | 397.9 |
-| G->Q slew rise (ps) | 172.1 | 266.4 | 264.5 | 111.2 | 249.6 |
-| G->Q slew fall (ps) | 130.2 | 213.8 | 218.4 | 89.28 | 199.1 |
-| G->Q energy rise (fJ) | 22.4 | 18.02 | 18.1 | 27.67 | 17.86 |
-| G->Q energy fall (fJ) | 18.17 | 14.86 | 14.96 | 22.4 | 14.62 |
-| RN->Q delay fall (ps) | 223.1 | 334.4 | 334.3 | 157.9 | 331.9 |
-| RN->Q slew fall (ps) | 135.3 | 222 | 225.8 | 92.12 | 208.7 |
-| RN->Q energy fall (fJ) | 18.91 | 15.32 | 15.39 | 23.2 | 15.09 |
+| D->Q energy rise (fJ) | 24.06 | 19.22 | 19.28 | 29.84 | 18.94 |
+| D->Q energy fall (fJ) | 20.75 | 16.7 | 16.79 | 25.72 | 16.5 |
+| G->Q delay rise (ps) | 351.3 | 538 | 535 | 237.6 | 539 |
+| G->Q delay fall (ps) | 260 | 400.9 | 402 | 180.4 | 397.9 |
+| G->Q slew rise (ps) | 171.9 | 266.4 | 264.5 | 111.2 | 249.6 |
+| G->Q slew fall (ps) | 130.1 | 213.8 | 218.4 | 89.28 | 199.1 |
+| G->Q energy rise (fJ) | 22.37 | 18.03 | 18.11 | 27.68 | 17.87 |
+| G->Q energy fall (fJ) | 18.18 | 14.87 | 14.96 | 22.41 | 14.62 |
+| RN->Q delay fall (ps) | 223.2 | 334.5 | 334.3 | 157.9 | 332 |
+| RN->Q slew fall (ps) | 135.3 | 222 | 225.8 | 92.12 | 208.6 |
+| RN->Q energy fall (fJ) | 18.92 | 15.33 | 15.39 | 23.21 | 15.1 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
@@ -65,8 +65,8 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 | hold_falling D rise / G (ps) | -110.8 | -173.2 | -173.2 | -72.49 | -175.2 |
 | hold_falling D fall / G (ps) | -130.9 | -203.4 | -205.4 | -90.62 | -199.4 |
 | min pulse G high (ps) | 103.1 | 162.6 | 162.6 | 67.44 | 164.6 |
-| recovery_falling RN rise / G (ps) | -38.26 | -66.45 | -66.45 | -22.15 | -66.45 |
-| removal_falling RN rise / G (ps) | 40.27 | 68.46 | 68.46 | 24.16 | 68.46 |
+| recovery_falling RN rise / G (ps) | -38.26 | -68.46 | -66.45 | -22.15 | -68.46 |
+| removal_falling RN rise / G (ps) | 40.27 | 70.48 | 68.46 | 24.16 | 70.48 |
 | min pulse RN low (ps) | 113.1 | 176.5 | 174.5 | 75.37 | 176.5 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |

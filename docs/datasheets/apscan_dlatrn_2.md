@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_dlatrn_2.sch](../../xschem/apscan_dlatrn_2.
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Q | output |  | function IQ |
-| D | input | 3.08 |  |
-| G | input | 6.22 | clock |
-| RN | input | 2.94 |  |
+| D | input | 3.07 |  |
+| G | input | 6.25 | clock |
+| RN | input | 2.95 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -40,21 +40,21 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| D->Q delay rise (ps) | 343.7 | 525.2 | 522.6 | 235.1 | 529.2 |
-| D->Q delay fall (ps) | 316.6 | 483.2 | 482.1 | 217.5 | 485.7 |
-| D->Q slew rise (ps) | 99.76 | 154.9 | 155.4 | 66.24 | 144.3 |
-| D->Q slew fall (ps) | 81.1 | 130.9 | 132.8 | 55.23 | 122 |
-| D->Q energy rise (fJ) | 29.45 | 23.46 | 23.53 | 36.65 | 23.29 |
-| D->Q energy fall (fJ) | 26.79 | 21.55 | 21.65 | 33.16 | 21.28 |
-| G->Q delay rise (ps) | 322.6 | 494 | 491.4 | 220.4 | 499.9 |
-| G->Q delay fall (ps) | 248.8 | 378.8 | 378.3 | 172.8 | 381.1 |
-| G->Q slew rise (ps) | 100.2 | 155 | 155.6 | 66.27 | 144 |
-| G->Q slew fall (ps) | 81.44 | 131 | 133.3 | 55.36 | 122.1 |
-| G->Q energy rise (fJ) | 27.69 | 22.17 | 22.21 | 34.34 | 22.16 |
-| G->Q energy fall (fJ) | 24.35 | 19.85 | 19.96 | 29.94 | 19.54 |
-| RN->Q delay fall (ps) | 203.7 | 299.1 | 297.2 | 144.8 | 301.9 |
-| RN->Q slew fall (ps) | 86.86 | 139.6 | 141.5 | 58.73 | 132.1 |
-| RN->Q energy fall (fJ) | 24.14 | 19.5 | 19.56 | 29.67 | 19.37 |
+| D->Q delay rise (ps) | 343.8 | 525.3 | 522.7 | 235.2 | 529.3 |
+| D->Q delay fall (ps) | 316.7 | 483.3 | 482.2 | 217.5 | 485.8 |
+| D->Q slew rise (ps) | 99.79 | 154.9 | 155.5 | 66.35 | 144.3 |
+| D->Q slew fall (ps) | 81.12 | 130.9 | 132.8 | 55.24 | 122 |
+| D->Q energy rise (fJ) | 29.46 | 23.47 | 23.53 | 36.67 | 23.3 |
+| D->Q energy fall (fJ) | 26.8 | 21.56 | 21.66 | 33.17 | 21.29 |
+| G->Q delay rise (ps) | 322.7 | 494.3 | 491.7 | 220.5 | 500.2 |
+| G->Q delay fall (ps) | 248.9 | 378.9 | 378.5 | 172.8 | 381.2 |
+| G->Q slew rise (ps) | 100.3 | 155.1 | 155.6 | 66.44 | 144.4 |
+| G->Q slew fall (ps) | 81.46 | 131.1 | 133.3 | 55.38 | 122.1 |
+| G->Q energy rise (fJ) | 27.71 | 22.18 | 22.23 | 34.37 | 22.18 |
+| G->Q energy fall (fJ) | 24.37 | 19.87 | 19.98 | 29.96 | 19.56 |
+| RN->Q delay fall (ps) | 203.7 | 299.2 | 297.3 | 144.8 | 302 |
+| RN->Q slew fall (ps) | 86.87 | 139.6 | 141.5 | 58.74 | 132.2 |
+| RN->Q energy fall (fJ) | 24.15 | 19.51 | 19.57 | 29.68 | 19.37 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

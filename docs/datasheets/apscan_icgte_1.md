@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_icgte_1.sch](../../xschem/apscan_icgte_1.sc
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | GCLK | output |  | clock_gate_out_pin, state_function CLK * IQ |
-| CLK | input | 7.04 | clock, clock_gate_clock_pin |
-| E | input | 3.88 | clock_gate_enable_pin |
-| TE | input | 3.94 | clock_gate_test_pin |
+| CLK | input | 7.06 | clock, clock_gate_clock_pin |
+| E | input | 3.97 | clock_gate_enable_pin |
+| TE | input | 3.97 | clock_gate_test_pin |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -45,19 +45,19 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK->GCLK delay rise (ps) | 219.9 | 329.9 | 328.4 | 153.1 | 327.7 |
-| CLK->GCLK delay fall (ps) | 200.9 | 303 | 303.6 | 142 | 300.2 |
-| CLK->GCLK slew rise (ps) | 174.1 | 269.1 | 268.3 | 112.7 | 254.4 |
-| CLK->GCLK slew fall (ps) | 131.8 | 217.3 | 221.4 | 90.35 | 202.5 |
-| CLK->GCLK energy rise (fJ) | 20.43 | 16.74 | 16.8 | 25.02 | 16.59 |
-| CLK->GCLK energy fall (fJ) | 20.33 | 16.73 | 16.87 | 23.58 | 14.94 |
+| CLK->GCLK delay rise (ps) | 220.1 | 330.1 | 328.6 | 153.2 | 327.9 |
+| CLK->GCLK delay fall (ps) | 201.1 | 303.3 | 303.8 | 142.1 | 300.4 |
+| CLK->GCLK slew rise (ps) | 174.2 | 269.2 | 268.4 | 112.8 | 254.5 |
+| CLK->GCLK slew fall (ps) | 131.9 | 217.2 | 221.5 | 90.37 | 202.6 |
+| CLK->GCLK energy rise (fJ) | 20.46 | 16.76 | 16.82 | 25.05 | 16.61 |
+| CLK->GCLK energy fall (fJ) | 20.36 | 16.74 | 16.89 | 23.6 | 15 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
 | min pulse CLK high (ps) | 69.42 | 111.1 | 111.1 | 49.59 | 111.1 |
-| min pulse CLK low (ps) | 69.42 | 103.1 | 103.1 | 47.6 | 105.1 |
+| min pulse CLK low (ps) | 69.42 | 105.1 | 103.1 | 47.6 | 105.1 |
 | setup_rising E rise / CLK (ps) | 102.7 | 169.1 | 173.2 | 70.48 | 161.1 |
 | setup_rising E fall / CLK (ps) | 56.38 | 80.55 | 76.52 | 34.23 | 84.57 |
 | hold_rising E rise / CLK (ps) | -100.7 | -167.1 | -171.2 | -68.46 | -159.1 |

@@ -19,7 +19,7 @@ Schematic and symbol: [xschem/apscan_icgte_2.sch](../../xschem/apscan_icgte_2.sc
 | GCLK | output |  | clock_gate_out_pin, state_function CLK * IQ |
 | CLK | input | 6.70 | clock, clock_gate_clock_pin |
 | E | input | 3.96 | clock_gate_enable_pin |
-| TE | input | 3.97 | clock_gate_test_pin |
+| TE | input | 3.98 | clock_gate_test_pin |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -49,8 +49,8 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 | CLK->GCLK delay fall (ps) | 175.2 | 255.9 | 254.5 | 125.9 | 258.4 |
 | CLK->GCLK slew rise (ps) | 96.94 | 150 | 150.2 | 63.83 | 140.5 |
 | CLK->GCLK slew fall (ps) | 77.56 | 125.5 | 127.6 | 53.01 | 117.8 |
-| CLK->GCLK energy rise (fJ) | 24.05 | 19.46 | 19.53 | 29.59 | 19.36 |
-| CLK->GCLK energy fall (fJ) | 24.03 | 19.67 | 19.82 | 28.16 | 17.89 |
+| CLK->GCLK energy rise (fJ) | 24.05 | 19.47 | 19.54 | 29.59 | 19.36 |
+| CLK->GCLK energy fall (fJ) | 24.03 | 19.68 | 19.82 | 28.17 | 17.89 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

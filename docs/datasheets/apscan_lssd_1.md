@@ -18,11 +18,11 @@ Schematic and symbol: [xschem/apscan_lssd_1.sch](../../xschem/apscan_lssd_1.sch)
 |---|---|---|---|
 | L1 | output |  | state_function IQ1 |
 | L2 | output |  | state_function IQ2 |
-| D | input | 4.33 |  |
-| C | input | 6.67 | clock |
-| I | input | 3.60 |  |
-| A | input | 6.68 | clock |
-| B | input | 6.29 | clock |
+| D | input | 4.34 |  |
+| C | input | 6.73 | clock |
+| I | input | 3.61 |  |
+| A | input | 6.73 | clock |
+| B | input | 6.32 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,44 +53,44 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| C->L1 delay rise (ps) | 264.6 | 403.4 | 403.2 | 185 | 396.3 |
-| C->L1 delay fall (ps) | 334.8 | 516.4 | 515 | 225.5 | 518.8 |
-| C->L1 slew rise (ps) | 189.1 | 291.8 | 289.5 | 123.1 | 271.6 |
-| C->L1 slew fall (ps) | 155.2 | 251.5 | 256.2 | 106 | 232.7 |
-| C->L1 energy rise (fJ) | 22.77 | 18.47 | 18.54 | 28.01 | 18.27 |
-| C->L1 energy fall (fJ) | 25.22 | 20.19 | 20.19 | 31.22 | 20.06 |
-| D->L1 delay rise (ps) | 284.5 | 437.9 | 438 | 196.6 | 431 |
-| D->L1 delay fall (ps) | 313.4 | 486.3 | 483.5 | 209.4 | 488.7 |
-| D->L1 slew rise (ps) | 189.1 | 289.9 | 290.5 | 122.7 | 271.5 |
-| D->L1 slew fall (ps) | 155.2 | 251.4 | 256.1 | 105.9 | 232.7 |
-| D->L1 energy rise (fJ) | 19.81 | 15.88 | 15.96 | 24.81 | 16.25 |
-| D->L1 energy fall (fJ) | 22.53 | 18.01 | 18.08 | 28.28 | 18.3 |
-| A->L1 delay rise (ps) | 280.2 | 428.5 | 429.3 | 196 | 419.3 |
-| A->L1 delay fall (ps) | 353.5 | 545.7 | 543.7 | 237.9 | 546.9 |
-| A->L1 slew rise (ps) | 190.2 | 292.7 | 292.9 | 124 | 273.2 |
+| C->L1 delay rise (ps) | 264.5 | 403.3 | 403.3 | 185 | 396.4 |
+| C->L1 delay fall (ps) | 334.9 | 516.7 | 515.3 | 225.6 | 519 |
+| C->L1 slew rise (ps) | 189.3 | 291.2 | 289.8 | 123.1 | 271.6 |
+| C->L1 slew fall (ps) | 155.3 | 251.6 | 256.2 | 106 | 232.7 |
+| C->L1 energy rise (fJ) | 22.78 | 18.49 | 18.56 | 28.04 | 18.29 |
+| C->L1 energy fall (fJ) | 25.24 | 20.2 | 20.21 | 31.24 | 20.07 |
+| D->L1 delay rise (ps) | 284.6 | 438.1 | 438.1 | 196.6 | 431.2 |
+| D->L1 delay fall (ps) | 313.5 | 486.5 | 483.7 | 209.4 | 488.9 |
+| D->L1 slew rise (ps) | 189.1 | 289.9 | 290.6 | 122.8 | 271.5 |
+| D->L1 slew fall (ps) | 155.3 | 251.5 | 256.1 | 105.9 | 232.7 |
+| D->L1 energy rise (fJ) | 19.82 | 15.89 | 15.97 | 24.82 | 16.26 |
+| D->L1 energy fall (fJ) | 22.55 | 18.02 | 18.09 | 28.3 | 18.32 |
+| A->L1 delay rise (ps) | 280.3 | 428.5 | 429.4 | 196.1 | 419.3 |
+| A->L1 delay fall (ps) | 353.8 | 546.1 | 544.1 | 238.1 | 547.2 |
+| A->L1 slew rise (ps) | 190.6 | 292.7 | 292.9 | 124 | 273.1 |
 | A->L1 slew fall (ps) | 158.7 | 257 | 261.9 | 108.3 | 236.9 |
-| A->L1 energy rise (fJ) | 24.34 | 19.78 | 19.92 | 29.94 | 19.4 |
-| A->L1 energy fall (fJ) | 25.19 | 20.22 | 20.31 | 31.09 | 19.91 |
-| I->L1 delay rise (ps) | 298 | 460.5 | 461.4 | 206.2 | 449.9 |
-| I->L1 delay fall (ps) | 333.2 | 516.4 | 513.2 | 221.9 | 517.4 |
-| I->L1 slew rise (ps) | 190.3 | 294.4 | 293.3 | 124.5 | 273.3 |
-| I->L1 slew fall (ps) | 159 | 257.4 | 262.1 | 108.4 | 237.4 |
-| I->L1 energy rise (fJ) | 22.23 | 17.98 | 18.12 | 27.3 | 17.52 |
-| I->L1 energy fall (fJ) | 22.63 | 18.09 | 18.19 | 27.98 | 17.71 |
-| B->L2 delay rise (ps) | 234.9 | 354.1 | 353.5 | 164.8 | 348.2 |
-| B->L2 delay fall (ps) | 294.7 | 450.8 | 449.8 | 200.7 | 453.4 |
-| B->L2 slew rise (ps) | 174.5 | 269.7 | 268.5 | 113 | 252.1 |
-| B->L2 slew fall (ps) | 139.8 | 227.8 | 232.1 | 95.3 | 211.5 |
-| B->L2 energy rise (fJ) | 17.51 | 14.38 | 14.48 | 21.49 | 14.05 |
-| B->L2 energy fall (fJ) | 19.68 | 15.8 | 15.85 | 24.33 | 15.74 |
+| A->L1 energy rise (fJ) | 24.38 | 19.8 | 19.94 | 29.97 | 19.42 |
+| A->L1 energy fall (fJ) | 25.21 | 20.24 | 20.32 | 31.13 | 19.94 |
+| I->L1 delay rise (ps) | 298 | 460.6 | 461.5 | 206.2 | 449.9 |
+| I->L1 delay fall (ps) | 333.3 | 516.5 | 513.2 | 221.9 | 517.5 |
+| I->L1 slew rise (ps) | 190.3 | 294.5 | 293.4 | 124.5 | 273.3 |
+| I->L1 slew fall (ps) | 159 | 257.4 | 262.1 | 108.4 | 237.5 |
+| I->L1 energy rise (fJ) | 22.24 | 17.99 | 18.13 | 27.31 | 17.53 |
+| I->L1 energy fall (fJ) | 22.63 | 18.1 | 18.2 | 27.99 | 17.71 |
+| B->L2 delay rise (ps) | 235 | 354.2 | 353.7 | 164.8 | 348.4 |
+| B->L2 delay fall (ps) | 294.8 | 450.9 | 449.9 | 200.8 | 453.6 |
+| B->L2 slew rise (ps) | 174.4 | 269.7 | 268.5 | 113 | 252.6 |
+| B->L2 slew fall (ps) | 139.8 | 227.9 | 232.1 | 95.34 | 211.5 |
+| B->L2 energy rise (fJ) | 17.52 | 14.4 | 14.49 | 21.51 | 14.07 |
+| B->L2 energy fall (fJ) | 19.69 | 15.82 | 15.86 | 24.35 | 15.75 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / C (ps) | 114.8 | 179.2 | 181.2 | 82.56 | 179.2 |
+| setup_falling D rise / C (ps) | 114.8 | 179.2 | 181.2 | 82.56 | 181.2 |
 | setup_falling D fall / C (ps) | 110.8 | 173.2 | 171.2 | 74.51 | 197.3 |
-| hold_falling D rise / C (ps) | -112.8 | -177.2 | -179.2 | -80.55 | -177.2 |
+| hold_falling D rise / C (ps) | -112.8 | -177.2 | -179.2 | -80.55 | -179.2 |
 | hold_falling D fall / C (ps) | -108.7 | -171.2 | -169.1 | -72.49 | -195.3 |
 | min pulse C high (ps) | 95.2 | 150.7 | 152.7 | 67.44 | 146.8 |
 | setup_falling I rise / A (ps) | 118.8 | 189.3 | 191.3 | 84.57 | 185.3 |

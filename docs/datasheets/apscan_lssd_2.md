@@ -18,11 +18,11 @@ Schematic and symbol: [xschem/apscan_lssd_2.sch](../../xschem/apscan_lssd_2.sch)
 |---|---|---|---|
 | L1 | output |  | state_function IQ1 |
 | L2 | output |  | state_function IQ2 |
-| D | input | 4.41 |  |
-| C | input | 6.29 | clock |
-| I | input | 3.61 |  |
-| A | input | 6.35 | clock |
-| B | input | 6.08 | clock |
+| D | input | 4.43 |  |
+| C | input | 6.31 | clock |
+| I | input | 3.62 |  |
+| A | input | 6.37 | clock |
+| B | input | 6.09 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,35 +53,35 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| C->L1 delay rise (ps) | 226.6 | 345.3 | 345.5 | 162 | 344.7 |
-| C->L1 delay fall (ps) | 312.9 | 477.7 | 473.2 | 209.8 | 490.2 |
-| C->L1 slew rise (ps) | 113.7 | 176 | 177.1 | 76.22 | 162.3 |
-| C->L1 slew fall (ps) | 109.1 | 173.9 | 176.5 | 73.48 | 161.9 |
-| C->L1 energy rise (fJ) | 27.1 | 21.85 | 22.05 | 33.75 | 21.68 |
-| C->L1 energy fall (fJ) | 30.06 | 23.94 | 24.01 | 37.39 | 23.8 |
-| D->L1 delay rise (ps) | 246.5 | 379.5 | 380.1 | 173.4 | 378.7 |
-| D->L1 delay fall (ps) | 292.2 | 448 | 442.9 | 194.6 | 460.4 |
-| D->L1 slew rise (ps) | 113.9 | 176.1 | 177.1 | 76.21 | 162.3 |
-| D->L1 slew fall (ps) | 109.1 | 174.1 | 176.5 | 73.6 | 161.9 |
-| D->L1 energy rise (fJ) | 24.54 | 19.57 | 19.74 | 30.96 | 19.92 |
-| D->L1 energy fall (fJ) | 27.8 | 22.15 | 22.26 | 34.87 | 22.4 |
-| A->L1 delay rise (ps) | 242.4 | 370.5 | 371.4 | 172.8 | 368.2 |
-| A->L1 delay fall (ps) | 330 | 503.9 | 499.5 | 221.4 | 515.9 |
-| A->L1 slew rise (ps) | 116.2 | 180.1 | 181.5 | 77.86 | 166.1 |
-| A->L1 slew fall (ps) | 112.9 | 180.6 | 182.7 | 76.17 | 167.1 |
-| A->L1 energy rise (fJ) | 29.11 | 23.5 | 23.66 | 36.01 | 23.08 |
-| A->L1 energy fall (fJ) | 29.95 | 23.97 | 24.1 | 37.32 | 23.63 |
-| I->L1 delay rise (ps) | 260.6 | 403.2 | 404.6 | 183.2 | 399.1 |
-| I->L1 delay fall (ps) | 311.8 | 478 | 472.3 | 207 | 489.4 |
-| I->L1 slew rise (ps) | 116.2 | 180.9 | 182 | 78.56 | 166.2 |
-| I->L1 slew fall (ps) | 114.1 | 182.3 | 184.7 | 76.46 | 169.1 |
-| I->L1 energy rise (fJ) | 27.29 | 21.98 | 22.11 | 33.78 | 21.52 |
-| I->L1 energy fall (fJ) | 27.71 | 22.12 | 22.26 | 34.5 | 21.69 |
+| C->L1 delay rise (ps) | 226.7 | 345.4 | 345.7 | 162 | 344.9 |
+| C->L1 delay fall (ps) | 312.9 | 477.8 | 473.3 | 209.9 | 490.3 |
+| C->L1 slew rise (ps) | 113.7 | 176.1 | 177.2 | 76.24 | 162.2 |
+| C->L1 slew fall (ps) | 109.1 | 174 | 176.5 | 73.51 | 161.9 |
+| C->L1 energy rise (fJ) | 27.13 | 21.87 | 22.07 | 33.78 | 21.73 |
+| C->L1 energy fall (fJ) | 30.08 | 23.95 | 24.02 | 37.41 | 23.81 |
+| D->L1 delay rise (ps) | 246.6 | 379.6 | 380.2 | 173.5 | 378.8 |
+| D->L1 delay fall (ps) | 292.2 | 448.1 | 443 | 194.6 | 460.5 |
+| D->L1 slew rise (ps) | 113.9 | 176.2 | 177.1 | 76.23 | 162.4 |
+| D->L1 slew fall (ps) | 109.2 | 174.1 | 176.6 | 73.62 | 161.9 |
+| D->L1 energy rise (fJ) | 24.55 | 19.59 | 19.75 | 30.98 | 19.98 |
+| D->L1 energy fall (fJ) | 27.82 | 22.17 | 22.28 | 34.9 | 22.46 |
+| A->L1 delay rise (ps) | 242.4 | 370.6 | 371.6 | 172.8 | 368.4 |
+| A->L1 delay fall (ps) | 330.1 | 504.2 | 499.8 | 221.5 | 516.2 |
+| A->L1 slew rise (ps) | 116.3 | 180.1 | 181.6 | 77.91 | 166.1 |
+| A->L1 slew fall (ps) | 113.3 | 180.3 | 182.8 | 76.18 | 167.1 |
+| A->L1 energy rise (fJ) | 29.13 | 23.52 | 23.68 | 36.04 | 23.1 |
+| A->L1 energy fall (fJ) | 29.99 | 23.99 | 24.13 | 37.35 | 23.66 |
+| I->L1 delay rise (ps) | 260.7 | 403.3 | 404.7 | 183.3 | 399.2 |
+| I->L1 delay fall (ps) | 311.9 | 478.1 | 472.4 | 207.1 | 489.5 |
+| I->L1 slew rise (ps) | 116.2 | 181 | 182.3 | 78.58 | 166.2 |
+| I->L1 slew fall (ps) | 114.1 | 182.4 | 184.7 | 76.48 | 169.1 |
+| I->L1 energy rise (fJ) | 27.31 | 21.99 | 22.13 | 33.8 | 21.57 |
+| I->L1 energy fall (fJ) | 27.74 | 22.14 | 22.27 | 34.52 | 21.7 |
 | B->L2 delay rise (ps) | 199.7 | 299.6 | 299.6 | 144.1 | 299.7 |
-| B->L2 delay fall (ps) | 284.9 | 430.6 | 427.1 | 193.5 | 441.2 |
-| B->L2 slew rise (ps) | 103.8 | 161.4 | 161.6 | 69.29 | 150.7 |
-| B->L2 slew fall (ps) | 99.2 | 158.3 | 160.4 | 66.68 | 148.8 |
-| B->L2 energy rise (fJ) | 22.47 | 18.23 | 18.33 | 27.81 | 18.05 |
+| B->L2 delay fall (ps) | 285 | 430.7 | 427.1 | 193.5 | 441.3 |
+| B->L2 slew rise (ps) | 103.8 | 161.5 | 161.7 | 69.29 | 150.9 |
+| B->L2 slew fall (ps) | 99.2 | 158.3 | 160.4 | 66.67 | 148.8 |
+| B->L2 energy rise (fJ) | 22.48 | 18.24 | 18.34 | 27.82 | 18.06 |
 | B->L2 energy fall (fJ) | 25.46 | 20.38 | 20.49 | 31.59 | 20.22 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
