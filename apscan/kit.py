@@ -117,6 +117,8 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
     # the cells' outline on the purpose the kit's own cells use (189/4): the kit's density
     # deck takes prBoundary.drawing (189/0) as the chip's area, which a cell must not claim
     "prBoundary.boundary": (189, 4),
@@ -148,6 +150,20 @@ ORFS_PLATFORM = FLOW_HOME / "platforms" / PDK
 # platform's make_tracks.tcl runs vertical Metal2 tracks every 0.42 um from the die's edge
 VIA2_M2_LANDING = (0.29, 0.21)  # along, across a horizontal Metal2 wire
 PLATFORM_M2_X_PITCH = 0.42
+# the platform's pdn.tcl runs Metal1 followpins 0.44 wide on every rail and TopMetal1 stripes
+# 2.2 wide across them; pdngen drops a Via1..TopVia1 stack at every crossing, centred on the
+# rail, with pads on Metal2..Metal5 (its via arrays for a 0.44 x 2.2 crossing; on Metal5 a
+# 1.93 x 0.62 rectangle: the TopVia1 landing and the fill pdngen adds): layer -> (length
+# along the rail, height across it). A slice keeps its own Metal2..Metal5 clear of
+# them wherever a stripe crosses (apscan.template.M2_CLOSED, M3_CLOSED); tests/test_via_stack.py
+# reads them back from a pdngen run of the platform.
+PDN_STACK_PADS = {"Metal2": (1.84, 0.29), "Metal3": (1.93, 0.20), "Metal4": (1.84, 0.29),
+                  "Metal5": (1.93, 0.62)}
+# The kit's standard cells put their NWell edge 1.75 um above the VSS rail (NMOS Activ at most
+# NW.d below it, PMOS Activ at least NW.c above), overhanging the cell's left and right edges
+# by NW.e: the band every neighbour of a kit cell meets at the seam (tests/test_template.py
+# reads it off every cell of the kit's GDS).
+KIT_NWELL_Y = 1.75
 
 # Devices and supply
 NMOS = "sg13_lv_nmos"

@@ -12,7 +12,7 @@ routing *tracks* are horizontal lines y = t * TRACK, t = 0 .. N_TRACKS.
 """
 from __future__ import annotations
 
-from .kit import PLATFORM_M2_X_PITCH, VIA2_M2_LANDING, rule
+from .kit import KIT_NWELL_Y, PDN_STACK_PADS, PLATFORM_M2_X_PITCH, VIA2_M2_LANDING, rule
 
 GRID = 0.005  # manufacturing grid
 
@@ -35,25 +35,28 @@ RAIL_TRACKS = {"VSS": (0, N_TRACKS), "VDD": (N_TRACKS // 2,)}
 
 # --- taps under the rails ----------------------------------------------------
 # Full-width Activ strips under each rail (they merge with a neighbour's),
-# contacts on the half-site grid x = 0.24 + 0.48 k, like the kit's cells.
+# contacts on the half-site grid x = 0.24 + 0.48 k, like the kit's cells. The
+# ntap strip under VDD opens where a poly bridge crosses it (BRIDGE_GAP).
 TAP_HALF = snap(rule("Cnt.a") / 2 + rule("Cnt.c"))  # 0.15: Activ half height
 PTAP_PSD_HALF = snap(TAP_HALF + rule("pSD.c1"))  # 0.18: pSD around the ptap
 TAP_CONT_X0 = SITE_W / 2
-NW_TAP_EXT = rule("NW.e")  # NWell past the ntap strip ends (0.24)
+NW_TAP_EXT = rule("NW.e")  # NWell past the ntap strip ends (0.24), as the kit's cells
 
 # --- device rows (lower half; the upper half is mirrored) -----------------------
 PAD_TRACK = 4  # gate contacts (poly pads) sit on this track in the gap
 Y_PAD = snap(PAD_TRACK * TRACK)  # 1.68
 Y_N_BOT = snap(PTAP_PSD_HALF + rule("pSD.j"))  # 0.48: NMOS Activ bottom
-Y_NWELL = Y_PAD  # NWell edge runs through the pad track
-Y_N_TOP = snap(Y_NWELL - rule("NW.d"))  # 1.37: highest NMOS Activ edge
-Y_P_BOT = snap(Y_NWELL + rule("NW.c"))  # 1.99: lowest PMOS Activ edge
+# The NWell edge is the kit's cells' (1.75 above VSS), so that at a seam with any kit
+# cell both wells are one band and the kit's NMOS keep NW.d to ours
+Y_NWELL = KIT_NWELL_Y
+Y_N_TOP = snap(Y_NWELL - rule("NW.d"))  # 1.44: highest NMOS Activ edge
+Y_P_BOT = snap(Y_NWELL + rule("NW.c"))  # 2.06: lowest PMOS Activ edge
 Y_NTAP_BOT = snap(ROW_H - TAP_HALF)  # 3.63
 Y_PSD_TOP = snap(Y_NTAP_BOT - rule("pSD.d1"))  # 3.60
 Y_P_TOP = snap(Y_PSD_TOP - rule("pSD.i"))  # 3.30: highest PMOS Activ edge
-Y_PSD_BOT = snap(Y_P_BOT - rule("pSD.i"))  # 1.69
-WN_MAX = snap(Y_N_TOP - Y_N_BOT)  # 0.89
-WP_MAX = snap(Y_P_TOP - Y_P_BOT)  # 1.31
+Y_PSD_BOT = snap(Y_P_BOT - rule("pSD.i"))  # 1.76
+WN_MAX = snap(Y_N_TOP - Y_N_BOT)  # 0.96
+WP_MAX = snap(Y_P_TOP - Y_P_BOT)  # 1.24
 
 # --- device columns ------------------------------------------------------------
 COL_PITCH = SITE_W  # gate-to-contact pitch: leaves room for a Metal1 strap
@@ -87,15 +90,20 @@ def mirror_y(y: float) -> float:
 
 
 # --- routing grid: Metal1 vertical, Metal2 horizontal, Metal3 vertical ------------
-WIRE = {"Metal1": 0.21, "Metal2": 0.20, "Metal3": 0.21}  # wire widths on the grid (M3 0.21: a two-node jumper meets Mn.d)
+WIRE = {"Metal1": 0.21, "Metal2": 0.20, "Metal3": 0.21, "Metal4": 0.20}  # wire widths on the grid (M3 0.21: a two-node jumper meets Mn.d)
 VIA = rule("V1.a")  # 0.19, Via1 and Via2 alike
 # endcap enclosure of a via (M1.c1/V1.c1; M2.c1 and M3.c1 are 0.05 too, kept as Vn.c1 in the json)
-VIA_ENDCAP = {"Metal1": rule("V1.c1"), "Metal2": rule("Vn.c1"), "Metal3": rule("Vn.c1")}
-SPACE = {"Metal1": rule("M1.b"), "Metal2": rule("Mn.b"), "Metal3": rule("Mn.b")}
-MIN_AREA = {"Metal1": rule("M1.d"), "Metal2": rule("Mn.d"), "Metal3": rule("Mn.d")}
-# Tracks where no signal Metal2 may run: the rails, where a block's power grid
-# drops its via stacks, and the slice edges.
-M2_FORBIDDEN = frozenset({0, N_TRACKS // 2, N_TRACKS})
+VIA_ENDCAP = {"Metal1": rule("V1.c1"), "Metal2": rule("Vn.c1"), "Metal3": rule("Vn.c1"), "Metal4": rule("Vn.c1")}
+SPACE = {"Metal1": rule("M1.b"), "Metal2": rule("Mn.b"), "Metal3": rule("Mn.b"), "Metal4": rule("Mn.b")}
+MIN_AREA = {"Metal1": rule("M1.d"), "Metal2": rule("Mn.d"), "Metal3": rule("Mn.d"), "Metal4": rule("Mn.d")}
+
+# --- poly bridges across the centre rail -----------------------------------------------
+# No metal of a slice crosses the VDD rail (its via stack may sit anywhere on it): a net
+# of both halves crosses on GatPoly, a vertical line on a device column from the lower
+# half's pad track to the upper half's (Y_PAD to mirror_y(Y_PAD)), through the PMOS rows
+# where the column has no diffusion (or the net's own gate) and through a gap in the
+# ntap strip: Gat.d to its Activ on both sides, and no tap contact closer than that.
+BRIDGE_GAP = snap(GATE_L / 2 + rule("Gat.d"))  # 0.135: ntap Activ ends this far from the line
 
 # --- pins and the row site (the LEF: apscan/flow/lef.py) --------------------------------
 # A Metal2 signal pin is as tall as the kit's Via2 landing (0.21: a Via2 from a router's
@@ -106,11 +114,37 @@ PIN_W = VIA2_M2_LANDING[1]
 PIN_MIN_LEN = snap(PLATFORM_M2_X_PITCH + VIA2_M2_LANDING[0])  # 0.71
 SITE = "ApscanSite"  # one kit site wide, one slice (two kit rows) high: LEF SITE, ORFS ADDITIONAL_SITES
 
+# --- the power grid's via stacks on the rails -----------------------------------------
+# A block's power grid drops a via stack on every rail wherever a stripe crosses it,
+# and a stripe may cross a slice anywhere: no Metal2 or Metal3 of a slice comes within
+# Mn.b of the stack's pads (kit.PDN_STACK_PADS) at any x. On each track, by how far a
+# shape there reaches across it: a Metal2 wire or pin (PIN_W / 2), a Metal3 wire along
+# the track (its half width), a Metal3 node where a wire ends or turns (NODE_HALF: via
+# and endcap). Metal2 stays off the rails and the tracks beside them (0, 1, 8, 9, 10,
+# 17, 18); Metal3 runs along the tracks beside the rails but never ends or turns there.
+# No slice draws Metal4 or Metal5.
+NODE_HALF = 0.145
+
+
+def rail_clear(layer: str, t: int, reach: float) -> bool:
+    """A shape of `layer` reaching `reach` either side of track t keeps Mn.b to the via
+    stack's pad on every rail."""
+    keep = PDN_STACK_PADS[layer][1] / 2 + rule("Mn.b")
+    return all(abs(t * TRACK - r) - reach >= keep - 1e-9 for ys in RAILS.values() for r in ys)
+
+
+TRACKS = range(N_TRACKS + 1)
+M2_CLOSED = frozenset(t for t in TRACKS if not rail_clear("Metal2", t, PIN_W / 2))
+M3_CLOSED = frozenset(t for t in TRACKS if not rail_clear("Metal3", t, WIRE["Metal3"] / 2))
+M3_RUN_ONLY = frozenset(t for t in TRACKS if not rail_clear("Metal3", t, NODE_HALF)) - M3_CLOSED
+
 # --- scan path and scan control ------------------------------------------------
 SCAN_TRACK = 2  # SI enters at x=0 and SO leaves at x=width on this Metal2 track
 SC_LANE_PITCH = 2 * SITE_W  # 0.96: every other Metal4 track, one free between
 SC_LANES = {"SC[2]": 0, "SC[1]": 2, "SC[0]": 4}  # device columns of the Metal3 lanes
-SC_LANE_TRACKS = (N_TRACKS // 2 + 1, N_TRACKS - 1)  # upper half, short of the edge
+# upper half, clear of the via stacks on the centre and top rails (tracks 11 to 16)
+_LANE_OPEN = [t for t in range(N_TRACKS // 2, N_TRACKS) if t not in M3_CLOSED | M3_RUN_ONLY]
+SC_LANE_TRACKS = (min(_LANE_OPEN), max(_LANE_OPEN))
 
 # --- generator input checks ---------------------------------------------------------
 DRIVES = (1, 2)

@@ -67,7 +67,7 @@ def test_abutment_catches_inset_psd(build, tmp_path):
 
 def test_function_catches_a_strong_keeper(tmp_path, monkeypatch):
     """A keeper as strong as the stacks: the C-element no longer switches."""
-    strong = dict(celem.SIZES[1], kn=0.89, kp=1.31)
+    strong = dict(celem.SIZES[1], kn=T.WN_MAX, kp=T.WP_MAX)
     monkeypatch.setitem(celem.SIZES, 1, strong)
     gds, cdl = mutant(tmp_path, celem.celem_spec(1))
     net = pex.run(gds, cdl, NAME, tmp_path / f"{NAME}.pex.spice")

@@ -193,8 +193,9 @@ def test_rails_on_followpins(fresh_lef, work):
     r0 = {y for site, y, o, *_ in r.rows if site == "CoreSite" and o == "R0"}
     ours = [y for site, y, o, *_ in r.rows if site == T.SITE]
     assert ours and set(ours) <= r0
-    # and none under the power stripes' via stacks: each of our rows is cut around them
-    assert len(ours) > len(set(ours)), "no slice row was split around a power stripe"
+    # whole: slices may sit under the power stripes (their metal keeps clear of the via
+    # stacks, tests/test_via_stack.py), so no row is cut around one
+    assert len(ours) == len(set(ours)), "a slice row was split"
 
 
 def test_rails_on_followpins_flags_a_slice_on_a_vdd_row(fresh_lef, work):

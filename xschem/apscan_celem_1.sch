@@ -8,7 +8,7 @@ T {apscan_celem_1: Martin C-element, Z+ = AB + Z(A+B)
 x is the inverted state; Z = not x.
 Output inverter MN3/MP3 = kit inv_1 sizes (N 0.74u / P 1.12u).
 Keeper MN4/MP4 (Z -> x) at the Act.a minimum W = 0.15u: it only has to beat leakage.
-Set/reset stacks N 0.74u / P 1.31u: a series pair acts as half width,
+Set/reset stacks N 0.74u / P 1.24u: a series pair acts as half width,
 about twice the keeper's strength (the paper's doubled SET_RESET module against the LOOP).
 All devices L = 0.13u.} -120 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -60 0 0 {name=p1 lab=A}
@@ -16,12 +16,12 @@ C {ipin.sym} -200 -20 0 0 {name=p2 lab=B}
 C {opin.sym} 1000 0 0 0 {name=p3 lab=Z}
 C {iopin.sym} -200 20 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -200 60 0 1 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=p1}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP2 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP2 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 1 {name=l5 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 sig_type=std_logic lab=B}
 C {lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=p1}

@@ -10,7 +10,7 @@ Path k (k = 0, 1): ckn = not CLKk, ckd = not ckn. Master: clocked NOR mk (MNMk*,
 loop inverter mk -> mbk, feedback mbk -> mk (MNFMk*, MPFMk*) on while CLKk = 0. Slave: clocked inverter mbk -> enk (MNSk*, MPSk*)
 open while CLKk = 0 (N on ckn, P on ckd), loop inverter enk -> ebk, feedback ebk -> enk (MNFSk*, MPFSk*) on while CLKk = 1.
 An enable changes only after its clock has fallen, so the AOI22 y = not (CLK0 en0 + CLK1 en1) (MNA*, MPA*) never cuts a pulse; CLKO = not y.
-Sizes (L = 0.13u): clock inverters and slave write N 0.52u / P 0.78u; clocked NOR N 0.52u / P 1.31u (three in series);
+Sizes (L = 0.13u): clock inverters and slave write N 0.52u / P 0.78u; clocked NOR N 0.52u / P 1.24u (three in series);
 loop and feedback N 0.42u / P 0.64u; AOI22 N 0.74u / P 1.12u (two in series); output N 0.74u / P 1.12u (kit inv_1) x 2.} -400 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=CLK0}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=CLK1}
@@ -53,17 +53,17 @@ C {lab_pin.sym} 1520 -630 0 1 {name=l25 sig_type=std_logic lab=m0_n}
 C {lab_pin.sym} 1480 -600 0 0 {name=l26 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1520 -570 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -600 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MPM0C l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MPM0C l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -630 0 1 {name=l29 sig_type=std_logic lab=m0_p1}
 C {lab_pin.sym} 1730 -600 0 0 {name=l30 sig_type=std_logic lab=ckn0}
 C {lab_pin.sym} 1770 -570 0 1 {name=l31 sig_type=std_logic lab=m0}
 C {lab_pin.sym} 1770 -600 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPM0B l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPM0B l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l33 sig_type=std_logic lab=m0_p2}
 C {lab_pin.sym} -20 -300 0 0 {name=l34 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 20 -270 0 1 {name=l35 sig_type=std_logic lab=m0_p1}
 C {lab_pin.sym} 20 -300 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MPM0A l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MPM0A l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -330 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 230 -300 0 0 {name=l38 sig_type=std_logic lab=S}
 C {lab_pin.sym} 270 -270 0 1 {name=l39 sig_type=std_logic lab=m0_p2}
@@ -183,17 +183,17 @@ C {lab_pin.sym} 20 570 0 1 {name=l129 sig_type=std_logic lab=m1_n}
 C {lab_pin.sym} -20 600 0 0 {name=l130 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 20 630 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MPM1C l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MPM1C l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 570 0 1 {name=l133 sig_type=std_logic lab=m1_p1}
 C {lab_pin.sym} 230 600 0 0 {name=l134 sig_type=std_logic lab=ckn1}
 C {lab_pin.sym} 270 630 0 1 {name=l135 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 270 600 0 1 {name=l136 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MPM1B l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MPM1B l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l137 sig_type=std_logic lab=m1_p2}
 C {lab_pin.sym} 480 600 0 0 {name=l138 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 520 630 0 1 {name=l139 sig_type=std_logic lab=m1_p1}
 C {lab_pin.sym} 520 600 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 600 0 0 {name=MPM1A l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 600 0 0 {name=MPM1A l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 570 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 730 600 0 0 {name=l142 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 770 630 0 1 {name=l143 sig_type=std_logic lab=m1_p2}

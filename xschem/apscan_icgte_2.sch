@@ -9,7 +9,7 @@ ckn = not CLK, ckd = not ckn. Enable latch: clocked NOR enb = not (E | TE) (MNL*
 (NMOS clock device on ckn, PMOS on ckd: opens after CLK has fallen, closes as CLK rises);
 loop inverter enb -> en (MNEN/MPEN), feedback en -> enb (MNF*, MPF*) on while CLK = 1.
 Gate: gb = NAND(CLK, en) (MNG*, MPG*), GCLK = not gb.
-Sizes (L = 0.13u): clock inverters, loop inverter N 0.52u / P 0.78u; clocked NOR N 0.52u / P 1.31u (three in series);
+Sizes (L = 0.13u): clock inverters, loop inverter N 0.52u / P 0.78u; clocked NOR N 0.52u / P 1.24u (three in series);
 feedback N 0.42u / P 0.64u; NAND N 0.74u series / P 0.78u parallel; output N 0.74u / P 1.12u (kit inv_1) x 2.} -400 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=E}
@@ -52,17 +52,17 @@ C {lab_pin.sym} 1520 -630 0 1 {name=l25 sig_type=std_logic lab=l_n}
 C {lab_pin.sym} 1480 -600 0 0 {name=l26 sig_type=std_logic lab=TE}
 C {lab_pin.sym} 1520 -570 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -600 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MPLC l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MPLC l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -630 0 1 {name=l29 sig_type=std_logic lab=l_p1}
 C {lab_pin.sym} 1730 -600 0 0 {name=l30 sig_type=std_logic lab=ckd}
 C {lab_pin.sym} 1770 -570 0 1 {name=l31 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1770 -600 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPLB l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPLB l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l33 sig_type=std_logic lab=l_p2}
 C {lab_pin.sym} -20 -300 0 0 {name=l34 sig_type=std_logic lab=TE}
 C {lab_pin.sym} 20 -270 0 1 {name=l35 sig_type=std_logic lab=l_p1}
 C {lab_pin.sym} 20 -300 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MPLA l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MPLA l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -330 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 230 -300 0 0 {name=l38 sig_type=std_logic lab=E}
 C {lab_pin.sym} 270 -270 0 1 {name=l39 sig_type=std_logic lab=l_p2}

@@ -21,8 +21,8 @@ CTRL builds an = not a, bn = not b as static CMOS with shared devices (30 = SC_I
 Sizes (L = 0.13u everywhere):
   SC_INV N 0.52u / P 0.78u: moderate; each drives 4-6 gates and SC is quasi-static.
   CTRL NMOS 0.74u = kit inv_1 NMOS, for up to 3 in series.
-  CTRL PMOS 1.31u = the row's maximum, the pull-up has up to 4 in series.
-  C-element as apscan_celem_1: stacks N 0.74u / P 1.31u, output inverter N 0.74u / P 1.12u, keeper 0.15u.} -200 -1400 0 0 0.3 0.3 {}
+  CTRL PMOS 1.24u = the row's maximum, the pull-up has up to 4 in series.
+  C-element as apscan_celem_1: stacks N 0.74u / P 1.24u, output inverter N 0.74u / P 1.12u, keeper 0.15u.} -200 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=A}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=SI}
@@ -122,62 +122,62 @@ C {lab_pin.sym} 2770 370 0 1 {name=l69 sig_type=std_logic lab=k4}
 C {lab_pin.sym} 2730 400 0 0 {name=l70 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2770 430 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2770 400 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPQ1 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPQ1 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l73 sig_type=std_logic lab=q1}
 C {lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=SI}
 C {lab_pin.sym} 20 570 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MPQ l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MPQ l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 630 0 1 {name=l77 sig_type=std_logic lab=q}
 C {lab_pin.sym} 230 600 0 0 {name=l78 sig_type=std_logic lab=SC[2]}
 C {lab_pin.sym} 270 570 0 1 {name=l79 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 270 600 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MPQA l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MPQA l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 630 0 1 {name=l81 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 480 600 0 0 {name=l82 sig_type=std_logic lab=sc0_n}
 C {lab_pin.sym} 520 570 0 1 {name=l83 sig_type=std_logic lab=q}
 C {lab_pin.sym} 520 600 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 600 0 0 {name=MPQB l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 600 0 0 {name=MPQB l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 630 0 1 {name=l85 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 730 600 0 0 {name=l86 sig_type=std_logic lab=sc1_n}
 C {lab_pin.sym} 770 570 0 1 {name=l87 sig_type=std_logic lab=q}
 C {lab_pin.sym} 770 600 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MPSA l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MPSA l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 1 {name=l89 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 980 600 0 0 {name=l90 sig_type=std_logic lab=SC[1]}
 C {lab_pin.sym} 1020 570 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 600 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 600 0 0 {name=MPSB l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 600 0 0 {name=MPSB l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 630 0 1 {name=l93 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 1230 600 0 0 {name=l94 sig_type=std_logic lab=SC[0]}
 C {lab_pin.sym} 1270 570 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1270 600 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MPA2 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MPA2 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 1 {name=l97 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1480 600 0 0 {name=l98 sig_type=std_logic lab=sc2_n}
 C {lab_pin.sym} 1520 570 0 1 {name=l99 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 1520 600 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 600 0 0 {name=MPA3 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 600 0 0 {name=MPA3 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 630 0 1 {name=l101 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1730 600 0 0 {name=l102 sig_type=std_logic lab=sc0_n}
 C {lab_pin.sym} 1770 570 0 1 {name=l103 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 1770 600 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MPA4 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MPA4 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 1 {name=l105 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1980 600 0 0 {name=l106 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2020 570 0 1 {name=l107 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 2020 600 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 600 0 0 {name=MPB2 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 600 0 0 {name=MPB2 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 630 0 1 {name=l109 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2230 600 0 0 {name=l110 sig_type=std_logic lab=sc2_n}
 C {lab_pin.sym} 2270 570 0 1 {name=l111 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 2270 600 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 600 0 0 {name=MPB3 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 600 0 0 {name=MPB3 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 630 0 1 {name=l113 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2480 600 0 0 {name=l114 sig_type=std_logic lab=sc1_n}
 C {lab_pin.sym} 2520 570 0 1 {name=l115 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 2520 600 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 600 0 0 {name=MPB4 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 600 0 0 {name=MPB4 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2770 630 0 1 {name=l117 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2730 600 0 0 {name=l118 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2770 570 0 1 {name=l119 sig_type=std_logic lab=mb}
@@ -202,12 +202,12 @@ C {lab_pin.sym} 770 770 0 1 {name=l133 sig_type=std_logic lab=br}
 C {lab_pin.sym} 730 800 0 0 {name=l134 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 770 830 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 800 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MPC1 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MPC1 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 1 {name=l137 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 980 800 0 0 {name=l138 sig_type=std_logic lab=ar}
 C {lab_pin.sym} 1020 770 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 800 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 800 0 0 {name=MPC2 l=0.13u w=1.31u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 800 0 0 {name=MPC2 l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 830 0 1 {name=l141 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1230 800 0 0 {name=l142 sig_type=std_logic lab=br}
 C {lab_pin.sym} 1270 770 0 1 {name=l143 sig_type=std_logic lab=p1}

@@ -4,11 +4,11 @@ Lower half: the SET_RESET stacks, series PMOS A-B from VDD and series NMOS
 A-B from VSS, both driving the internal node x (x = not C).
 Upper half: the output inverter x -> Z and the keeper inverter Z -> x.
 
-Sizing for SG13G2 at 1.2 V, L = 0.13 um (Wn max 0.89, Wp max 1.31 in the row):
+Sizing for SG13G2 at 1.2 V, L = 0.13 um (Wn max 0.96, Wp max 1.24 in the row):
 - output inverter N 0.74 / P 1.12: the kit's inv_1 sizes, so Z drives like a
   kit _1 output;
 - keeper N 0.15 / P 0.15 (Act.a minimum): it only has to beat leakage;
-- set/reset stacks N 0.74 / P 1.31: a series pair acts as one device of half
+- set/reset stacks N 0.74 / P 1.24: a series pair acts as one device of half
   width, so the NMOS stack is 0.37/0.13 against a 0.15 PMOS keeper (>5x with
   the mobility ratio) and the PMOS stack is 0.655/0.13 PMOS against a 0.15
   NMOS keeper, about twice its strength - the paper's "two in parallel"
@@ -21,7 +21,7 @@ from ..flow.bench import Arc
 from ..layout.slice import SliceSpec
 from .base import Cell, Function, LibSpec, PulseWidth, TimingArc
 
-SIZES = {1: dict(wn=0.74, wp=1.12, sn=0.74, sp=1.31, kn=0.15, kp=0.15)}
+SIZES = {1: dict(wn=0.74, wp=1.12, sn=0.74, sp=1.24, kn=0.15, kp=0.15)}
 
 
 def celem_spec(drive: int = 1) -> SliceSpec:
@@ -29,13 +29,15 @@ def celem_spec(drive: int = 1) -> SliceSpec:
     if drive not in SIZES:
         raise T.TemplateError(f"apscan_celem has no drive {drive}; it has {sorted(SIZES)}")
     s = SIZES[drive]
+    # x crosses the centre rail on the output inverter's gate line (column 4), which
+    # runs down through the lower half's empty column to a pad there
     rows = {
-        (0, "n"): ["c:VSS", f"g:A:{s['sn']}", f"g:B:{s['sn']}", "c:x", "."],
-        (0, "p"): ["c:VDD", f"g:A:{s['sp']}", f"g:B:{s['sp']}", "c:x", "."],
-        (1, "n"): ["c:Z", f"g:x:{s['wn']}", "c:VSS", f"g:Z:{s['kn']}", "c:x"],
-        (1, "p"): ["c:Z", f"g:x:{s['wp']}", "c:VDD", f"g:Z:{s['kp']}", "c:x"],
+        (0, "n"): ["c:VSS", f"g:A:{s['sn']}", f"g:B:{s['sn']}", "c:x", ".", "."],
+        (0, "p"): ["c:VDD", f"g:A:{s['sp']}", f"g:B:{s['sp']}", "c:x", ".", "."],
+        (1, "n"): [".", "c:x", f"g:Z:{s['kn']}", "c:VSS", f"g:x:{s['wn']}", "c:Z"],
+        (1, "p"): [".", "c:x", f"g:Z:{s['kp']}", "c:VDD", f"g:x:{s['wp']}", "c:Z"],
     }
-    return SliceSpec(name=f"apscan_celem_{drive}", ncols=5, rows=rows,
+    return SliceSpec(name=f"apscan_celem_{drive}", ncols=6, rows=rows,
                      pins={"A": "input", "B": "input", "Z": "output"})
 
 

@@ -17,7 +17,7 @@ from ..layout.place import Mos
 from .base import Cell, Constraint, Function, LibSpec, PulseWidth, TimingArc
 from .latch import CLK_N, CLK_P, FB_N, FB_P, OUT_N, OUT_P, check_drive, check_nets, cinv, inv, out_inv
 
-NOR_N, NOR_P = 0.52, 1.31  # clocked NOR: two parallel NMOS, three series PMOS
+NOR_N, NOR_P = 0.52, 1.24  # clocked NOR: two parallel NMOS, three series PMOS
 GATE_N, GATE_P = 0.74, 1.12  # clock gate (NAND / AOI22): two in series on both sides
 
 

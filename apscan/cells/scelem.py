@@ -13,7 +13,7 @@ before (Fig. 6b, 42): two inverters restore a, b in front of the C-element.
 
 Sizes (um, L 0.13): SC_INV N 0.52 / P 0.78 (each drives 4-6 gates; SC is
 quasi-static); CTRL NMOS 0.74 (the kit inv_1 NMOS, up to 3 in series); CTRL PMOS
-1.31, the row's maximum, because the pull-up has up to 4 in series; the
+1.24, the row's maximum, because the pull-up has up to 4 in series; the
 C-element as apscan_celem_1; restoring inverters N 0.52 / P 0.78; the output
 inverter N 0.74 / P 1.12 (kit inv_1: Z drives like a _1 output).
 
@@ -38,8 +38,8 @@ PINS = {"A": "input", "B": "input", "SI": "input", "SC[2]": "input", "SC[1]": "i
 LANES = {"SC[2]": "SC[2]", "SC[1]": "SC[1]", "SC[0]": "SC[0]"}
 
 WN_INV, WP_INV = 0.52, 0.78
-WN_CTRL, WP_CTRL = 0.74, 1.31
-CELEM = dict(sn=0.74, sp=1.31, wn=0.74, wp=1.12, kn=0.15, kp=0.15)
+WN_CTRL, WP_CTRL = 0.74, 1.24
+CELEM = dict(sn=0.74, sp=1.24, wn=0.74, wp=1.12, kn=0.15, kp=0.15)
 
 
 def inverter(name: str, a: str, y: str, wn: float, wp: float) -> list[Mos]:

@@ -1,7 +1,10 @@
 """Tap and fill slices: rails, wells and taps only.
 
 Every slice already carries an ntap strip under VDD and ptap strips under both
-VSS rails. apscan_fill_N (N = 1, 2, 4 sites) is just that frame.
+VSS rails. apscan_fill_N (N = 2, 4 sites) is just that frame; apscan_fill_1 has
+no ptap strips: a lone one-site strip's pSD (0.54 x 0.36) is under pSD.k, and
+pSD grown taller or wider than a kit cell's at the seam would come within pSD.d
+of a kit neighbour's NMOS diffusion (some start 0.11 um in from their edge).
 apscan_tap (2 sites) adds Metal1-strapped tap islands in each device row
 (ptap next to VSS, ntap in the NWell next to VDD) for a low-ohmic well and
 substrate tie where a block wants one.
@@ -22,16 +25,7 @@ def fill_spec(sites: int) -> SliceSpec:
     if sites not in FILL_SITES:
         raise T.TemplateError(f"unknown fill width {sites} sites; fills are {FILL_SITES}")
     return SliceSpec(name=f"apscan_fill_{sites}", ncols=sites - 1, rows={}, pins={},
-                     extra=widen_ptap_psd)
-
-
-def widen_ptap_psd(cv: Canvas, spec: SliceSpec) -> None:
-    """A lone 1-site fill's ptap pSD (0.54 x 0.36) is under pSD.k (0.25 um2): with no
-    NMOS in the slice it may reach in to the NMOS row edge, keeping pSD.j/pSD.d to
-    a neighbour's NMOS (>= 0.33 um away across the edge)."""
-    e = T.PTAP_PSD_HALF - T.TAP_HALF
-    for y0, y1 in ((0.0, T.Y_N_BOT), (T.mirror_y(T.Y_N_BOT), T.HEIGHT)):
-        cv.rect("pSD", -e, y0, spec.width + e, y1)
+                     ptap=sites > 1)
 
 
 def tap_spec() -> SliceSpec:
@@ -43,17 +37,18 @@ def draw_tap_islands(cv: Canvas, spec: SliceSpec) -> None:
     """A tap island in every device row of every column, strapped to its rail."""
     hw = T.WIRE["Metal1"] / 2
     e = T.PTAP_PSD_HALF - T.TAP_HALF
-    # the ptap island's pSD keeps pSD.b to a neighbour's PMOS pSD band
+    # the ptap island's pSD keeps pSD.b to a neighbour's PMOS pSD band, and stays pSD.d
+    # inside the slice's edges, whatever N+ diffusion a neighbour has at the seam
     ptap_top = T.snap(T.Y_PSD_BOT - rule("pSD.b") - e)
+    inset = rule("pSD.d")
     for col in range(spec.ncols):
         x = T.col_x(col)
         for half in (0, 1):
             y = (lambda v: v) if half == 0 else T.mirror_y
             # ptap next to VSS: Activ in pSD
             cv.rect("Activ", x - T.ACT_END, y(T.Y_N_BOT), x + T.ACT_END, y(ptap_top))
-            # its pSD spans the slice and runs into the rail's ptap pSD: no pSD.b
-            # gap to the rail or to a fill's widened ptap pSD next door
-            cv.rect("pSD", -e, y(0.0), spec.width + e, y(ptap_top + e))
+            # its pSD runs into the rail's ptap pSD (no pSD.b gap to it)
+            cv.rect("pSD", inset, y(0.0), spec.width - inset, y(ptap_top + e))
             # ntap next to VDD: Activ without pSD inside the NWell
             cv.rect("Activ", x - T.ACT_END, y(T.Y_P_BOT), x + T.ACT_END, y(T.Y_P_TOP))
             for y0, y1, rail in ((T.Y_N_BOT, ptap_top, 0.0), (T.Y_P_BOT, T.Y_P_TOP, T.ROW_H)):

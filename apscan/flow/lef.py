@@ -4,7 +4,7 @@ library's own site, one kit site wide and one slice (two kit rows) high.
 SIZE from the outline (prBoundary.boundary); pins from the pin layers (Metal1/2/3 .pin)
 named by the label inside each shape, or by the label of the net a shape connects to
 inside the slice (a pin net may have several Metal2 runs, one labelled: one PORT each);
-OBS = every other Metal1-3 shape. Antenna data from the drawn layout: ANTENNAGATEAREA is
+OBS = every other Metal1-4 shape. Antenna data from the drawn layout: ANTENNAGATEAREA is
 the gate area (GatPoly over Activ) and ANTENNADIFFAREA the source/drain area (Activ
 outside GatPoly) on each signal pin's net, wherever the net has them. Power rails are
 USE POWER / GROUND, SHAPE ABUTMENT. A Metal2 pin narrower than the template's PIN_W or
@@ -26,7 +26,7 @@ from .cell import BUILD, paths
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "views" / "lef" / "apscan.lef"
-METALS = ("Metal1", "Metal2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -50,7 +50,7 @@ def shapes(region: kdb.Region, dbu: float) -> list[str]:
 # conductors a pin net can run on inside a slice, bottom up, with the cuts joining them;
 # Activ is split by the gates (a transistor's source and drain are two nets): its parts
 # outside GatPoly ("SD") hang on Cont, its parts under GatPoly ("Gate") on the poly
-STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 
 
 def connectivity(layout: kdb.Layout, cell: kdb.Cell) -> kdb.LayoutToNetlist:

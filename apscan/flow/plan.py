@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
 from .. import template as T  # noqa: E402
+from ..kit import PDN_STACK_PADS, rule  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[2]
 
@@ -42,6 +43,14 @@ def draw(png: Path, ncols: int = 6) -> Path:
         y = T.Y_PAD if half == 0 else T.mirror_y(T.Y_PAD)
         ax.plot([T.col_x(k) for k in range(ncols)], [y] * ncols, "s", color="#c04040", ms=4,
                 label="poly pads (track 4 / 14)" if half == 0 else None)
+    keep = PDN_STACK_PADS["Metal2"][1] / 2 + rule("Mn.b")
+    for ys_ in T.RAILS.values():
+        for y in ys_:
+            box(0, max(y - keep, -0.45), w, min(y + keep, h + 0.45), fill=False, hatch="////", ec="#b03030",
+                lw=0, label="no Metal2 (via stack + Mn.b)" if y == 0 else None)
+    xb = T.col_x(3)
+    ax.plot([xb, xb], [T.Y_PAD, T.mirror_y(T.Y_PAD)], color="#c04040", lw=2.0,
+            label="poly bridge across VDD")
     ys = T.track_y(T.SCAN_TRACK)
     ax.annotate("SI", (0, ys), (-0.9, ys + 0.35), fontsize=8, arrowprops=dict(arrowstyle="->"))
     ax.annotate("SO", (w, ys), (w + 0.3, ys + 0.35), fontsize=8, arrowprops=dict(arrowstyle="<-"))

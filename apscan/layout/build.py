@@ -8,8 +8,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import template as T
+from ..kit import PDN_STACK_PADS, rule
 from . import route as R
-from .geom import Canvas, new_layout
+from .geom import Canvas, new_layout, nm
 from .slice import Slice, SliceSpec, widen
 
 POWER_NETS = ("VDD", "VSS")
@@ -57,7 +58,7 @@ def build(spec: SliceSpec) -> tuple[Canvas, Slice, R.Routing]:
     sl = Slice(spec)
     cv = Canvas(spec.name)
     sl.draw(cv)
-    grid = R.Grid(spec.ncols)
+    grid = R.Grid(spec.ncols, bridges=sl.bridge_rules())
     for net, ys in T.RAILS.items():
         for y in ys:
             for c in range(spec.ncols):
@@ -65,6 +66,7 @@ def build(spec: SliceSpec) -> tuple[Canvas, Slice, R.Routing]:
     for c, items in sl.m1_fixed.items():
         for a, b, net in items:
             grid.add(R.M1, c, a, b, net)
+    fit_bridge_pads(grid)
     terms: dict[str, list[set[R.Node]]] = {k: list(v) for k, v in sl.terminals.items()}
     for extra in (edge_stubs(cv, grid, sl), sc_lanes(cv, grid, sl)):
         for net, ts in extra.items():
@@ -76,11 +78,83 @@ def build(spec: SliceSpec) -> tuple[Canvas, Slice, R.Routing]:
             for n, ts in sorted(terms.items()) if n not in POWER_NETS]
     nets = [n for n in nets if len(n.terminals) > 1 or n.needs_m2]
     nets.sort(key=lambda n: -len(n.terminals))
+    check_bridges(sl, grid, nets)
     lanes = set(T.SC_LANES[k] for k in spec.lanes)
     routing = R.route(grid, nets, avoid_pin=lanes)
     R.draw(cv, grid, routing)
+    used = R.bridges_used(routing)
+    sl.draw_bridges(cv, used)
+    sl.draw_ntap(cv, used)
     mark_pins(cv, grid, routing, spec)
     return cv, sl, routing
+
+
+def fit_bridge_pads(grid: R.Grid) -> None:
+    """A bridge ends in a pad (0.30 Metal1) on each half's pad track: where a fixed
+    Metal1 shape of a net comes within M1.b of either pad, only that net may take the
+    bridge; of two such nets, neither."""
+    space = rule("M1.b")
+    for c, allowed in list(grid.bridges.items()):
+        owners = {allowed} - {None}
+        for y in (T.Y_PAD, T.mirror_y(T.Y_PAD)):
+            lo, hi = y - T.PAD / 2 - space, y + T.PAD / 2 + space
+            owners |= {net for a, b, net in grid.lines.get((R.M1, c), ()) if a < hi - 1e-9 and b > lo + 1e-9}
+        if len(owners) > 1:
+            del grid.bridges[c]
+        else:
+            grid.bridges[c] = next(iter(owners), None)
+    grid._legal.clear()
+
+
+def check_bridges(sl: Slice, grid: R.Grid, nets: list[R.Net]) -> None:
+    """Every net with terminals in both halves needs a poly bridge of its own; if the
+    columns cannot give each one (a matching of nets to columns), RouteError names
+    where one more column would give the first net left without."""
+    mid = T.N_TRACKS // 2
+    cols = {}
+    for net in nets:
+        tracks = [n[2] for term in net.terminals for n in term]
+        if min(tracks) < mid < max(tracks):
+            cols[net.name] = sorted(n[1] for term in net.terminals for n in term)
+    for name in unbridged(cols, grid.bridges):
+        raise R.RouteError(f"net {name} spans both halves and no column is left for its poly bridge",
+                           bridge_at=sl.bridge_slot(cols[name][len(cols[name]) // 2]))
+
+
+def unbridged(cross: dict[str, list[int]], bridges: dict[int, str | None]) -> list[str]:
+    """Nets of `cross` left without a bridge column by a maximum matching (augmenting
+    paths) of nets to the columns that may carry them."""
+    owner: dict[int, str] = {}
+
+    def take(net: str, seen: set[int]) -> bool:
+        for c, allowed in bridges.items():
+            if allowed in (None, net) and c not in seen:
+                seen.add(c)
+                if c not in owner or take(owner[c], seen):
+                    owner[c] = net
+                    return True
+        return False
+
+    return [net for net in sorted(cross, key=lambda n: (sum(a == n for a in bridges.values()), n))
+            if not take(net, set())]
+
+
+def cross_nets(spec: SliceSpec) -> dict[str, list[int]]:
+    """Nets with something in both halves (rows, SC lanes above, SI/SO below) -> columns."""
+    where: dict[str, set[int]] = {}
+    cols: dict[str, list[int]] = {}
+    for (half, _), toks in spec.rows.items():
+        for c, tok in enumerate(toks):
+            parts = tok.split(":")
+            if len(parts) > 1:
+                where.setdefault(parts[1], set()).add(half)
+                cols.setdefault(parts[1], []).append(c)
+    for net in spec.lanes.values():
+        where.setdefault(net, set()).add(1)
+    for net in (spec.si_net, spec.so_net):
+        if net:
+            where.setdefault(net, set()).add(0)
+    return {n: sorted(cols.get(n, [0])) for n, h in where.items() if h == {0, 1} and n not in POWER_NETS}
 
 
 def routable(spec: SliceSpec, max_widen: int = 8) -> SliceSpec:
@@ -91,10 +165,13 @@ def routable(spec: SliceSpec, max_widen: int = 8) -> SliceSpec:
             build(spec)
             return spec
         except R.RouteError as err:
-            if not err.hot:
-                raise
             last = err
-            spec = widen(spec, err.hot[len(err.hot) // 2])
+            if err.bridge_at is not None:  # one more column that a poly bridge can cross on
+                spec = widen(spec, Slice(spec).bridge_slot(err.bridge_at))
+            elif err.hot:  # at the most crowded column
+                spec = widen(spec, err.hot[0])
+            else:
+                raise
     raise R.RouteError(f"{spec.name}: still crowded after {max_widen} extra columns: {last}")
 
 
@@ -124,11 +201,12 @@ def cached_rows(name: str, key: str, search) -> dict[tuple[int, str], list[str]]
 
 
 def placed_slice(name: str, lower: list, upper: list, pins: dict[str, str], si: str | None = None,
-                 so: str | None = None, lanes: dict[str, str] | None = None, tries: int = 10) -> SliceSpec:
+                 so: str | None = None, lanes: dict[str, str] | None = None, tries: int = 10,
+                 room: int = 12) -> SliceSpec:
     """A slice from two halves of transistors (apscan.layout.place.Mos): placement,
     routing and widening searched once and cached (cached_rows). The narrowest of
     the `tries` best placements (fewest tracks needed, then narrowest) that the
-    router completes is kept."""
+    router completes, with up to `room` columns added, is kept."""
     from .place import density, place_half
 
     lanes = lanes or {}
@@ -148,19 +226,24 @@ def placed_slice(name: str, lower: list, upper: list, pins: dict[str, str], si: 
             return max(d_lo[0], d_up[0]), max(len(lo[0]), len(up[0])), d_lo[1] + d_up[1]
 
         best = None
-        ranked = sorted(((lo, up) for lo in lows for up in ups), key=score)[:tries]
         min_cols = max(T.SC_LANES[k] for k in lanes) + 1 if lanes else 1
-        for k, (lo, up) in enumerate(ranked):
-            ncols = max(len(lo[0]), len(up[0]), min_cols)
-            room = 8 if best is None else best.ncols - ncols - 1  # only narrower helps
-            if room < 0:
+        # the SHORTLIST best pairs by tracks needed, each aligned for its poly bridges, then
+        # ranked by tracks, then by columns counting one more per net still without a bridge
+        shortlist = []
+        for pair in sorted(((lo, up) for lo in lows for up in ups), key=score)[:SHORTLIST]:
+            rows, short = aligned(*pair, min_cols, make)
+            sc = score(pair)
+            shortlist.append(((sc[0], len(rows[(0, "n")]) + short, sc[2]), rows))
+        ranked = [rows for _, rows in sorted(shortlist, key=lambda item: item[0])[:tries]]
+        for k, rows in enumerate(ranked):
+            ncols = len(rows[(0, "n")])
+            extra = room if best is None else best.ncols - ncols - 1  # only narrower helps
+            if extra < 0:
                 continue
-            print(f"[place] {name}: placement {k + 1}/{len(ranked)}, {ncols} columns + up to {room}",
+            print(f"[place] {name}: placement {k + 1}/{len(ranked)}, {ncols} columns + up to {extra}",
                   flush=True)
-            pad = lambda r: r + ["."] * (ncols - len(r))  # noqa: E731
-            rows = {(0, "n"): pad(lo[0]), (0, "p"): pad(lo[1]), (1, "n"): pad(up[0]), (1, "p"): pad(up[1])}
             try:
-                spec = routable(make(rows), max_widen=room)
+                spec = routable(make(rows), max_widen=extra)
             except R.RouteError:
                 continue
             if best is None or spec.ncols < best.ncols:
@@ -173,6 +256,29 @@ def placed_slice(name: str, lower: list, upper: list, pins: dict[str, str], si: 
 
     key = repr(lower) + repr(upper) + repr(sorted(pins.items())) + repr((si, so, sorted(lanes.items())))
     return make(cached_rows(name, key, search))
+
+
+def aligned(lo, up, min_cols: int, make) -> tuple[dict[tuple[int, str], list[str]], int]:
+    """The two halves side by side, one of them shifted right by up to MAX_SHIFT empty
+    columns: the shift that leaves the fewest columns plus nets without a poly bridge;
+    returns the rows and how many nets still lack one."""
+    best = None
+    for shift in range(-MAX_SHIFT, MAX_SHIFT + 1):
+        a, b = max(0, -shift), max(0, shift)  # empty columns left of the lower, the upper half
+        lo_n, lo_p = ["."] * a + lo[0], ["."] * a + lo[1]
+        up_n, up_p = ["."] * b + up[0], ["."] * b + up[1]
+        ncols = max(len(lo_n), len(up_n), min_cols)
+        pad = lambda r: r + ["."] * (ncols - len(r))  # noqa: E731
+        rows = {(0, "n"): pad(lo_n), (0, "p"): pad(lo_p), (1, "n"): pad(up_n), (1, "p"): pad(up_p)}
+        spec = make(rows)
+        short = len(unbridged(cross_nets(spec), Slice(spec).bridge_rules()))
+        if best is None or (ncols + short, abs(shift)) < best[0]:
+            best = ((ncols + short, abs(shift)), rows, short)
+    return best[1], best[2]
+
+
+MAX_SHIFT = 4
+SHORTLIST = 300  # placement pairs aligned for their bridges before the router tries any
 
 
 def mark_pins(cv: Canvas, grid: R.Grid, routing: R.Routing, spec: SliceSpec) -> None:
@@ -192,9 +298,31 @@ def mark_pins(cv: Canvas, grid: R.Grid, routing: R.Routing, spec: SliceSpec) -> 
         cv.label("Metal2.text", pin, T.col_x(c), T.track_y(t))
 
 
+def rail_faults(cv: Canvas, width: float) -> list[str]:
+    """Where the slice's own metal would meet a block's power grid: any Metal2, Metal3 or
+    Metal4 within Mn.b of the via stack's pad on a rail (the stack may sit at any x),
+    and any Metal5 at all."""
+    faults = [f"{layer} drawn" for layer in ("Metal5",) if not cv.region(layer).is_empty()]
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        keep = PDN_STACK_PADS[layer][1] / 2 + rule("Mn.b")
+        for ys in T.RAILS.values():
+            for y in ys:
+                band = kdb.Region(kdb.Box(nm(-1.0), nm(y - keep), nm(width + 1.0), nm(y + keep)))
+                hit = cv.region(layer) & band
+                if not hit.is_empty():
+                    b = hit.bbox()
+                    faults.append(f"{layer} at x {b.left / 1000:.3f}..{b.right / 1000:.3f}, "
+                                  f"within {keep:.3f} um of the rail at y = {y}")
+    return faults
+
+
 def write_gds(spec: SliceSpec, path: Path) -> Slice:
-    """Write the slice as its own top cell; a half-written file never survives."""
+    """Write the slice as its own top cell; a half-written file never survives, nor
+    one whose metal a block's power grid would short or crowd (rail_faults)."""
     cv, sl, _ = build(spec)
+    faults = rail_faults(cv, spec.width)
+    if faults:
+        raise T.TemplateError(f"{spec.name}: metal under the power grid's via stacks: {faults[0]}")
     layout = new_layout()
     cv.write_into(layout)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -41,7 +41,7 @@ class Canvas:
         for layer, reg in sorted(self.regions.items()):
             li = layout.layer(*LAYERS[layer])
             # vias and contacts stay separate squares; everything else merged
-            shapes = reg if layer in ("Cont", "Via1", "Via2") else reg.merged()
+            shapes = reg if layer in ("Cont", "Via1", "Via2", "Via3") else reg.merged()
             cell.shapes(li).insert(shapes)
         for layer, text, x, y in self.labels:
             li = layout.layer(*LAYERS[layer])

@@ -70,6 +70,7 @@ class SliceSpec:
     so_net: str | None = None  # net leaving at the right edge on SCAN_TRACK
     lanes: dict[str, str] = field(default_factory=dict)  # SC lane name -> net
     psd_bands: bool = True  # False where a slice puts ntap islands in the PMOS rows
+    ptap: bool = True  # False: no ptap strips under the VSS rails (a lone fill too narrow for pSD.k)
     extra: Callable[["Canvas", "SliceSpec"], None] | None = None  # cell-specific shapes
 
     @property
@@ -217,13 +218,10 @@ class Slice:
                 cv.label("Metal1.text", net, w / 2, y)
         # tap strips: ptap under the VSS rails, ntap under the VDD rail
         th = T.TAP_HALF
-        for y in T.RAILS["VSS"]:
+        for y in T.RAILS["VSS"] if self.spec.ptap else ():
             cv.rect("Activ", 0, y - th, w, y + th)
             e = T.PTAP_PSD_HALF - th
             cv.rect("pSD", -e, y - T.PTAP_PSD_HALF, w + e, y + T.PTAP_PSD_HALF)
-        yv = T.RAILS["VDD"][0]
-        cv.rect("Activ", 0, yv - th, w, yv + th)
-        for y in T.RAILS["VSS"] + T.RAILS["VDD"]:
             x = T.TAP_CONT_X0
             while x < w:
                 cv.square("Cont", x, y, T.CONT)
@@ -234,6 +232,69 @@ class Slice:
                 cv.rect("pSD", 0, self.y(half, T.Y_PSD_BOT), w, self.y(half, T.Y_PSD_TOP))
         if self.spec.extra:
             self.spec.extra(cv, self.spec)
+
+    def draw_ntap(self, cv: Canvas, bridges) -> None:
+        """The ntap strip under VDD, open BRIDGE_GAP either side of every poly bridge;
+        a piece of it left without a whole contact enclosure is left out."""
+        w, y, th = self.spec.width, T.RAILS["VDD"][0], T.TAP_HALF
+        cuts = sorted(T.col_x(c) for c in bridges)
+        edges = [0.0] + [v for x in cuts for v in (x - T.BRIDGE_GAP, x + T.BRIDGE_GAP)] + [w]
+        need = T.CONT / 2 + T.CONT_IN_ACTIV
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            conts, x = [], T.TAP_CONT_X0
+            while x < w:
+                if x0 + need <= x + 1e-9 and x + need <= x1 + 1e-9:
+                    conts.append(x)
+                x = T.snap(x + T.SITE_W)
+            if not conts:
+                continue
+            cv.rect("Activ", T.snap(x0), y - th, T.snap(x1), y + th)
+            for x in conts:
+                cv.square("Cont", x, y, T.CONT)
+
+    def gate_net(self, half: int, col: int) -> str | None:
+        n, p = self.rows[(half, "n")][col], self.rows[(half, "p")][col]
+        return n.net if n.kind == "g" else (p.net if p.kind == "g" else None)
+
+    def bridge_rules(self) -> dict[int, str | None]:
+        """Columns where a poly bridge may cross the centre rail -> the one net it may
+        carry (None: any): no diffusion in either PMOS row (or the net's own gate), and
+        no gate of another net on the column in either half."""
+        out = {}
+        for c in range(self.spec.ncols):
+            if any(self.rows[(h, "p")][c].kind in ("c", "d") for h in (0, 1)):
+                continue
+            nets = {self.gate_net(h, c) for h in (0, 1)} - {None}
+            if len(nets) <= 1:
+                out[c] = next(iter(nets), None)
+        return out
+
+    def bridge_slot(self, near: int) -> int:
+        """Where to insert a column (widen) that can carry a bridge: both PMOS rows
+        would get no diffusion there; the slot nearest column `near`."""
+        def open_at(p: int) -> bool:
+            for h in (0, 1):
+                toks = self.rows[(h, "p")]
+                left = toks[p - 1].kind if p > 0 else "."
+                right = toks[p].kind if p < len(toks) else "."
+                if left != "." and right != ".":
+                    return False
+            return True
+        return min((p for p in range(self.spec.ncols + 1) if open_at(p)), key=lambda p: (abs(p - near), p))
+
+    def draw_bridges(self, cv: Canvas, used: dict[int, str]) -> None:
+        """Each bridge: a GatPoly line from pad track to pad track, and a pad (poly,
+        contact, Metal1) in a half whose column has no gate of its own."""
+        hl = T.GATE_L / 2
+        for c in sorted(used):
+            x = T.col_x(c)
+            cv.rect("GatPoly", x - hl, T.Y_PAD, x + hl, T.mirror_y(T.Y_PAD))
+            for half in (0, 1):
+                if self.gate_net(half, c) is None:
+                    yp = self.y(half, T.Y_PAD)
+                    cv.square("GatPoly", x, yp, T.PAD)
+                    cv.square("Cont", x, yp, T.CONT)
+                    cv.square("Metal1", x, yp, T.PAD)
 
     def draw_row(self, cv: Canvas, half: int, kind: str, toks: list[Token]) -> None:
         hp = T.COL_PITCH / 2

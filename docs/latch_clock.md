@@ -32,9 +32,9 @@ Measured numbers beside the kit's: [reports/latch_clock.md](../reports/latch_clo
 | write clocked inverters (two in series) | 0.74 / 1.12 | a series pair acts as half width: about an inv_1 of 0.37 / 0.56 driving the storage node (loop inverter, output inverter, feedback diffusion): fast write, kit latches use 0.64-0.74 / 1.0 |
 | feedback clocked inverters and loop inverters | 0.42 / 0.64 | only have to beat leakage and keep the node at the rail; 0.42 is the kit latches' loop width; small so they load the storage node little. The LSSD L1 feedback is three high (off while C or A is 1) at the same width: a keeper, not a driver |
 | dlatrn loop NAND (qi, RN -> qb) | 0.74 series / 0.78 parallel | drives the output inverter and the feedback; the series NMOS pair at 0.74 is half width like a write stack; the RN PMOS sets qb quickly for reset |
-| icgte clocked NOR (E, TE) | 0.52 parallel / 1.31 series | three PMOS in series (E, TE, clock): the row's maximum width for them |
+| icgte clocked NOR (E, TE) | 0.52 parallel / 1.24 series | three PMOS in series (E, TE, clock): the row's maximum width for them |
 | icgte gate NAND (CLK, en) | 0.74 series / 0.78 parallel | the clock path: drives the output inverter |
-| clkmux2 master clocked NOR | 0.52 / 1.31 | as the icgte latch; the enables are not timing-critical |
+| clkmux2 master clocked NOR | 0.52 / 1.24 | as the icgte latch; the enables are not timing-critical |
 | clkmux2 slave write | 0.52 / 0.78 | drives only the loop inverter, the AOI and the other path's NOR |
 | clkmux2 AOI22 | 0.74 / 1.12 | two in series on both sides; drives the output inverter |
 | output inverters | 0.74 / 1.12 per finger, 1 or 2 fingers | the kit's inv_1 sizes: drive 1 equals a kit _1 output, drive 2 twice its current |

@@ -61,7 +61,7 @@ CTRL pull-down (NMOS 0.74u), conducts when a = 1 (an) or b = 1 (bn):
     an --[sc2_n]-- k1 --[sc0_n]-- k2 --[A]-- VSS
     bn --[sc2_n]-- k3 --[sc1_n]-- k4 --[B]-- VSS
 
-CTRL pull-up (PMOS 1.31u; a PMOS conducts when its gate is 0):
+CTRL pull-up (PMOS 1.24u; a PMOS conducts when its gate is 0):
 
     VDD --[SI]-- q1 --[SC2]-- q           (shared chain: q = VDD when SI = SC2 = 0)
     ma = VDD --[SC1]--  |  q --[sc0_n]--  (ma is high when SC1' + SC0·SC2'·SI')
@@ -118,13 +118,13 @@ only, and the other one is held as above.
 | `apscan_scelem_before_1` | an, bn -> inverters -> a, b -> C-element -> Z | 30 + 4 + 8 = 42 | 44 |
 
 In the after cell the C-element stores zc = C(an, bn), the complement of C(a, b),
-so Z = zc' = C(a, b). The C-element is apscan_celem_1's: stacks N 0.74u / P 1.31u,
+so Z = zc' = C(a, b). The C-element is apscan_celem_1's: stacks N 0.74u / P 1.24u,
 output inverter N 0.74u / P 1.12u, keeper 0.15u. The after cell's output
 inverter is N 0.74u / P 1.12u; the before cell's restoring inverters are
 N 0.52u / P 0.78u.
 
 Sizes: SC_INV is moderate (each output drives 4-6 gates, SC is quasi-static);
-CTRL NMOS 0.74u is the kit inv_1 NMOS, for up to 3 in series; CTRL PMOS 1.31u
+CTRL NMOS 0.74u is the kit inv_1 NMOS, for up to 3 in series; CTRL PMOS 1.24u
 is the row's maximum because the pull-up has up to 4 in series
 (VDD-SI-SC2-sc0_n-A); all L = 0.13u.
 

@@ -39,7 +39,7 @@ What `views/orfs/apscan.mk` sets, and why:
 | `ADDITIONAL_TYP_LIBS`, `_SLOW_`, `_FAST_` | `apscan_tt_1p20V_27C`, `apscan_ss_1p08V_125C`, `apscan_ff_1p32V_m40C` | the platform's three corners; it ignores `ADDITIONAL_LIBS` |
 | `ADDITIONAL_GDS` | `build/gds/apscan.gds` | the final GDS merge |
 | `ADDITIONAL_SITES` | `ApscanSite` | rows of our site beside the kit's (floorplan's `-additional_sites`) |
-| `PRE_PDN_TCL`, `POST_PDN_TCL` | `views/orfs/apscan_pdn_pre.tcl`, `_post.tcl` | pdngen lays a followpin on both edges of every row and takes an R0 row's top edge for VDD: from a 7.56 um slice row it would put VDD on a VSS rail. Our rows are set aside while pdngen runs and put back after, so the followpins come from the kit's rows alone. They come back less the sites under each vertical power stripe (and 0.24 um either side): there the grid drops a via stack onto the rails whose Metal2-Metal5 pads would come within the spacing rules of a slice's own Metal2/Metal3 beside its rails (kit cells may sit there) |
+| `PRE_PDN_TCL`, `POST_PDN_TCL` | `views/orfs/apscan_pdn_pre.tcl`, `_post.tcl` | pdngen lays a followpin on both edges of every row and takes an R0 row's top edge for VDD: from a 7.56 um slice row it would put VDD on a VSS rail. Our rows are set aside while pdngen runs and put back after, whole, so the followpins come from the kit's rows alone. A slice may sit under a power stripe: its Metal2/Metal3 keep clear of the via stack there |
 | `DONT_USE_CELLS` | `apscan_*` | synthesis, repair and CTS never insert a slice of their own accord |
 
 The fragment stops with one line if `APSCAN_HOME` is not set, if `PLATFORM` is not
@@ -87,8 +87,9 @@ lists every such pair the netlist does not join, and the example's run checks it
     apscan_check_rails              ;# {slices checked, then any rail off its followpin}
     apscan_check_scan_abutment      ;# scan slices side by side that the netlist does not join
 
-The power grid comes before placement, as in ORFS, so that placement already sees our
-rows cut around the stripes. `apscan/flow/rows.tcl` is this script as the tests run it
+The power grid comes before placement, as in ORFS. Our rows come back whole: a slice may
+sit under a power stripe, since its own Metal2 and Metal3 keep clear of the via stack that
+pdngen drops on every rail there (docs/template.md, "Rails and the power grid"). `apscan/flow/rows.tcl` is this script as the tests run it
 (`python -m apscan.flow.rows`).
 
 ## What is checked (tests/test_orfs.py)
