@@ -11,7 +11,9 @@
 #   make lib             Liberty at five corners from ngspice (views/lib, ~32 min on 8 cores)
 #   make datasheets      docs/datasheets/<cell>.md and .png from views/lib and the build
 #   make glitch          the clock mux glitch sweep (reports/clkmux_glitch.md, long)
+#   make abut-all        every slice beside every kit cell and every slice, kit DRC (reports/abutment.md)
 #   make block           the routed demonstrator block (docs/block.md)
+#   make viastack        the platform's power-grid via stacks on every slice's rails: DRC, LVS
 #   make slow            the long tests CI leaves out (pytest -m slow)
 #   make unmet           the rows of spec/targets.yaml this build does not meet (docs/spec.md)
 #   make release         tag and archive the views; refused while `make unmet` lists a row
@@ -30,6 +32,9 @@ export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
+# the slice placement search (apscan/layout/place.py) walks sets of net names: one hash
+# seed, so that a search gives the same rows on every machine
+export PYTHONHASHSEED := 0
 # caches and tool state inside the clone: nothing is read from or written to HOME (the tools
 # apscan runs get HOME=build/cache/home from apscan/tools.py)
 CACHE := $(CURDIR)/build/cache
@@ -158,6 +163,15 @@ glitch: venv
 	$(MAKE) --no-print-directory $(B)/apscan_clkmux2_1/pex.ok $(B)/apscan_clkmux2_2/pex.ok
 	$(PY) -m apscan.flow.glitch --jobs $(JOBS) --n $(GLITCH_N)
 
+# every slice between two-row stacks of every kit standard cell (both sides, both ways round,
+# R0/MY under MX/R180) and beside every slice, and the kit arrays alone as a control, through
+# the kit's run_drc.py --no_density in a few batched GDS, 2 at a time: reports/abutment.md
+# (build/abut/); tests/test_abutment.py runs its CI subset
+.PHONY: abut-all
+abut-all: venv check-tools
+	$(MAKE) --no-print-directory $(foreach c,$(CELLS),$(B)/$(c)/drc.ok)
+	$(PY) -m apscan.flow.abut --all --jobs 2
+
 # --- the demonstrator block (issue 6; docs/block.md) ----------------------------------------
 # routed, filled, DRC/LVS signed off, extracted and simulated into build/block/, reported
 # in reports/block.md; make block BLOCK_CORNERS="tt27 ss125" adds the ss125 simulation
@@ -167,6 +181,14 @@ BLOCK_CELLS := apscan_scelem_before_1 apscan_icgte_1 apscan_clkmux2_1
 block: venv check-tools $(foreach c,$(BLOCK_CELLS),$(B)/$(c)/lvs.ok) \
   $(foreach c,$(BLOCK_CELLS) apscan_tap apscan_fill_1 apscan_fill_2 apscan_fill_4,$(B)/$(c)/gds.ok $(B)/$(c)/cdl.ok)
 	$(PY) -m apscan.flow.block --corners $(BLOCK_CORNERS) --report
+
+# --- the platform's power-grid via stacks on the slices' rails (apscan/flow/viastack.py) -------
+# pdngen's Via1..TopVia1 stack at every place a stripe can cross each slice, the kit's DRC
+# and LVS per slice: build/viastack/viastack.json (VIASTACK_CELLS: some slices only)
+VIASTACK_CELLS ?= $(CELLS)
+.PHONY: viastack
+viastack: venv check-tools $(foreach c,$(VIASTACK_CELLS),$(B)/$(c)/gds.ok $(B)/$(c)/cdl.ok)
+	$(PY) -m apscan.flow.viastack $(VIASTACK_CELLS)
 
 # --- tests ------------------------------------------------------------------------------
 # one pytest worker per core (CI: 2); a cell's tests stay on one worker (tests/conftest.py);

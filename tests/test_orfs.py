@@ -307,12 +307,14 @@ def test_orfs_fragment_one_line_errors(tmp_path, case, msg):
 def test_orfs_mixed_block(fresh_lef, build, work, figure):
     """The platform's whole flow with only the include (tests/cases/orfs_mixed/config.mk),
     on this build's LEF and GDS: placement, routing, antenna, the final power-grid check,
-    every slice's rails, all clean. The kit's DRC (--no_density) on the final GDS is
-    recorded for spec row check.orfs_block_kit_drc (issue 11)."""
+    every slice's rails, all clean; and the kit's DRC (--no_density) on the final GDS, with
+    every slice among kit cells under the platform's power grid, without a marker (spec row
+    check.orfs_block_kit_drc)."""
     apscan_home = orfs.home(work / "orfs" / "home", fresh_lef, build)
     r = orfs.run(work / "orfs" / "run", apscan_home, jobs=1)
     figure("orfs_mixed/kit_drc_markers", sum(r.drc.values()), "markers")
     assert r.problems == [], r.problems
+    assert sum(r.drc.values()) == 0, r.drc
     assert r.slices == len([c for c in CELLS if cell_spec(c).pins])
 
 

@@ -1,10 +1,11 @@
 """Tap and fill slices: rails, wells and taps only.
 
 Every slice already carries an ntap strip under VDD and ptap strips under both
-VSS rails. apscan_fill_N (N = 2, 4 sites) is just that frame; apscan_fill_1 has
-no ptap strips: a lone one-site strip's pSD (0.54 x 0.36) is under pSD.k, and
-pSD grown taller or wider than a kit cell's at the seam would come within pSD.d
-of a kit neighbour's NMOS diffusion (some start 0.11 um in from their edge).
+VSS rails. apscan_fill_N (N = 1, 2, 4 sites) is just that frame; apscan_fill_1's
+ptap pSD runs further past its edges (pSD_K_EXT) so that alone it meets pSD.k (one
+site of the usual 0.54 x 0.36 is under 0.25 um2), no taller than the kit's own
+ptap pSD: taller, it would come within pSD.d of a kit neighbour's NMOS diffusion
+(some start 0.11 um in from their edge, 0.37 um up).
 apscan_tap (2 sites) adds Metal1-strapped tap islands in each device row
 (ptap next to VSS, ntap in the NWell next to VDD) for a low-ohmic well and
 substrate tie where a block wants one.
@@ -25,7 +26,14 @@ def fill_spec(sites: int) -> SliceSpec:
     if sites not in FILL_SITES:
         raise T.TemplateError(f"unknown fill width {sites} sites; fills are {FILL_SITES}")
     return SliceSpec(name=f"apscan_fill_{sites}", ncols=sites - 1, rows={}, pins={},
-                     ptap=sites > 1)
+                     extra=widen_ptap_psd if sites == 1 else None)
+
+
+def widen_ptap_psd(cv: Canvas, spec: SliceSpec) -> None:
+    """The ptap pSD of a lone one-site fill, wide enough for pSD.k at its usual height."""
+    e = T.snap(rule("pSD.k") / (2 * T.PTAP_PSD_HALF) / 2 - spec.width / 2) + T.GRID
+    for y in T.RAILS["VSS"]:
+        cv.rect("pSD", -e, y - T.PTAP_PSD_HALF, spec.width + e, y + T.PTAP_PSD_HALF)
 
 
 def tap_spec() -> SliceSpec:

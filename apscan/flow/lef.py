@@ -26,7 +26,8 @@ from .cell import BUILD, paths
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "views" / "lef" / "apscan.lef"
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")  # OBS: every shape of these that is no pin
+PIN_METALS = METALS[:3]  # pins: rails (Metal1), signal pins (Metal2), SC lanes (Metal3)
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -84,7 +85,7 @@ def pins_of(layout: kdb.Layout, cell: kdb.Cell,
     l2n = l2n or connectivity(layout, cell)
     shapes_found: list[tuple[str, kdb.Polygon, set[str], int | None]] = []
     net_names: dict[int, set[str]] = {}  # net (cluster id) -> labels on its pin shapes
-    for metal in METALS:
+    for metal in PIN_METALS:
         pin_li = layout.find_layer(*kit.LAYERS[f"{metal}.pin"])
         txt_li = layout.find_layer(*kit.LAYERS[f"{metal}.text"])
         if pin_li is None:

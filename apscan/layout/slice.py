@@ -70,7 +70,6 @@ class SliceSpec:
     so_net: str | None = None  # net leaving at the right edge on SCAN_TRACK
     lanes: dict[str, str] = field(default_factory=dict)  # SC lane name -> net
     psd_bands: bool = True  # False where a slice puts ntap islands in the PMOS rows
-    ptap: bool = True  # False: no ptap strips under the VSS rails (a lone fill too narrow for pSD.k)
     extra: Callable[["Canvas", "SliceSpec"], None] | None = None  # cell-specific shapes
 
     @property
@@ -218,7 +217,7 @@ class Slice:
                 cv.label("Metal1.text", net, w / 2, y)
         # tap strips: ptap under the VSS rails, ntap under the VDD rail
         th = T.TAP_HALF
-        for y in T.RAILS["VSS"] if self.spec.ptap else ():
+        for y in T.RAILS["VSS"]:
             cv.rect("Activ", 0, y - th, w, y + th)
             e = T.PTAP_PSD_HALF - th
             cv.rect("pSD", -e, y - T.PTAP_PSD_HALF, w + e, y + T.PTAP_PSD_HALF)

@@ -63,7 +63,10 @@ an hour on 8 cores, `JOBS=` sets the workers), `make datasheets` (docs/datasheet
 `make reports`, `make glitch` (the clock mux's S sweep over every phase of two unrelated clocks,
 both cells at tt27 and ss125, reports/clkmux_glitch.md; long), `make block` (the routed demonstrator, build/block),
 `make slow` (the long tests CI leaves out: far corners, 1 ms retention at ss150, the clock
-mux glitch sweep), `make gds` (build/gds/apscan.gds, every signed-off cell in one GDS for a
+mux glitch sweep, the whole abutment matrix), `make abut-all` (every slice between
+two-row stacks of every kit cell and beside every slice, the kit's DRC, reports/abutment.md;
+about 13 min on 2 cores), `make viastack` (the platform's power-grid via stack at every
+place a stripe can cross every slice, the kit's DRC and LVS; about 10 min), `make gds` (build/gds/apscan.gds, every signed-off cell in one GDS for a
 user's flow), `make orfs` (the mixed example block through OpenROAD-flow-scripts with the
 library's include, build/orfs), `make clean`. The placements of the scan, latch and clock
 slices come from a search of a few minutes, kept in `apscan/cells/placements/`
@@ -74,13 +77,13 @@ change to either searches again and replaces the file.
 
 | cell | function | size |
 |---|---|---|
-| apscan_celem_1 | Martin C-element: Z goes to 1 when A = B = 1, to 0 when A = B = 0, holds otherwise | 6 sites |
-| apscan_scelem_after_1 | scan C-element, inverter after (paper Fig. 6a): SC[2:0] selects functional (A,B), hold, load SI, set 0/1 (Table 2); SI/SO abut into a scan path; 40 devices | 30 sites |
-| apscan_scelem_before_1 | scan C-element, inverters before (Fig. 6b); same function and pins; 42 devices | 32 sites |
+| apscan_celem_1 | Martin C-element: Z goes to 1 when A = B = 1, to 0 when A = B = 0, holds otherwise | 7 sites |
+| apscan_scelem_after_1 | scan C-element, inverter after (paper Fig. 6a): SC[2:0] selects functional (A,B), hold, load SI, set 0/1 (Table 2); SI/SO abut into a scan path; 40 devices | 33 sites |
+| apscan_scelem_before_1 | scan C-element, inverters before (Fig. 6b); same function and pins; 42 devices | 34 sites |
 | apscan_lssd_1, _2 | LSSD scan latch pair: L1 (D/C system, I/A scan) feeding L2 (B), outputs L1 and L2 | 22 sites |
-| apscan_dlatrn_1, _2 | D latch, transparent while G = 1, active-low reset RN clears Q | 11, 12 sites |
+| apscan_dlatrn_1, _2 | D latch, transparent while G = 1, active-low reset RN clears Q | 14 sites |
 | apscan_icgte_1, _2 | latch-based clock gate: GCLK = CLK & (E \| TE latched while CLK = 0) | 17 sites |
-| apscan_clkmux2_1, _2 | glitch-free 2:1 clock mux: S picks CLK0 / CLK1, switching on the clocks' falling edges | 43, 40 sites |
+| apscan_clkmux2_1, _2 | glitch-free 2:1 clock mux: S picks CLK0 / CLK1, switching on the clocks' falling edges | 44, 41 sites |
 | apscan_tap | well and substrate tie slice (strapped ntap/ptap islands) | 2 sites |
 | apscan_fill_1, _2, _4 | filler: rails, NWell, taps | 1, 2, 4 sites |
 

@@ -33,11 +33,11 @@ apscan_celem_1, rendered from its GDS (`python -m apscan.flow.render`).
   under VDD - with contacts at x = 0.24 + 0.48 k, the half-site grid the kit's cells
   use. Strips of two slices merge when they abut, and contacts of two different
   slices on a shared rail are always 0.48 apart. The ntap strip opens around every
-  poly bridge (below). Every slice has both taps except apscan_fill_1, which has no
-  ptap strips: one site of ptap pSD is under pSD.k (0.25 um2; the kit's own
-  sg13g2_fill_1 shows that marker alone), and pSD grown taller or wider than a kit
-  cell's would come within pSD.d of a kit neighbour's NMOS diffusion (some start
-  0.11 um from their edge). apscan_tap adds strapped tap islands in its device rows;
+  poly bridge (below). Every slice has both taps. One site of ptap pSD (0.54 x 0.36)
+  is under pSD.k (0.25 um2; the kit's own sg13g2_fill_1 shows that marker alone):
+  apscan_fill_1's runs 0.11 past its edges instead of 0.03, never taller, since pSD
+  above the kit's ptap band would come within pSD.d of a kit neighbour's NMOS
+  diffusion (some start 0.11 um from their edge). apscan_tap adds strapped tap islands in its device rows;
   their pSD stays pSD.d = 0.18 inside the slice's edges.
 
 ## Device rows (lower half; the upper half is the mirror about y = 3.78)
