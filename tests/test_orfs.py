@@ -95,12 +95,12 @@ def test_lef_row_cells_catches(fresh_lef, fault):
 # --- antenna data ------------------------------------------------------------------------------
 def celem_hand_count() -> dict[str, tuple[float, float]]:
     """apscan_celem_1 by hand (apscan/cells/celem.py, docs/template.md): pin -> (gate, diffusion).
-    A and B: one NMOS 0.74 and one PMOS 1.31 gate each, L 0.13, no diffusion on the pin's
-    net. Z: the keeper's two 0.15 gates; its diffusion is the contact column 0 of the upper
-    half, from the strip's end (ACT_END left of the column) to the gate edge of column 1,
+    A and B: one NMOS 0.74 and one PMOS 1.24 gate each, L 0.13, no diffusion on the pin's
+    net. Z: the keeper's two 0.15 gates; its diffusion is the contact column 5 of the upper
+    half, from the gate edge of column 4 to the strip's end (ACT_END right of the column),
     as wide as the output devices (NMOS 0.74, PMOS 1.12)."""
-    sd_len = (T.col_x(1) - T.GATE_L / 2) - (T.col_x(0) - T.ACT_END)
-    return {"A": ((0.74 + 1.31) * 0.13, 0.0), "B": ((0.74 + 1.31) * 0.13, 0.0),
+    sd_len = (T.col_x(5) + T.ACT_END) - (T.col_x(4) + T.GATE_L / 2)
+    return {"A": ((0.74 + 1.24) * 0.13, 0.0), "B": ((0.74 + 1.24) * 0.13, 0.0),
             "Z": (2 * 0.15 * 0.13, sd_len * (0.74 + 1.12))}
 
 
@@ -119,16 +119,17 @@ def test_antenna_areas_hand_count(build):
 
 
 def test_antenna_areas_catch_a_missing_diffusion(build):
-    """The Z diffusion of the PMOS row cut by 5 nm: the count moves past the tolerance."""
+    """The upper half's Z diffusion (its strips' right ends) cut by 5 nm: the count moves
+    past the tolerance."""
     layout = kdb.Layout()
     layout.read(str(flow.paths("apscan_celem_1", build)["gds"]))
     cell = layout.cell("apscan_celem_1")
     li = layout.layer(*kit.LAYERS["Activ"])
-    x0 = round((T.col_x(0) - T.ACT_END) * 1000)
-    for s in list(cell.shapes(li).each()):
-        b = s.bbox()
-        if b.left == x0 and b.bottom > round(T.ROW_H * 1000):  # the upper half's Z strips
-            s.box = kdb.Box(b.left + 5, b.bottom, b.right, b.top)
+    x1 = round((T.col_x(5) + T.ACT_END) * 1000)
+    cut = kdb.Region(kdb.Box(x1 - 5, round((T.ROW_H + T.TAP_HALF) * 1000), x1, round(T.HEIGHT * 1000) - 200))
+    activ = kdb.Region(cell.shapes(li)) - cut
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(activ)
     got = lef.antenna(layout, cell)["Z"][1]
     assert abs(got - celem_hand_count()["Z"][1]) > ANTENNA_TOL, got
 

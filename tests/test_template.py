@@ -186,3 +186,20 @@ def test_metal3_conflicts_judged_by_the_drawn_shapes():
     grid, cv = R.Grid(6), Canvas("x")
     with pytest.raises(R.RouteError, match="beside a rail"):
         R.draw_mesh(cv, [(R.M3, 1, 1)])
+
+
+def test_no_other_metal_over_a_pin():
+    """Another net's Metal3 (or Metal4) right over a pin's Metal2 node is a conflict; over a
+    wire of a net without a pin, or over the pin net's own Metal2, it is not."""
+    from apscan.layout import route as R
+    def conflicts(pins, **nets):
+        cong = R.Congestion(R.Grid(6, top=R.M4), frozenset(pins))
+        for net, nodes in nets.items():
+            cong.add(nodes, net)
+        return sorted(set(cong.conflicts()))
+    pin_m2 = [(R.M2, 1, 3), (R.M2, 2, 3)]
+    assert conflicts({"A"}, A=pin_m2, X=[(R.M3, 2, 3), (R.M3, 2, 4)]) == [(R.M2, 2, 3), (R.M3, 2, 3)]
+    assert conflicts({"A"}, A=pin_m2, X=[(R.M4, 1, 3), (R.M4, 0, 3)]) == [(R.M2, 1, 3), (R.M4, 1, 3)]
+    assert conflicts(set(), A=pin_m2, X=[(R.M3, 2, 3), (R.M3, 2, 4)]) == []
+    assert conflicts({"A"}, A=pin_m2 + [(R.M3, 2, 3)]) == []
+    assert conflicts({"A"}, A=pin_m2, X=[(R.M3, 3, 3), (R.M3, 3, 4)]) == []

@@ -113,7 +113,9 @@ def mux_devices(drive: int) -> tuple[list[Mos], list[Mos]]:
 def clkmux2_spec(drive: int = 1):
     check_drive("clkmux2", drive)
     lower, upper = mux_devices(drive)
-    return placed_slice(f"apscan_clkmux2_{drive}", lower, upper, MUX_PINS)
+    # the clock mux's cut density (8 nets per half) is more than Metal2 and Metal3 take
+    # beside the via stacks' keep-outs: it may route on Metal4 too
+    return placed_slice(f"apscan_clkmux2_{drive}", lower, upper, MUX_PINS, metal4=True)
 
 
 def _and(a, b):

@@ -4,7 +4,8 @@ library's own site, one kit site wide and one slice (two kit rows) high.
 SIZE from the outline (prBoundary.boundary); pins from the pin layers (Metal1/2/3 .pin)
 named by the label inside each shape, or by the label of the net a shape connects to
 inside the slice (a pin net may have several Metal2 runs, one labelled: one PORT each);
-OBS = every other Metal1-4 shape. Antenna data from the drawn layout: ANTENNAGATEAREA is
+A signal pin's ports are its pin shapes and its net's
+Metal3/Metal4 wires; OBS = every other Metal1-4 shape. Antenna data from the drawn layout: ANTENNAGATEAREA is
 the gate area (GatPoly over Activ) and ANTENNADIFFAREA the source/drain area (Activ
 outside GatPoly) on each signal pin's net, wherever the net has them. Power rails are
 USE POWER / GROUND, SHAPE ABUTMENT. A Metal2 pin narrower than the template's PIN_W or
@@ -109,6 +110,34 @@ def pins_of(layout: kdb.Layout, cell: kdb.Cell,
     return out
 
 
+def with_upper_metal(l2n: kdb.LayoutToNetlist,
+                     pins: dict[str, list[tuple[str, kdb.Region]]]) -> dict[str, list[tuple[str, kdb.Region]]]:
+    """A signal pin's ports and the rest of its net's metal above Metal2 (UPPER): where the
+    slice router ran a pin net on Metal3 over its Metal2 pin, a block router reaches the net
+    there (from Metal4, or along Metal3) instead of meeting an obstruction over the pin."""
+    out = {}
+    for pin, shapes in pins.items():
+        out[pin] = list(shapes)
+        if pin in POWER:
+            continue
+        metal, reg = shapes[0]
+        net = _net(l2n, metal, next(iter(reg.each())))
+        if net is None:
+            continue
+        for upper in UPPER:
+            have = kdb.Region()
+            for m, r in shapes:
+                if m == upper:
+                    have += r
+            more = l2n.shapes_of_net(net, l2n.layer_by_name(upper), True).merged() - have
+            if not more.is_empty():
+                out[pin].append((upper, more))
+    return out
+
+
+UPPER = ("Metal3", "Metal4")
+
+
 def _net(l2n: kdb.LayoutToNetlist, metal: str, poly: kdb.Polygon) -> kdb.Net | None:
     """The metal net under a pin shape (None if there is no metal)."""
     for part in kdb.Region(poly).decompose_trapezoids_to_region().each():
@@ -178,6 +207,7 @@ def macro(name: str, build: Path = BUILD) -> list[str]:
     pins = pins_of(layout, cell, l2n)
     check_pins(name, pins, dbu)
     areas = antenna_areas(l2n, pins, dbu)
+    pins = with_upper_metal(l2n, pins)
     for pin in sorted(pins, key=lambda p: (p in POWER, p)):
         direction = "INOUT" if pin in POWER else spec.pins.get(pin, "input").upper()
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;",

@@ -58,7 +58,7 @@ def build(spec: SliceSpec) -> tuple[Canvas, Slice, R.Routing]:
     sl = Slice(spec)
     cv = Canvas(spec.name)
     sl.draw(cv)
-    grid = R.Grid(spec.ncols, bridges=sl.bridge_rules())
+    grid = R.Grid(spec.ncols, bridges=sl.bridge_rules(), top=R.M4 if spec.metal4 else R.M3)
     for net, ys in T.RAILS.items():
         for y in ys:
             for c in range(spec.ncols):
@@ -202,7 +202,7 @@ def cached_rows(name: str, key: str, search) -> dict[tuple[int, str], list[str]]
 
 def placed_slice(name: str, lower: list, upper: list, pins: dict[str, str], si: str | None = None,
                  so: str | None = None, lanes: dict[str, str] | None = None, tries: int = 10,
-                 room: int = 12) -> SliceSpec:
+                 room: int = 12, metal4: bool = False) -> SliceSpec:
     """A slice from two halves of transistors (apscan.layout.place.Mos): placement,
     routing and widening searched once and cached (cached_rows). The narrowest of
     the `tries` best placements (fewest tracks needed, then narrowest) that the
@@ -213,7 +213,7 @@ def placed_slice(name: str, lower: list, upper: list, pins: dict[str, str], si: 
 
     def make(rows) -> SliceSpec:
         return SliceSpec(name=name, ncols=len(next(iter(rows.values()))), rows=rows,
-                         pins=dict(pins), si_net=si, so_net=so, lanes=dict(lanes))
+                         pins=dict(pins), si_net=si, so_net=so, lanes=dict(lanes), metal4=metal4)
 
     def search() -> dict:
         everything, pinset = lower + upper, set(pins)
@@ -254,7 +254,7 @@ def placed_slice(name: str, lower: list, upper: list, pins: dict[str, str], si: 
             raise R.RouteError(f"{name}: none of {len(ranked)} placements routed")
         return best.rows
 
-    key = repr(lower) + repr(upper) + repr(sorted(pins.items())) + repr((si, so, sorted(lanes.items())))
+    key = repr(lower) + repr(upper) + repr(sorted(pins.items())) + repr((si, so, sorted(lanes.items()), metal4))
     return make(cached_rows(name, key, search))
 
 

@@ -2,8 +2,10 @@
 
 Grid: device columns c (x = col_x(c)) by tracks t (y = t * TRACK).
 Metal1 runs vertically along a column, Metal2 horizontally along a track,
-Metal3 both ways, Metal4 horizontally where Metal2 and Metal3 are full (it
-costs more); Via1..Via3 join them at a grid node. No metal crosses the
+Metal3 both ways, and in a slice that allows it (SliceSpec.metal4) Metal4
+horizontally where Metal2 and Metal3 are full (it costs more: a block router
+reaches a pin from above on Metal4, and a slice's own Metal4 is in its way);
+Via1..Via3 join them at a grid node. No metal crosses the
 centre rail (T.M2_CLOSED, T.M3_CLOSED: the power grid's via stacks may sit
 anywhere on a rail; Metal3 only runs along the tracks beside the rails,
 T.M3_RUN_ONLY): a net of both halves crosses on a poly
@@ -29,7 +31,6 @@ LAYER = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", PO: "GatPoly"}
 VERTICAL = {M1: True, M2: False, M3: True, M4: False, PO: True}  # the line a fixed shape is checked on
 MOVES = {M1: ((0, 1),), M2: ((1, 0),), M3: ((0, 1), (1, 0)), M4: ((1, 0),), PO: ()}  # (dc, dt) steps
 CUT = {M1: "Via1", M2: "Via2", M3: "Via3"}  # the cut from a layer to the one above
-TOP = M4
 BRIDGE_TRACK = T.N_TRACKS // 2  # a bridge node sits on the centre rail's track
 BRIDGE_ENDS = (T.PAD_TRACK, T.N_TRACKS - T.PAD_TRACK)  # the pad tracks it joins
 BRIDGE_COST = 4.0  # a long poly line: the router takes one only where a net needs it
@@ -66,8 +67,9 @@ class Routing:
 
 
 class Grid:
-    def __init__(self, ncols: int, bridges: dict[int, str | None] | None = None):
+    def __init__(self, ncols: int, bridges: dict[int, str | None] | None = None, top: int = M3):
         self.ncols = ncols
+        self.top = top  # the highest metal the slice routes on (M3, or M4)
         # column -> the one net a poly bridge there may carry (None: any net)
         self.bridges = bridges or {}
         self.lines: dict[tuple[int, int], list[tuple[float, float, str]]] = {}
@@ -94,7 +96,7 @@ class Grid:
         layer, c, t = node
         if layer == PO:
             return t == BRIDGE_TRACK and c in self.bridges
-        if not (0 <= c < self.ncols and 1 <= t < T.N_TRACKS):
+        if layer > self.top or not (0 <= c < self.ncols and 1 <= t < T.N_TRACKS):
             return False
         return not ((layer in (M2, M4) and t in T.M2_CLOSED) or (layer == M3 and t in T.M3_CLOSED))
 
@@ -129,7 +131,7 @@ class Grid:
             yield (layer, c + dc, t + dt), STEP_COST[layer]
         if layer > M1:
             yield (layer - 1, c, t), VIA_COST
-        if layer < TOP:
+        if layer < self.top:
             yield (layer + 1, c, t), VIA_COST
         if layer == M1 and t in BRIDGE_ENDS and c in self.bridges:
             yield (PO, c, BRIDGE_TRACK), BRIDGE_COST / 2
@@ -138,8 +140,9 @@ class Grid:
 class Congestion:
     """PathFinder bookkeeping: which nets use a node, and each node's history."""
 
-    def __init__(self, grid: Grid):
+    def __init__(self, grid: Grid, pins: frozenset[str] = frozenset()):
         self.grid = grid
+        self.pins = pins  # nets with a Metal2 pin: no other net's metal right above it
         self.occ: dict[Node, set[str]] = {}
         self.hist: dict[Node, float] = {}
         self.pres = 0.5
@@ -165,7 +168,17 @@ class Congestion:
             s = self.occ.get(m)
             if s:
                 n += len(s) - (net in s)
-        return n
+        return n + self.over_pin(node, net)
+
+    def over_pin(self, node: Node, net: str) -> int:
+        """Other nets stacked over a pin's Metal2 (Metal3 or Metal4 at its node) or a pin's
+        Metal2 under another net's: a block router reaches a pin from above, through Metal3."""
+        layer, c, t = node
+        if layer in (M3, M4):
+            return len((self.occ.get((M2, c, t)) or set()) & self.pins - {net})
+        if layer == M2 and net in self.pins:
+            return sum(len((self.occ.get((up, c, t)) or set()) - {net}) for up in (M3, M4))
+        return 0
 
     def cost(self, node: Node, net: str, base: float) -> float:
         return base * (1.0 + self.hist.get(node, 0.0)) + self.pres * self.others(node, net)
@@ -190,7 +203,7 @@ class Congestion:
                 continue
             if n[0] != M3:
                 bad.extend(n for net in nets if self.others(n, net))
-            elif len(nets) > 1:
+            elif len(nets) > 1 or any(self.over_pin(n, net) for net in nets):
                 bad.append(n)
         have: dict[str, set[Node]] = {}
         for n, nets in self.occ.items():
@@ -326,7 +339,7 @@ def route(grid: Grid, nets: list[Net], avoid_pin: set[int], iterations: int = IT
     """Negotiated congestion (PathFinder): route every net, let nets share nodes at
     a price, raise the price and the history of shared nodes, repeat until no
     node (or its spacing zone) holds two nets."""
-    cong = Congestion(grid)
+    cong = Congestion(grid, frozenset(n.name for n in nets if n.needs_m2))
     result = Routing()
     for it in range(iterations):
         for net in nets:

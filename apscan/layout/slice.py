@@ -70,6 +70,7 @@ class SliceSpec:
     so_net: str | None = None  # net leaving at the right edge on SCAN_TRACK
     lanes: dict[str, str] = field(default_factory=dict)  # SC lane name -> net
     psd_bands: bool = True  # False where a slice puts ntap islands in the PMOS rows
+    metal4: bool = False  # the router may use Metal4 (only where Metal2/Metal3 cannot do)
     extra: Callable[["Canvas", "SliceSpec"], None] | None = None  # cell-specific shapes
 
     @property

@@ -85,8 +85,8 @@ every slice keeps its own metal clear of them everywhere:
 - **Metal3** runs along tracks 1, 8, 10 and 17 (`template.M3_RUN_ONLY`: its 0.105 half
   width keeps Mn.b = 0.21 to the Metal3 pad, 5 nm to spare) but never ends, turns or
   lands a via there; never on 0, 9, 18 (`M3_CLOSED`). The SC lanes run tracks 11 to 16.
-- **Metal4** keeps to the Metal2 tracks (its pad is the Metal2 pad's size); **no
-  Metal5** in any slice.
+- **Metal4** (the clock muxes only) keeps to the Metal2 tracks (its pad is the Metal2
+  pad's size); **no Metal5** in any slice.
 - **Nothing crosses the centre rail on metal.** A net of both halves crosses on a
   **poly bridge**: a GatPoly line on a device column from the lower half's pad track
   to the upper half's (y = 1.68 to 5.88), on a column with no diffusion in either PMOS
@@ -108,10 +108,13 @@ gates share one poly line) and joined by a small router
 (`apscan/layout/route.py`, negotiated congestion as in PathFinder) on a grid of
 columns x tracks: **Metal1 runs vertically** on the columns (straps over
 contacts, pads), **Metal2 horizontally** on the tracks y = 0.42 t, **Metal3
-both ways** within a half (extra horizontal capacity), **Metal4 horizontally**
-where those are full (it costs twice a Metal2 step, so a slice takes it only where
-it must: a block router sees it as an obstruction on its vertical Metal4), and
-**poly bridges** across the centre rail. Where
+both ways** within a half (extra horizontal capacity), and **poly bridges** across
+the centre rail. Only the clock muxes (`SliceSpec.metal4`: 8 nets cross a column of
+each half, more than Metal2 and Metal3 take beside the via stacks' keep-outs) also
+route **Metal4 horizontally**, at twice the price of a Metal2 step: a block router
+reaches a pin from above on its vertical Metal4, and a slice's own Metal4 is in its
+way (the mixed ORFS block routed with shorts at a scan slice's pins while the scan
+slices used it). Where
 the router still finds two nets in one spot, the slice gets one more column
 there and is routed again. Every wire is
 drawn around grid nodes with via enclosures and endcaps from the rules (V1.c1,
@@ -129,7 +132,11 @@ rides a poly bridge (one more node per column, priced like four grid steps).
   never overhangs it; a 0.20 wire on the next track still keeps Mn.b = 0.21) and at least
   **0.71 um long** (`PIN_MIN_LEN` = the platform's vertical Metal2 track pitch 0.42 + a
   0.29 landing: a platform Metal2 track crosses every pin with a whole landing wherever the
-  slice sits on the 0.48 grid). The LEF refuses a pin short of either.
+  slice sits on the 0.48 grid). The LEF refuses a pin short of either. No other net's
+  Metal3 or Metal4 runs right over a pin's Metal2 (the slice router counts it a conflict):
+  a block router reaches a pin from above. The LEF lists a pin net's own Metal3/Metal4
+  wires as ports of the pin too, not as obstructions (the mixed ORFS block routed with
+  shorts at the scan slices' B pins while other nets' Metal3 covered them).
 - **Scan path.** SI enters on Metal2 **track 2 (y = 0.84)** at x = 0 and SO leaves on
   the same track at x = width: slices abutted left to right form the scan path with
   no routing. A scan slice is not mirrored in X next to another scan slice (that
