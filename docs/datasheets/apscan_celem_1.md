@@ -10,15 +10,15 @@ Schematic and symbol: [xschem/apscan_celem_1.sch](../../xschem/apscan_celem_1.sc
 
 ## Size
 
-2.88 x 7.56 um (6 sites), area 21.7728 um2, 8 transistors.
+3.36 x 7.56 um (7 sites), area 25.4016 um2, 8 transistors.
 
 ## Pins
 
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Z | output |  | state_function IQ |
-| A | input | 3.64 |  |
-| B | input | 3.75 |  |
+| A | input | 3.53 |  |
+| B | input | 3.65 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -37,28 +37,28 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| A->Z delay rise (ps) | 254.7 | 379.7 | 378.6 | 177.7 | 382.3 |
-| A->Z delay fall (ps) | 339.8 | 501.6 | 491.5 | 221.8 | 547 |
-| A->Z slew rise (ps) | 183.3 | 280.5 | 281 | 120.1 | 263.7 |
-| A->Z slew fall (ps) | 162.9 | 256.5 | 261.8 | 111.7 | 234.8 |
-| A->Z energy rise (fJ) | 17.04 | 12.65 | 12.71 | 21.62 | 13 |
-| A->Z energy fall (fJ) | 29.64 | 21.97 | 21.62 | 35.74 | 24.41 |
-| B->Z delay rise (ps) | 259.1 | 383.2 | 383 | 184.5 | 381.2 |
-| B->Z delay fall (ps) | 341.8 | 498.2 | 489.2 | 227.7 | 540.3 |
-| B->Z slew rise (ps) | 183.3 | 281.2 | 281.2 | 119.4 | 263.6 |
-| B->Z slew fall (ps) | 163.7 | 258.1 | 262.5 | 111.6 | 234.7 |
-| B->Z energy rise (fJ) | 17.61 | 13.09 | 13.18 | 22.55 | 13.12 |
-| B->Z energy fall (fJ) | 29.62 | 21.74 | 21.42 | 36.19 | 24.03 |
+| A->Z delay rise (ps) | 256.1 | 380.9 | 379.8 | 179.1 | 383.7 |
+| A->Z delay fall (ps) | 366 | 533.9 | 521.8 | 237.9 | 595.4 |
+| A->Z slew rise (ps) | 183.8 | 280.7 | 280.4 | 120.6 | 261.9 |
+| A->Z slew fall (ps) | 168.9 | 262.8 | 267.7 | 115.3 | 240.7 |
+| A->Z energy rise (fJ) | 17.3 | 12.84 | 12.88 | 21.94 | 13.2 |
+| A->Z energy fall (fJ) | 30.77 | 22.56 | 22.09 | 36.77 | 25.8 |
+| B->Z delay rise (ps) | 260.5 | 384.1 | 383.6 | 185.8 | 382.5 |
+| B->Z delay fall (ps) | 367.9 | 531.1 | 519.4 | 243.9 | 589.2 |
+| B->Z slew rise (ps) | 183.2 | 280.8 | 280.8 | 120.5 | 262.8 |
+| B->Z slew fall (ps) | 168.9 | 261.6 | 267.6 | 115.4 | 240 |
+| B->Z energy rise (fJ) | 17.86 | 13.28 | 13.37 | 22.93 | 13.33 |
+| B->Z energy fall (fJ) | 30.67 | 22.29 | 21.87 | 37.14 | 25.41 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
 | min pulse A high (ps) | 69.42 | 101.2 | 101.2 | 49.59 | 113.1 |
-| min pulse A low (ps) | 123 | 176.5 | 168.6 | 75.37 | 230.1 |
-| min pulse B high (ps) | 75.37 | 111.1 | 113.1 | 55.54 | 121 |
-| min pulse B low (ps) | 125 | 182.5 | 174.5 | 77.35 | 232.1 |
+| min pulse A low (ps) | 132.9 | 192.4 | 182.5 | 83.3 | 253.9 |
+| min pulse B high (ps) | 75.37 | 111.1 | 111.1 | 55.54 | 121 |
+| min pulse B low (ps) | 136.9 | 198.3 | 188.4 | 85.29 | 255.9 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| leakage, mean over states (nW) | 0.1212 | 0.643 | 2.091 | 0.2013 | 0.00529 |
+| leakage, mean over states (nW) | 0.119 | 0.6291 | 2.041 | 0.1971 | 0.005131 |

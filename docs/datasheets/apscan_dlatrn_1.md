@@ -10,16 +10,16 @@ Schematic and symbol: [xschem/apscan_dlatrn_1.sch](../../xschem/apscan_dlatrn_1.
 
 ## Size
 
-5.28 x 7.56 um (11 sites), area 39.9168 um2, 18 transistors.
+6.72 x 7.56 um (14 sites), area 50.8032 um2, 18 transistors.
 
 ## Pins
 
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Q | output |  | function IQ |
-| D | input | 3.07 |  |
-| G | input | 5.93 | clock |
-| RN | input | 3.31 |  |
+| D | input | 3.25 |  |
+| G | input | 5.60 | clock |
+| RN | input | 3.36 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -40,34 +40,34 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| D->Q delay rise (ps) | 367 | 560.5 | 557.3 | 248.3 | 559.5 |
-| D->Q delay fall (ps) | 328.5 | 506.8 | 507.6 | 225.8 | 503.8 |
-| D->Q slew rise (ps) | 172.2 | 264.4 | 264.9 | 111.3 | 250.6 |
-| D->Q slew fall (ps) | 130.3 | 214.1 | 218.3 | 89.25 | 198.9 |
-| D->Q energy rise (fJ) | 24.06 | 19.22 | 19.28 | 29.84 | 18.94 |
-| D->Q energy fall (fJ) | 20.75 | 16.7 | 16.79 | 25.72 | 16.5 |
-| G->Q delay rise (ps) | 351.3 | 538 | 535 | 237.6 | 539 |
-| G->Q delay fall (ps) | 260 | 400.9 | 402 | 180.4 | 397.9 |
-| G->Q slew rise (ps) | 171.9 | 266.4 | 264.5 | 111.2 | 249.6 |
-| G->Q slew fall (ps) | 130.1 | 213.8 | 218.4 | 89.28 | 199.1 |
-| G->Q energy rise (fJ) | 22.37 | 18.03 | 18.11 | 27.68 | 17.87 |
-| G->Q energy fall (fJ) | 18.18 | 14.87 | 14.96 | 22.41 | 14.62 |
-| RN->Q delay fall (ps) | 223.2 | 334.5 | 334.3 | 157.9 | 332 |
-| RN->Q slew fall (ps) | 135.3 | 222 | 225.8 | 92.12 | 208.6 |
-| RN->Q energy fall (fJ) | 18.92 | 15.33 | 15.39 | 23.21 | 15.1 |
+| D->Q delay rise (ps) | 410.2 | 629.6 | 626 | 276.9 | 631.2 |
+| D->Q delay fall (ps) | 367.4 | 568.6 | 568.7 | 251.9 | 567 |
+| D->Q slew rise (ps) | 173.1 | 267.4 | 267.4 | 112.1 | 251.5 |
+| D->Q slew fall (ps) | 131.8 | 215.9 | 220.5 | 90.38 | 200.5 |
+| D->Q energy rise (fJ) | 28.17 | 22.6 | 22.69 | 34.8 | 22.36 |
+| D->Q energy fall (fJ) | 24.3 | 19.58 | 19.64 | 29.92 | 19.44 |
+| G->Q delay rise (ps) | 389.6 | 599.5 | 596 | 262.4 | 602.1 |
+| G->Q delay fall (ps) | 293.5 | 454.6 | 455.3 | 203.3 | 452.9 |
+| G->Q slew rise (ps) | 173.4 | 268.1 | 267.6 | 112.3 | 250.4 |
+| G->Q slew fall (ps) | 132.2 | 216.4 | 220.7 | 90.41 | 200.8 |
+| G->Q energy rise (fJ) | 25.97 | 20.91 | 20.95 | 31.98 | 20.74 |
+| G->Q energy fall (fJ) | 21.69 | 17.75 | 17.83 | 26.55 | 17.55 |
+| RN->Q delay fall (ps) | 238.6 | 358.7 | 358.3 | 167.7 | 357 |
+| RN->Q slew fall (ps) | 141.3 | 231 | 234.7 | 95.75 | 218.9 |
+| RN->Q energy fall (fJ) | 22.45 | 18.23 | 18.29 | 27.42 | 18.04 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / G (ps) | 112.8 | 175.2 | 175.2 | 74.51 | 177.2 |
-| setup_falling D fall / G (ps) | 132.9 | 205.4 | 207.4 | 92.63 | 201.4 |
-| hold_falling D rise / G (ps) | -110.8 | -173.2 | -173.2 | -72.49 | -175.2 |
-| hold_falling D fall / G (ps) | -130.9 | -203.4 | -205.4 | -90.62 | -199.4 |
-| min pulse G high (ps) | 103.1 | 162.6 | 162.6 | 67.44 | 164.6 |
-| recovery_falling RN rise / G (ps) | -38.26 | -68.46 | -66.45 | -22.15 | -68.46 |
-| removal_falling RN rise / G (ps) | 40.27 | 70.48 | 68.46 | 24.16 | 70.48 |
-| min pulse RN low (ps) | 113.1 | 176.5 | 174.5 | 75.37 | 176.5 |
+| setup_falling D rise / G (ps) | 136.9 | 215.5 | 213.4 | 90.62 | 217.5 |
+| setup_falling D fall / G (ps) | 155.1 | 243.7 | 243.7 | 106.7 | 237.6 |
+| hold_falling D rise / G (ps) | -134.9 | -213.4 | -211.4 | -88.6 | -215.5 |
+| hold_falling D fall / G (ps) | -153 | -241.6 | -241.6 | -104.7 | -235.6 |
+| min pulse G high (ps) | 125 | 196.4 | 194.4 | 81.32 | 196.4 |
+| recovery_falling RN rise / G (ps) | -36.25 | -62.42 | -62.42 | -20.14 | -62.42 |
+| removal_falling RN rise / G (ps) | 38.26 | 64.44 | 64.44 | 22.15 | 64.44 |
+| min pulse RN low (ps) | 134.9 | 212.2 | 210.2 | 87.27 | 214.2 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|

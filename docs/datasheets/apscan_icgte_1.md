@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_icgte_1.sch](../../xschem/apscan_icgte_1.sc
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | GCLK | output |  | clock_gate_out_pin, state_function CLK * IQ |
-| CLK | input | 7.06 | clock, clock_gate_clock_pin |
-| E | input | 3.97 | clock_gate_enable_pin |
-| TE | input | 3.97 | clock_gate_test_pin |
+| CLK | input | 6.69 | clock, clock_gate_clock_pin |
+| E | input | 4.40 | clock_gate_enable_pin |
+| TE | input | 3.80 | clock_gate_test_pin |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -45,28 +45,28 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK->GCLK delay rise (ps) | 220.1 | 330.1 | 328.6 | 153.2 | 327.9 |
-| CLK->GCLK delay fall (ps) | 201.1 | 303.3 | 303.8 | 142.1 | 300.4 |
-| CLK->GCLK slew rise (ps) | 174.2 | 269.2 | 268.4 | 112.8 | 254.5 |
-| CLK->GCLK slew fall (ps) | 131.9 | 217.2 | 221.5 | 90.37 | 202.6 |
-| CLK->GCLK energy rise (fJ) | 20.46 | 16.76 | 16.82 | 25.05 | 16.61 |
-| CLK->GCLK energy fall (fJ) | 20.36 | 16.74 | 16.89 | 23.6 | 15 |
+| CLK->GCLK delay rise (ps) | 213.7 | 320 | 318.5 | 148.9 | 317.4 |
+| CLK->GCLK delay fall (ps) | 195.4 | 293.6 | 294.3 | 138.4 | 291.3 |
+| CLK->GCLK slew rise (ps) | 171.5 | 265.7 | 264.8 | 110.9 | 250.7 |
+| CLK->GCLK slew fall (ps) | 129.4 | 213.3 | 217.5 | 88.62 | 198.7 |
+| CLK->GCLK energy rise (fJ) | 19.22 | 15.73 | 15.8 | 23.66 | 15.56 |
+| CLK->GCLK energy fall (fJ) | 19.13 | 15.63 | 15.74 | 22.49 | 14.33 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| min pulse CLK high (ps) | 69.42 | 111.1 | 111.1 | 49.59 | 111.1 |
-| min pulse CLK low (ps) | 69.42 | 105.1 | 103.1 | 47.6 | 105.1 |
-| setup_rising E rise / CLK (ps) | 102.7 | 169.1 | 173.2 | 70.48 | 161.1 |
-| setup_rising E fall / CLK (ps) | 56.38 | 80.55 | 76.52 | 34.23 | 84.57 |
-| hold_rising E rise / CLK (ps) | -100.7 | -167.1 | -171.2 | -68.46 | -159.1 |
-| hold_rising E fall / CLK (ps) | -54.37 | -78.53 | -74.51 | -32.22 | -82.56 |
-| setup_rising TE rise / CLK (ps) | 86.59 | 143 | 145 | 60.41 | 136.9 |
-| setup_rising TE fall / CLK (ps) | 48.33 | 70.48 | 66.45 | 28.19 | 74.51 |
-| hold_rising TE rise / CLK (ps) | -84.57 | -141 | -143 | -58.4 | -134.9 |
-| hold_rising TE fall / CLK (ps) | -46.31 | -68.46 | -64.44 | -26.18 | -72.49 |
+| min pulse CLK high (ps) | 63.47 | 101.2 | 103.1 | 45.62 | 101.2 |
+| min pulse CLK low (ps) | 63.47 | 95.2 | 95.2 | 43.63 | 97.19 |
+| setup_rising E rise / CLK (ps) | 108.7 | 179.2 | 183.2 | 76.52 | 173.2 |
+| setup_rising E fall / CLK (ps) | 76.52 | 114.8 | 108.7 | 46.31 | 120.8 |
+| hold_rising E rise / CLK (ps) | -106.7 | -177.2 | -181.2 | -74.51 | -171.2 |
+| hold_rising E fall / CLK (ps) | -74.51 | -112.8 | -106.7 | -44.3 | -118.8 |
+| setup_rising TE rise / CLK (ps) | 94.64 | 157.1 | 159.1 | 64.44 | 153 |
+| setup_rising TE fall / CLK (ps) | 70.48 | 104.7 | 98.67 | 42.29 | 110.8 |
+| hold_rising TE rise / CLK (ps) | -92.63 | -155.1 | -157.1 | -62.42 | -151 |
+| hold_rising TE fall / CLK (ps) | -68.46 | -102.7 | -96.66 | -40.27 | -108.7 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| leakage, mean over states (nW) | 0.3477 | 1.767 | 5.73 | 0.6109 | 0.01365 |
+| leakage, mean over states (nW) | 0.3455 | 1.751 | 5.668 | 0.6065 | 0.01348 |

@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_icgte_2.sch](../../xschem/apscan_icgte_2.sc
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | GCLK | output |  | clock_gate_out_pin, state_function CLK * IQ |
-| CLK | input | 6.70 | clock, clock_gate_clock_pin |
-| E | input | 3.96 | clock_gate_enable_pin |
-| TE | input | 3.98 | clock_gate_test_pin |
+| CLK | input | 6.81 | clock, clock_gate_clock_pin |
+| E | input | 4.50 | clock_gate_enable_pin |
+| TE | input | 3.83 | clock_gate_test_pin |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -45,28 +45,28 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK->GCLK delay rise (ps) | 181.4 | 269.3 | 268.7 | 131.3 | 271.5 |
-| CLK->GCLK delay fall (ps) | 175.2 | 255.9 | 254.5 | 125.9 | 258.4 |
-| CLK->GCLK slew rise (ps) | 96.94 | 150 | 150.2 | 63.83 | 140.5 |
-| CLK->GCLK slew fall (ps) | 77.56 | 125.5 | 127.6 | 53.01 | 117.8 |
-| CLK->GCLK energy rise (fJ) | 24.05 | 19.47 | 19.54 | 29.59 | 19.36 |
-| CLK->GCLK energy fall (fJ) | 24.03 | 19.68 | 19.82 | 28.17 | 17.89 |
+| CLK->GCLK delay rise (ps) | 181.1 | 268.5 | 267.9 | 131.3 | 270.1 |
+| CLK->GCLK delay fall (ps) | 174.9 | 254.5 | 253.1 | 126 | 258.6 |
+| CLK->GCLK slew rise (ps) | 96.82 | 149.2 | 150.3 | 63.58 | 140.7 |
+| CLK->GCLK slew fall (ps) | 77.52 | 125.5 | 127.6 | 53.01 | 117.9 |
+| CLK->GCLK energy rise (fJ) | 23.87 | 19.25 | 19.31 | 29.41 | 19.12 |
+| CLK->GCLK energy fall (fJ) | 23.9 | 19.44 | 19.54 | 28.43 | 18.2 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
 | min pulse CLK high (ps) | 81.32 | 128.9 | 128.9 | 59.5 | 130.9 |
-| min pulse CLK low (ps) | 83.3 | 123 | 121 | 57.52 | 125 |
-| setup_rising E rise / CLK (ps) | 102.7 | 171.2 | 173.2 | 72.49 | 161.1 |
-| setup_rising E fall / CLK (ps) | 56.38 | 80.55 | 76.52 | 34.23 | 84.57 |
-| hold_rising E rise / CLK (ps) | -100.7 | -169.1 | -171.2 | -70.48 | -159.1 |
-| hold_rising E fall / CLK (ps) | -54.37 | -78.53 | -74.51 | -32.22 | -82.56 |
-| setup_rising TE rise / CLK (ps) | 86.59 | 143 | 145 | 60.41 | 136.9 |
-| setup_rising TE fall / CLK (ps) | 48.33 | 70.48 | 66.45 | 28.19 | 74.51 |
-| hold_rising TE rise / CLK (ps) | -84.57 | -141 | -143 | -58.4 | -134.9 |
-| hold_rising TE fall / CLK (ps) | -46.31 | -68.46 | -64.44 | -26.18 | -72.49 |
+| min pulse CLK low (ps) | 83.3 | 123 | 121 | 57.52 | 126.9 |
+| setup_rising E rise / CLK (ps) | 112.8 | 185.3 | 187.3 | 78.53 | 179.2 |
+| setup_rising E fall / CLK (ps) | 86.59 | 128.9 | 122.8 | 52.36 | 136.9 |
+| hold_rising E rise / CLK (ps) | -110.8 | -183.2 | -185.3 | -76.52 | -177.2 |
+| hold_rising E fall / CLK (ps) | -84.57 | -126.9 | -120.8 | -50.34 | -134.9 |
+| setup_rising TE rise / CLK (ps) | 98.67 | 163.1 | 165.1 | 68.46 | 159.1 |
+| setup_rising TE fall / CLK (ps) | 78.53 | 118.8 | 114.8 | 48.33 | 126.9 |
+| hold_rising TE rise / CLK (ps) | -96.66 | -161.1 | -163.1 | -66.45 | -157.1 |
+| hold_rising TE fall / CLK (ps) | -76.52 | -116.8 | -112.8 | -46.31 | -124.8 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| leakage, mean over states (nW) | 0.419 | 2.128 | 6.857 | 0.739 | 0.01588 |
+| leakage, mean over states (nW) | 0.4168 | 2.112 | 6.795 | 0.7346 | 0.01572 |

@@ -18,11 +18,11 @@ Schematic and symbol: [xschem/apscan_lssd_1.sch](../../xschem/apscan_lssd_1.sch)
 |---|---|---|---|
 | L1 | output |  | state_function IQ1 |
 | L2 | output |  | state_function IQ2 |
-| D | input | 4.34 |  |
-| C | input | 6.73 | clock |
-| I | input | 3.61 |  |
-| A | input | 6.73 | clock |
-| B | input | 6.32 | clock |
+| D | input | 4.35 |  |
+| C | input | 6.67 | clock |
+| I | input | 3.60 |  |
+| A | input | 6.34 | clock |
+| B | input | 6.07 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,52 +53,52 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| C->L1 delay rise (ps) | 264.5 | 403.3 | 403.3 | 185 | 396.4 |
-| C->L1 delay fall (ps) | 334.9 | 516.7 | 515.3 | 225.6 | 519 |
-| C->L1 slew rise (ps) | 189.3 | 291.2 | 289.8 | 123.1 | 271.6 |
-| C->L1 slew fall (ps) | 155.3 | 251.6 | 256.2 | 106 | 232.7 |
-| C->L1 energy rise (fJ) | 22.78 | 18.49 | 18.56 | 28.04 | 18.29 |
-| C->L1 energy fall (fJ) | 25.24 | 20.2 | 20.21 | 31.24 | 20.07 |
-| D->L1 delay rise (ps) | 284.6 | 438.1 | 438.1 | 196.6 | 431.2 |
-| D->L1 delay fall (ps) | 313.5 | 486.5 | 483.7 | 209.4 | 488.9 |
-| D->L1 slew rise (ps) | 189.1 | 289.9 | 290.6 | 122.8 | 271.5 |
-| D->L1 slew fall (ps) | 155.3 | 251.5 | 256.1 | 105.9 | 232.7 |
-| D->L1 energy rise (fJ) | 19.82 | 15.89 | 15.97 | 24.82 | 16.26 |
-| D->L1 energy fall (fJ) | 22.55 | 18.02 | 18.09 | 28.3 | 18.32 |
-| A->L1 delay rise (ps) | 280.3 | 428.5 | 429.4 | 196.1 | 419.3 |
-| A->L1 delay fall (ps) | 353.8 | 546.1 | 544.1 | 238.1 | 547.2 |
-| A->L1 slew rise (ps) | 190.6 | 292.7 | 292.9 | 124 | 273.1 |
-| A->L1 slew fall (ps) | 158.7 | 257 | 261.9 | 108.3 | 236.9 |
-| A->L1 energy rise (fJ) | 24.38 | 19.8 | 19.94 | 29.97 | 19.42 |
-| A->L1 energy fall (fJ) | 25.21 | 20.24 | 20.32 | 31.13 | 19.94 |
-| I->L1 delay rise (ps) | 298 | 460.6 | 461.5 | 206.2 | 449.9 |
-| I->L1 delay fall (ps) | 333.3 | 516.5 | 513.2 | 221.9 | 517.5 |
-| I->L1 slew rise (ps) | 190.3 | 294.5 | 293.4 | 124.5 | 273.3 |
-| I->L1 slew fall (ps) | 159 | 257.4 | 262.1 | 108.4 | 237.5 |
-| I->L1 energy rise (fJ) | 22.24 | 17.99 | 18.13 | 27.31 | 17.53 |
-| I->L1 energy fall (fJ) | 22.63 | 18.1 | 18.2 | 27.99 | 17.71 |
-| B->L2 delay rise (ps) | 235 | 354.2 | 353.7 | 164.8 | 348.4 |
-| B->L2 delay fall (ps) | 294.8 | 450.9 | 449.9 | 200.8 | 453.6 |
-| B->L2 slew rise (ps) | 174.4 | 269.7 | 268.5 | 113 | 252.6 |
-| B->L2 slew fall (ps) | 139.8 | 227.9 | 232.1 | 95.34 | 211.5 |
-| B->L2 energy rise (fJ) | 17.52 | 14.4 | 14.49 | 21.51 | 14.07 |
-| B->L2 energy fall (fJ) | 19.69 | 15.82 | 15.86 | 24.35 | 15.75 |
+| C->L1 delay rise (ps) | 276 | 421.8 | 421.7 | 193.5 | 414.9 |
+| C->L1 delay fall (ps) | 350.2 | 540.3 | 538.3 | 235.5 | 543.9 |
+| C->L1 slew rise (ps) | 190 | 292.3 | 292.1 | 124.9 | 274.2 |
+| C->L1 slew fall (ps) | 158.4 | 256 | 260.7 | 108.2 | 236.6 |
+| C->L1 energy rise (fJ) | 24.18 | 19.34 | 19.71 | 29.35 | 19.44 |
+| C->L1 energy fall (fJ) | 25.8 | 20.99 | 20.78 | 32.47 | 20.58 |
+| D->L1 delay rise (ps) | 296.2 | 456.4 | 456.9 | 205.1 | 449.9 |
+| D->L1 delay fall (ps) | 328.9 | 510.4 | 507.2 | 219.5 | 514.1 |
+| D->L1 slew rise (ps) | 190.6 | 292.6 | 294.5 | 124.5 | 274.3 |
+| D->L1 slew fall (ps) | 158.4 | 256 | 260.5 | 108 | 236.5 |
+| D->L1 energy rise (fJ) | 21.28 | 16.77 | 17.15 | 26.15 | 17.43 |
+| D->L1 energy fall (fJ) | 23.22 | 18.86 | 18.66 | 29.57 | 18.88 |
+| A->L1 delay rise (ps) | 292.4 | 447.9 | 448.7 | 204.8 | 439.1 |
+| A->L1 delay fall (ps) | 367.2 | 566.5 | 564.3 | 246.9 | 569.4 |
+| A->L1 slew rise (ps) | 192.6 | 297 | 297.1 | 125.6 | 275.8 |
+| A->L1 slew fall (ps) | 162 | 261.8 | 266.6 | 110.6 | 241.2 |
+| A->L1 energy rise (fJ) | 25.68 | 20.86 | 21.01 | 31.61 | 20.47 |
+| A->L1 energy fall (fJ) | 25.6 | 20.56 | 20.64 | 31.65 | 20.22 |
+| I->L1 delay rise (ps) | 309.8 | 479.2 | 480.3 | 214.8 | 468.6 |
+| I->L1 delay fall (ps) | 349.2 | 540.8 | 537.2 | 232.4 | 543.1 |
+| I->L1 slew rise (ps) | 192.8 | 295.3 | 295.8 | 126.4 | 275.7 |
+| I->L1 slew fall (ps) | 162.4 | 262.2 | 267 | 110.6 | 241.8 |
+| I->L1 energy rise (fJ) | 23.77 | 19.23 | 19.37 | 29.2 | 18.77 |
+| I->L1 energy fall (fJ) | 23.28 | 18.63 | 18.72 | 28.8 | 18.23 |
+| B->L2 delay rise (ps) | 244.4 | 370 | 369.9 | 171.5 | 364.6 |
+| B->L2 delay fall (ps) | 303.9 | 465.1 | 463.8 | 206.3 | 469 |
+| B->L2 slew rise (ps) | 174.6 | 269.2 | 270.2 | 113 | 253.3 |
+| B->L2 slew fall (ps) | 141.7 | 230.5 | 234.7 | 96.41 | 213.6 |
+| B->L2 energy rise (fJ) | 18.05 | 14.8 | 14.9 | 22.11 | 14.46 |
+| B->L2 energy fall (fJ) | 20.32 | 16.28 | 16.35 | 25.16 | 16.22 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / C (ps) | 114.8 | 179.2 | 181.2 | 82.56 | 181.2 |
-| setup_falling D fall / C (ps) | 110.8 | 173.2 | 171.2 | 74.51 | 197.3 |
-| hold_falling D rise / C (ps) | -112.8 | -177.2 | -179.2 | -80.55 | -179.2 |
-| hold_falling D fall / C (ps) | -108.7 | -171.2 | -169.1 | -72.49 | -195.3 |
-| min pulse C high (ps) | 95.2 | 150.7 | 152.7 | 67.44 | 146.8 |
-| setup_falling I rise / A (ps) | 118.8 | 189.3 | 191.3 | 84.57 | 185.3 |
-| setup_falling I fall / A (ps) | 124.8 | 197.3 | 193.3 | 80.55 | 199.4 |
-| hold_falling I rise / A (ps) | -116.8 | -187.3 | -189.3 | -82.56 | -183.2 |
-| hold_falling I fall / A (ps) | -122.8 | -195.3 | -191.3 | -78.53 | -197.3 |
-| min pulse A high (ps) | 101.2 | 160.7 | 162.6 | 71.4 | 160.7 |
-| min pulse B high (ps) | 77.35 | 121 | 123 | 57.52 | 119 |
+| setup_falling D rise / C (ps) | 120.8 | 189.3 | 191.3 | 86.59 | 191.3 |
+| setup_falling D fall / C (ps) | 120.8 | 187.3 | 185.3 | 80.55 | 211.4 |
+| hold_falling D rise / C (ps) | -118.8 | -187.3 | -189.3 | -84.57 | -189.3 |
+| hold_falling D fall / C (ps) | -118.8 | -185.3 | -183.2 | -78.53 | -209.4 |
+| min pulse C high (ps) | 101.2 | 162.6 | 164.6 | 73.39 | 158.7 |
+| setup_falling I rise / A (ps) | 126.9 | 199.4 | 203.4 | 90.62 | 197.3 |
+| setup_falling I fall / A (ps) | 136.9 | 215.5 | 211.4 | 86.59 | 219.5 |
+| hold_falling I rise / A (ps) | -124.8 | -197.3 | -201.4 | -88.6 | -195.3 |
+| hold_falling I fall / A (ps) | -134.9 | -213.4 | -209.4 | -84.57 | -217.5 |
+| min pulse A high (ps) | 107.1 | 172.6 | 174.5 | 77.35 | 170.6 |
+| min pulse B high (ps) | 85.29 | 132.9 | 132.9 | 61.49 | 130.9 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|

@@ -18,11 +18,11 @@ Schematic and symbol: [xschem/apscan_lssd_2.sch](../../xschem/apscan_lssd_2.sch)
 |---|---|---|---|
 | L1 | output |  | state_function IQ1 |
 | L2 | output |  | state_function IQ2 |
-| D | input | 4.43 |  |
-| C | input | 6.31 | clock |
+| D | input | 4.36 |  |
+| C | input | 6.67 | clock |
 | I | input | 3.62 |  |
-| A | input | 6.37 | clock |
-| B | input | 6.09 | clock |
+| A | input | 6.34 | clock |
+| B | input | 6.02 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,52 +53,52 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| C->L1 delay rise (ps) | 226.7 | 345.4 | 345.7 | 162 | 344.9 |
-| C->L1 delay fall (ps) | 312.9 | 477.8 | 473.3 | 209.9 | 490.3 |
-| C->L1 slew rise (ps) | 113.7 | 176.1 | 177.2 | 76.24 | 162.2 |
-| C->L1 slew fall (ps) | 109.1 | 174 | 176.5 | 73.51 | 161.9 |
-| C->L1 energy rise (fJ) | 27.13 | 21.87 | 22.07 | 33.78 | 21.73 |
-| C->L1 energy fall (fJ) | 30.08 | 23.95 | 24.02 | 37.41 | 23.81 |
-| D->L1 delay rise (ps) | 246.6 | 379.6 | 380.2 | 173.5 | 378.8 |
-| D->L1 delay fall (ps) | 292.2 | 448.1 | 443 | 194.6 | 460.5 |
-| D->L1 slew rise (ps) | 113.9 | 176.2 | 177.1 | 76.23 | 162.4 |
-| D->L1 slew fall (ps) | 109.2 | 174.1 | 176.6 | 73.62 | 161.9 |
-| D->L1 energy rise (fJ) | 24.55 | 19.59 | 19.75 | 30.98 | 19.98 |
-| D->L1 energy fall (fJ) | 27.82 | 22.17 | 22.28 | 34.9 | 22.46 |
-| A->L1 delay rise (ps) | 242.4 | 370.6 | 371.6 | 172.8 | 368.4 |
-| A->L1 delay fall (ps) | 330.1 | 504.2 | 499.8 | 221.5 | 516.2 |
-| A->L1 slew rise (ps) | 116.3 | 180.1 | 181.6 | 77.91 | 166.1 |
-| A->L1 slew fall (ps) | 113.3 | 180.3 | 182.8 | 76.18 | 167.1 |
-| A->L1 energy rise (fJ) | 29.13 | 23.52 | 23.68 | 36.04 | 23.1 |
-| A->L1 energy fall (fJ) | 29.99 | 23.99 | 24.13 | 37.35 | 23.66 |
-| I->L1 delay rise (ps) | 260.7 | 403.3 | 404.7 | 183.3 | 399.2 |
-| I->L1 delay fall (ps) | 311.9 | 478.1 | 472.4 | 207.1 | 489.5 |
-| I->L1 slew rise (ps) | 116.2 | 181 | 182.3 | 78.58 | 166.2 |
-| I->L1 slew fall (ps) | 114.1 | 182.4 | 184.7 | 76.48 | 169.1 |
-| I->L1 energy rise (fJ) | 27.31 | 21.99 | 22.13 | 33.8 | 21.57 |
-| I->L1 energy fall (fJ) | 27.74 | 22.14 | 22.27 | 34.52 | 21.7 |
-| B->L2 delay rise (ps) | 199.7 | 299.6 | 299.6 | 144.1 | 299.7 |
-| B->L2 delay fall (ps) | 285 | 430.7 | 427.1 | 193.5 | 441.3 |
-| B->L2 slew rise (ps) | 103.8 | 161.5 | 161.7 | 69.29 | 150.9 |
-| B->L2 slew fall (ps) | 99.2 | 158.3 | 160.4 | 66.67 | 148.8 |
-| B->L2 energy rise (fJ) | 22.48 | 18.24 | 18.34 | 27.82 | 18.06 |
-| B->L2 energy fall (fJ) | 25.46 | 20.38 | 20.49 | 31.59 | 20.22 |
+| C->L1 delay rise (ps) | 225.6 | 342.7 | 343 | 161.7 | 341.8 |
+| C->L1 delay fall (ps) | 311.5 | 474.4 | 470.7 | 209.9 | 486.4 |
+| C->L1 slew rise (ps) | 113.2 | 174.9 | 176.1 | 75.98 | 161.7 |
+| C->L1 slew fall (ps) | 108.1 | 172.3 | 174.7 | 73.07 | 160.5 |
+| C->L1 energy rise (fJ) | 27.04 | 21.81 | 22.01 | 33.66 | 21.69 |
+| C->L1 energy fall (fJ) | 29.88 | 23.85 | 23.93 | 37.19 | 23.73 |
+| D->L1 delay rise (ps) | 245.7 | 377.6 | 378.2 | 173.3 | 376.7 |
+| D->L1 delay fall (ps) | 290.8 | 445.3 | 440.2 | 194.3 | 457.3 |
+| D->L1 slew rise (ps) | 113.5 | 175.1 | 176.1 | 75.97 | 162 |
+| D->L1 slew fall (ps) | 108.3 | 172.5 | 174.6 | 73.22 | 160.3 |
+| D->L1 energy rise (fJ) | 24.11 | 19.24 | 19.39 | 30.39 | 19.63 |
+| D->L1 energy fall (fJ) | 27.29 | 21.74 | 21.83 | 34.28 | 22 |
+| A->L1 delay rise (ps) | 240.9 | 367.1 | 368.1 | 172.2 | 364.9 |
+| A->L1 delay fall (ps) | 327 | 498.4 | 494.5 | 220.4 | 510.1 |
+| A->L1 slew rise (ps) | 115.9 | 178.9 | 180.4 | 77.65 | 165 |
+| A->L1 slew fall (ps) | 112.1 | 178.7 | 181.4 | 75.81 | 166 |
+| A->L1 energy rise (fJ) | 28.41 | 22.93 | 23.09 | 35.17 | 22.56 |
+| A->L1 energy fall (fJ) | 29.67 | 23.72 | 23.88 | 37.01 | 23.4 |
+| I->L1 delay rise (ps) | 258.7 | 399.1 | 400.4 | 182.4 | 395 |
+| I->L1 delay fall (ps) | 309 | 472.6 | 467 | 205.9 | 483.6 |
+| I->L1 slew rise (ps) | 115.6 | 179.7 | 181.2 | 78.31 | 165.1 |
+| I->L1 slew fall (ps) | 113.2 | 180.5 | 183 | 76.13 | 167.3 |
+| I->L1 energy rise (fJ) | 26.51 | 21.34 | 21.48 | 32.9 | 20.9 |
+| I->L1 energy fall (fJ) | 27.41 | 21.87 | 22.01 | 34.15 | 21.44 |
+| B->L2 delay rise (ps) | 197.6 | 296 | 295.9 | 142.8 | 296.2 |
+| B->L2 delay fall (ps) | 283.9 | 429.4 | 425.8 | 192.9 | 439.7 |
+| B->L2 slew rise (ps) | 103.4 | 160.5 | 161.3 | 69.19 | 149.9 |
+| B->L2 slew fall (ps) | 97.94 | 156.3 | 158.5 | 65.89 | 146.6 |
+| B->L2 energy rise (fJ) | 22.36 | 18.13 | 18.22 | 27.62 | 17.94 |
+| B->L2 energy fall (fJ) | 25.12 | 20.13 | 20.23 | 31.16 | 19.92 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / C (ps) | 138.9 | 215.5 | 217.5 | 100.7 | 219.5 |
-| setup_falling D fall / C (ps) | 145 | 223.5 | 219.5 | 96.66 | 247.7 |
-| hold_falling D rise / C (ps) | -136.9 | -213.4 | -215.5 | -98.67 | -217.5 |
-| hold_falling D fall / C (ps) | -143 | -221.5 | -217.5 | -94.64 | -245.7 |
-| min pulse C high (ps) | 121 | 190.4 | 192.4 | 85.29 | 188.4 |
-| setup_falling I rise / A (ps) | 143 | 227.5 | 229.6 | 102.7 | 223.5 |
-| setup_falling I fall / A (ps) | 161.1 | 251.7 | 247.7 | 102.7 | 255.7 |
-| hold_falling I rise / A (ps) | -141 | -225.5 | -227.5 | -100.7 | -221.5 |
-| hold_falling I fall / A (ps) | -159.1 | -249.7 | -245.7 | -100.7 | -253.7 |
-| min pulse A high (ps) | 125 | 198.3 | 200.3 | 89.25 | 196.4 |
-| min pulse B high (ps) | 101.2 | 158.7 | 160.7 | 73.39 | 158.7 |
+| setup_falling D rise / C (ps) | 136.9 | 213.4 | 215.5 | 98.67 | 217.5 |
+| setup_falling D fall / C (ps) | 138.9 | 217.5 | 213.4 | 92.63 | 241.6 |
+| hold_falling D rise / C (ps) | -134.9 | -211.4 | -213.4 | -96.66 | -215.5 |
+| hold_falling D fall / C (ps) | -136.9 | -215.5 | -211.4 | -90.62 | -239.6 |
+| min pulse C high (ps) | 117 | 186.4 | 188.4 | 83.3 | 184.5 |
+| setup_falling I rise / A (ps) | 141 | 223.5 | 225.5 | 100.7 | 219.5 |
+| setup_falling I fall / A (ps) | 157.1 | 245.7 | 241.6 | 100.7 | 251.7 |
+| hold_falling I rise / A (ps) | -138.9 | -221.5 | -223.5 | -98.67 | -217.5 |
+| hold_falling I fall / A (ps) | -155.1 | -243.7 | -239.6 | -98.67 | -249.7 |
+| min pulse A high (ps) | 123 | 194.4 | 196.4 | 87.27 | 192.4 |
+| min pulse B high (ps) | 101.2 | 156.7 | 156.7 | 73.39 | 154.7 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|

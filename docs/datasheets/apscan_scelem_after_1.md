@@ -10,19 +10,19 @@ Schematic and symbol: [xschem/apscan_scelem_after_1.sch](../../xschem/apscan_sce
 
 ## Size
 
-14.40 x 7.56 um (30 sites), area 108.8640 um2, 40 transistors.
+16.32 x 7.56 um (34 sites), area 123.3792 um2, 40 transistors.
 
 ## Pins
 
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Z | output |  | state_function IQ, also scan out (SO), right edge |
-| A | input | 4.37 |  |
-| B | input | 5.32 |  |
-| SI | input | 5.25 | scan in, left edge |
-| SC[2] | input | 9.29 |  |
-| SC[1] | input | 9.85 |  |
-| SC[0] | input | 10.22 |  |
+| A | input | 4.44 |  |
+| B | input | 5.18 |  |
+| SI | input | 5.04 | scan in, left edge |
+| SC[2] | input | 8.71 |  |
+| SC[1] | input | 10.07 |  |
+| SC[0] | input | 9.05 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -52,56 +52,56 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| A->Z delay rise (ps) | 515.4 | 804.8 | 792.1 | 331.7 | 870 |
-| A->Z delay fall (ps) | 400.2 | 626.3 | 624 | 270.1 | 640.9 |
-| A->Z slew rise (ps) | 181.3 | 278.8 | 278.5 | 116.8 | 261.7 |
-| A->Z slew fall (ps) | 136.5 | 224.4 | 228.9 | 93.82 | 208.5 |
-| A->Z energy rise (fJ) | 46.2 | 36.4 | 36.07 | 54.92 | 39.94 |
-| A->Z energy fall (fJ) | 33.07 | 26.42 | 26.46 | 40.4 | 27.03 |
-| B->Z delay rise (ps) | 515.8 | 804.8 | 794.1 | 333.8 | 861.8 |
-| B->Z delay fall (ps) | 406.1 | 632.7 | 631.6 | 275.5 | 638.9 |
-| B->Z slew rise (ps) | 181.2 | 278.3 | 277.7 | 116.5 | 262.6 |
-| B->Z slew fall (ps) | 136.4 | 224.4 | 229 | 93.82 | 208.3 |
-| B->Z energy rise (fJ) | 44.43 | 35.1 | 34.8 | 52.91 | 38.45 |
-| B->Z energy fall (fJ) | 32.91 | 26.32 | 26.45 | 40.25 | 26.47 |
-| SI->Z delay rise (ps) | 660.1 | 1028 | 1025 | 440.5 | 1047 |
-| SI->Z delay fall (ps) | 874 | 1372 | 1353 | 559.8 | 1418 |
-| SI->Z slew rise (ps) | 181.4 | 278.7 | 278.2 | 116.1 | 263.6 |
-| SI->Z slew fall (ps) | 136.5 | 224.5 | 229.2 | 93.98 | 208.6 |
-| SI->Z energy rise (fJ) | 68.84 | 55.08 | 55.32 | 82.69 | 55.61 |
-| SI->Z energy fall (fJ) | 63.67 | 49.78 | 49.89 | 78.51 | 49.71 |
-| SC[1]->Z delay rise (ps) | 524.5 | 806.1 | 796.8 | 346.8 | 848.2 |
-| SC[1]->Z delay fall (ps) | 398.5 | 622.6 | 619.4 | 267.5 | 636.1 |
-| SC[1]->Z slew rise (ps) | 180 | 278 | 277 | 116.5 | 263.2 |
-| SC[1]->Z slew fall (ps) | 136.4 | 224.4 | 228.8 | 93.79 | 208.5 |
-| SC[1]->Z energy rise (fJ) | 51.87 | 41.49 | 41.34 | 61.68 | 43.87 |
-| SC[1]->Z energy fall (fJ) | 45.11 | 35.83 | 35.78 | 55.31 | 36.5 |
-| SC[0]->Z delay rise (ps) | 505.3 | 775.4 | 766 | 334.8 | 813.3 |
-| SC[0]->Z delay fall (ps) | 393.6 | 613 | 611.4 | 265.8 | 618.6 |
-| SC[0]->Z slew rise (ps) | 181.2 | 278.1 | 278.6 | 116.8 | 263.6 |
-| SC[0]->Z slew fall (ps) | 136.4 | 224.2 | 228.8 | 93.82 | 208.3 |
-| SC[0]->Z energy rise (fJ) | 49.13 | 39.42 | 39.28 | 58.41 | 41.41 |
-| SC[0]->Z energy fall (fJ) | 42.96 | 34.12 | 34.18 | 52.75 | 34.33 |
-| SC[2]->Z delay rise (ps) | 607.8 | 945.2 | 943.5 | 404.7 | 966.8 |
-| SC[2]->Z delay fall (ps) | 795.5 | 1253 | 1236 | 510.9 | 1289 |
-| SC[2]->Z slew rise (ps) | 180.9 | 277.9 | 277.8 | 116 | 262.7 |
-| SC[2]->Z slew fall (ps) | 136.6 | 224.3 | 229.3 | 93.98 | 208.7 |
-| SC[2]->Z energy rise (fJ) | 62.94 | 50.79 | 51.12 | 75.19 | 51.66 |
-| SC[2]->Z energy fall (fJ) | 66.8 | 52.57 | 52.71 | 82.29 | 52.22 |
+| A->Z delay rise (ps) | 531.3 | 826.7 | 813 | 341.6 | 900 |
+| A->Z delay fall (ps) | 408.5 | 639 | 636 | 275.7 | 653.9 |
+| A->Z slew rise (ps) | 179 | 276.8 | 276.4 | 115 | 261.6 |
+| A->Z slew fall (ps) | 135 | 222.3 | 227 | 92.47 | 207 |
+| A->Z energy rise (fJ) | 46.52 | 36.52 | 36.13 | 55.28 | 40.31 |
+| A->Z energy fall (fJ) | 31.83 | 25.42 | 25.47 | 38.95 | 25.99 |
+| B->Z delay rise (ps) | 546.8 | 849.2 | 838.5 | 353.4 | 911.6 |
+| B->Z delay fall (ps) | 423.1 | 658.8 | 657.7 | 286.5 | 666.7 |
+| B->Z slew rise (ps) | 179.7 | 276.1 | 275.7 | 115.5 | 260.6 |
+| B->Z slew fall (ps) | 135.1 | 222.7 | 227.1 | 92.62 | 206.8 |
+| B->Z energy rise (fJ) | 46.73 | 36.64 | 36.39 | 55.45 | 40.06 |
+| B->Z energy fall (fJ) | 32.83 | 26.27 | 26.41 | 40.17 | 26.34 |
+| SI->Z delay rise (ps) | 676.3 | 1052 | 1048 | 450.3 | 1075 |
+| SI->Z delay fall (ps) | 907.3 | 1424 | 1404 | 581 | 1472 |
+| SI->Z slew rise (ps) | 179.3 | 276.1 | 275.7 | 115 | 261.4 |
+| SI->Z slew fall (ps) | 135.2 | 222.7 | 227 | 92.62 | 206.9 |
+| SI->Z energy rise (fJ) | 69.53 | 55.47 | 55.7 | 83.43 | 56.05 |
+| SI->Z energy fall (fJ) | 62.28 | 48.73 | 48.91 | 76.76 | 48.5 |
+| SC[1]->Z delay rise (ps) | 529.9 | 810.2 | 800.2 | 350 | 859.6 |
+| SC[1]->Z delay fall (ps) | 392.4 | 612.3 | 609.7 | 264 | 628.3 |
+| SC[1]->Z slew rise (ps) | 179.1 | 275.8 | 275 | 114.9 | 261 |
+| SC[1]->Z slew fall (ps) | 135 | 222.6 | 226.8 | 92.71 | 206.9 |
+| SC[1]->Z energy rise (fJ) | 51.74 | 41.19 | 41.07 | 61.51 | 43.67 |
+| SC[1]->Z energy fall (fJ) | 42.84 | 34.04 | 34.02 | 52.61 | 34.67 |
+| SC[0]->Z delay rise (ps) | 520.7 | 796 | 787.4 | 344.4 | 845 |
+| SC[0]->Z delay fall (ps) | 404.9 | 629 | 627.3 | 273.5 | 637.3 |
+| SC[0]->Z slew rise (ps) | 179.7 | 276 | 276.2 | 114.7 | 260.8 |
+| SC[0]->Z slew fall (ps) | 135 | 222.6 | 226.8 | 92.66 | 206.9 |
+| SC[0]->Z energy rise (fJ) | 50.88 | 40.63 | 40.58 | 60.41 | 43.14 |
+| SC[0]->Z energy fall (fJ) | 42.37 | 33.61 | 33.67 | 52.13 | 33.82 |
+| SC[2]->Z delay rise (ps) | 622.5 | 965.8 | 960.2 | 414 | 993 |
+| SC[2]->Z delay fall (ps) | 818.8 | 1289 | 1273 | 526.5 | 1334 |
+| SC[2]->Z slew rise (ps) | 179.7 | 277 | 275.2 | 115.1 | 261.3 |
+| SC[2]->Z slew fall (ps) | 135.2 | 222.7 | 227.1 | 92.6 | 207 |
+| SC[2]->Z energy rise (fJ) | 63.35 | 51 | 51.1 | 75.56 | 51.94 |
+| SC[2]->Z energy fall (fJ) | 65.94 | 51.9 | 52.12 | 81.25 | 51.75 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| min pulse A high (ps) | 253.9 | 402.6 | 394.7 | 158.7 | 476 |
-| min pulse A low (ps) | 150.7 | 238 | 232.1 | 95.2 | 259.8 |
-| min pulse B high (ps) | 257.8 | 410.6 | 404.6 | 164.6 | 470.1 |
-| min pulse B low (ps) | 158.7 | 247.9 | 245.9 | 101.2 | 261.8 |
-| min pulse SC[1] high (ps) | 242 | 380.8 | 374.9 | 154.7 | 426.4 |
-| min pulse SC[1] low (ps) | 158.7 | 249.9 | 244 | 99.17 | 271.7 |
-| min pulse SC[0] high (ps) | 232.1 | 364.9 | 361 | 148.8 | 398.7 |
-| min pulse SC[0] low (ps) | 158.7 | 249.9 | 245.9 | 103.1 | 261.8 |
+| min pulse A high (ps) | 263.8 | 418.5 | 408.6 | 166.6 | 497.8 |
+| min pulse A low (ps) | 162.6 | 253.9 | 247.9 | 103.1 | 275.7 |
+| min pulse B high (ps) | 287.6 | 454.2 | 446.3 | 182.5 | 521.6 |
+| min pulse B low (ps) | 180.5 | 281.6 | 275.7 | 115 | 297.5 |
+| min pulse SC[1] high (ps) | 251.9 | 392.7 | 384.8 | 158.7 | 444.3 |
+| min pulse SC[1] low (ps) | 158.7 | 249.9 | 244 | 99.17 | 269.7 |
+| min pulse SC[0] high (ps) | 251.9 | 392.7 | 386.8 | 160.7 | 442.3 |
+| min pulse SC[0] low (ps) | 174.5 | 273.7 | 267.8 | 113.1 | 289.6 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| leakage, mean over states (nW) | 0.6263 | 3.344 | 11.51 | 1.231 | 0.03117 |
+| leakage, mean over states (nW) | 0.6128 | 3.246 | 11.13 | 1.205 | 0.03014 |
