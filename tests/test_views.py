@@ -37,8 +37,14 @@ def test_lef_pins_and_obs_are_the_gds(build, tmp_path, name):
         pins = kdb.Region()
         for shapes in m["pins"].values():
             pins += shapes.get(metal, kdb.Region())
-        assert (pins ^ region(f"{metal}.pin")).is_empty(), f"{metal} pins differ"
-        assert ((pins + m["obs"].get(metal, kdb.Region())) ^ region(metal)).is_empty(), f"{metal} differs"
+        drawn = region(f"{metal}.pin") if metal in lef.PIN_METALS else kdb.Region()
+        # every drawn pin shape is a LEF pin; the rest of a pin's ports (its net's Metal3 and
+        # Metal4, lef.with_upper_metal) is drawn metal of that layer, never an obstruction too
+        assert (drawn - pins).is_empty(), f"{metal} pins differ"
+        assert (pins - drawn - region(metal)).is_empty(), f"{metal} ports off the drawn metal"
+        obs = m["obs"].get(metal, kdb.Region())
+        assert (pins & obs).is_empty(), f"{metal} pin and obstruction overlap"
+        assert ((pins + obs) ^ region(metal)).is_empty(), f"{metal} differs"
     # every CDL port is a LEF pin and nothing else is
     ports = set(re.search(rf"\.subckt {name} ([^\n]*)", flow.paths(name, build)["cdl"].read_text(),
                           re.I).group(1).split())
