@@ -126,11 +126,16 @@ SITE = "ApscanSite"  # one kit site wide, one slice (two kit rows) high: LEF SIT
 NODE_HALF = 0.145
 
 
+def rail_keep(layer: str) -> float:
+    """How far a slice's own `layer` stays from a rail's centre line: Mn.b past the via
+    stack's pad."""
+    return PDN_STACK_PADS[layer][1] / 2 + rule("Mn.b")
+
+
 def rail_clear(layer: str, t: int, reach: float) -> bool:
-    """A shape of `layer` reaching `reach` either side of track t keeps Mn.b to the via
-    stack's pad on every rail."""
-    keep = PDN_STACK_PADS[layer][1] / 2 + rule("Mn.b")
-    return all(abs(t * TRACK - r) - reach >= keep - 1e-9 for ys in RAILS.values() for r in ys)
+    """A shape of `layer` reaching `reach` either side of track t keeps rail_keep from
+    every rail."""
+    return all(abs(t * TRACK - r) - reach >= rail_keep(layer) - 1e-9 for ys in RAILS.values() for r in ys)
 
 
 TRACKS = range(N_TRACKS + 1)

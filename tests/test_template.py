@@ -115,9 +115,10 @@ def test_rail_tracks_keep_clear_of_the_via_stacks():
     assert sorted(T.M2_CLOSED) == [0, 1, 8, 9, 10, 17, 18]
     assert sorted(T.M3_CLOSED) == [0, 9, 18] and sorted(T.M3_RUN_ONLY) == [1, 8, 10, 17]
     assert T.SC_LANE_TRACKS == (11, 16)
-    m3 = kit.PDN_STACK_PADS["Metal3"][1] / 2 + kit.rule("Mn.b")  # 0.31 from the rail
+    m3 = T.rail_keep("Metal3")  # 0.31 from the rail
+    assert m3 == kit.PDN_STACK_PADS["Metal3"][1] / 2 + kit.rule("Mn.b")
     assert T.rail_clear("Metal3", 1, T.TRACK - m3) and not T.rail_clear("Metal3", 1, T.TRACK - m3 + 0.005)
-    m2 = kit.PDN_STACK_PADS["Metal2"][1] / 2 + kit.rule("Mn.b")  # 0.355
+    m2 = T.rail_keep("Metal2")  # 0.355
     assert T.rail_clear("Metal2", 2, 2 * T.TRACK - m2) and not T.rail_clear("Metal2", 2, 2 * T.TRACK - m2 + 0.005)
 
 
@@ -131,7 +132,7 @@ def test_slice_metal_clear_of_the_via_stacks(name):
 
 def test_rail_faults_catch_metal_just_inside():
     from apscan.layout.build import build, rail_faults
-    keep = kit.PDN_STACK_PADS["Metal2"][1] / 2 + kit.rule("Mn.b")
+    keep = T.rail_keep("Metal2")
     cv, _, _ = build(spec("apscan_fill_2"))
     cv.rect("Metal2", 0.2, keep, 0.8, keep + 0.2)  # edge on the limit: clear
     assert rail_faults(cv, 0.96) == []
@@ -189,17 +190,19 @@ def test_metal3_conflicts_judged_by_the_drawn_shapes():
 
 
 def test_no_other_metal_over_a_pin():
-    """Another net's Metal3 (or Metal4) right over a pin's Metal2 node is a conflict; over a
-    wire of a net without a pin, or over the pin net's own Metal2, it is not."""
+    """Another net's Metal3 (or Metal4) over a pin's Metal2 node, or over the column either
+    side of it, is a conflict; two columns off, over a net without a pin, or the pin net's
+    own metal, it is not."""
     from apscan.layout import route as R
     def conflicts(pins, **nets):
-        cong = R.Congestion(R.Grid(6, top=R.M4), frozenset(pins))
+        cong = R.Congestion(R.Grid(8, top=R.M4), frozenset(pins))
         for net, nodes in nets.items():
             cong.add(nodes, net)
         return sorted(set(cong.conflicts()))
     pin_m2 = [(R.M2, 1, 3), (R.M2, 2, 3)]
-    assert conflicts({"A"}, A=pin_m2, X=[(R.M3, 2, 3), (R.M3, 2, 4)]) == [(R.M2, 2, 3), (R.M3, 2, 3)]
-    assert conflicts({"A"}, A=pin_m2, X=[(R.M4, 1, 3), (R.M4, 0, 3)]) == [(R.M2, 1, 3), (R.M4, 1, 3)]
-    assert conflicts(set(), A=pin_m2, X=[(R.M3, 2, 3), (R.M3, 2, 4)]) == []
+    over = [(R.M3, 2, 3), (R.M3, 2, 4)]
+    assert conflicts({"A"}, A=pin_m2, X=over) == [(R.M2, 1, 3), (R.M2, 2, 3), (R.M3, 2, 3)]
+    assert conflicts({"A"}, A=pin_m2, X=[(R.M4, 3, 3), (R.M4, 4, 3)]) == [(R.M2, 2, 3), (R.M4, 3, 3)]
+    assert conflicts({"A"}, A=pin_m2, X=[(R.M3, 4, 3), (R.M3, 4, 4)]) == []
+    assert conflicts(set(), A=pin_m2, X=over) == []
     assert conflicts({"A"}, A=pin_m2 + [(R.M3, 2, 3)]) == []
-    assert conflicts({"A"}, A=pin_m2, X=[(R.M3, 3, 3), (R.M3, 3, 4)]) == []

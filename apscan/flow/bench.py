@@ -197,6 +197,17 @@ def leakage(netlist: Path, cell: str, states: list[dict[str, int]],
     return [got[first[tuple(sorted({**st, **out}.items()))]] for st, out in zip(states, outputs)]
 
 
+RAIL_GUESS = 0.1  # a node within this fraction of VDD of a rail is a state the DC start may take
+
+
+def rail_nodes(nodes: dict[str, float] | None, vdd: float) -> dict[str, float]:
+    """The nodes a transient left at a rail: the stored state a DC point is nodeset to. A
+    node between the rails (a stack node between two off devices, one still settling) is
+    left to the solver: a mid-rail guess can tip a latch into its other DC solution."""
+    return {n: v for n, v in (nodes or {}).items()
+            if v < RAIL_GUESS * vdd or v > (1 - RAIL_GUESS) * vdd}
+
+
 def _leak_op(netlist: Path, cell: str, state: dict[str, int], out: dict[str, int], corner: str,
              workdir: Path, tag: str, nodes: dict[str, float] | None) -> float:
     section, vdd, temp = kit.corner(corner)
@@ -206,7 +217,7 @@ def _leak_op(netlist: Path, cell: str, state: dict[str, int], out: dict[str, int
     lines += [f"V{pin} {pin} 0 {bit * vdd}" for pin, bit in state.items()]
     lines.append(f"X0 {' '.join(ports)} {cell}")
     nodeset = [f"v({pin})={bit * vdd}" for pin, bit in out.items()]
-    nodeset += [f"v(x0.{n})={v:.4f}" for n, v in (nodes or {}).items() if "." not in n]
+    nodeset += [f"v(x0.{n})={v:.4f}" for n, v in rail_nodes(nodes, vdd).items() if "." not in n]
     lines += [f".nodeset {ns}" for ns in nodeset]
     lines += [".control", "op", "print i(VVDD)"] + [f"print v({pin})" for pin in out] + [".endc", ".end"]
     name = f"{cell}_{corner}_leak{tag}"

@@ -49,7 +49,7 @@ from pathlib import Path
 from .. import kit
 from ..cells import CELLS
 from ..cells import cell as get_cell
-from .bench import RAW_FORMAT, BenchError, ngspice, node_state, read_raw, subckt_ports
+from .bench import RAW_FORMAT, BenchError, ngspice, node_state, rail_nodes, read_raw, subckt_ports
 from .cell import BUILD, paths
 
 REPO = Path(__file__).resolve().parents[2]
@@ -654,7 +654,7 @@ def leak_op(cell: str, corner: str, inputs: dict, outs: dict, nodes: dict, netli
     """Static supply current (A) of one state: a DC point with the inputs at their levels,
     nodeset to the state's nodes; every output must sit at its level."""
     _, vdd, _ = kit.corner(corner)
-    lines = header(cell, netlist, corner, {}, nodes=nodes, hold=".nodeset")
+    lines = header(cell, netlist, corner, {}, nodes=rail_nodes(nodes, vdd), hold=".nodeset")
     lines += [f".nodeset v({net(p)})={v * vdd:g}" for p, v in outs.items()]
     lines += [f"V{net(p)} {net(p)} 0 {v * vdd:g}" for p, v in inputs.items()]
     lines += [".control", "set noaskquit", "op", "print i(vvdd)",

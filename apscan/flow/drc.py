@@ -45,10 +45,13 @@ def _run_drc_py(gds: Path, top: str, run_dir: Path, switches: list[str]):
     return tools.run(cmd, log=run_dir / "run_drc.out")
 
 
-def run(gds: Path, top: str, run_dir: Path, density: bool = False) -> dict[str, int]:
+def run(gds: Path, top: str, run_dir: Path, density: bool = False, threads: int | None = None) -> dict[str, int]:
     """Markers per rule of the kit's run_drc.py on gds: --no_density for a cell (the only
-    switch), the kit's defaults with density on for a chip-level block (density)."""
-    proc = _run_drc_py(gds, top, run_dir, [] if density else ["--no_density"])
+    switch), the kit's defaults with density on for a chip-level block (density). `threads`
+    caps KLayout's threads (run_drc.py's --density_thr sets them for every deck; its default
+    is every core), for a caller that runs several DRCs side by side."""
+    switches = ([] if density else ["--no_density"]) + ([f"--density_thr={threads}"] if threads else [])
+    proc = _run_drc_py(gds, top, run_dir, switches)
     # run_drc.py exits non-zero on violations too: the .lyrdb is the verdict
     if not list(run_dir.glob("*.lyrdb")):
         raise DrcError(f"run_drc.py failed on {gds} (exit {proc.returncode}, see {run_dir}/run_drc.out)")

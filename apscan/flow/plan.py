@@ -14,7 +14,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
 from .. import template as T  # noqa: E402
-from ..kit import PDN_STACK_PADS, rule  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[2]
 
@@ -43,7 +42,7 @@ def draw(png: Path, ncols: int = 6) -> Path:
         y = T.Y_PAD if half == 0 else T.mirror_y(T.Y_PAD)
         ax.plot([T.col_x(k) for k in range(ncols)], [y] * ncols, "s", color="#c04040", ms=4,
                 label="poly pads (track 4 / 14)" if half == 0 else None)
-    keep = PDN_STACK_PADS["Metal2"][1] / 2 + rule("Mn.b")
+    keep = T.rail_keep("Metal2")
     for ys_ in T.RAILS.values():
         for y in ys_:
             box(0, max(y - keep, -0.45), w, min(y + keep, h + 0.45), fill=False, hatch="////", ec="#b03030",

@@ -530,11 +530,8 @@ def run(name: str, build: Path, stack: dict, out: Path, extra=None, tag: str = "
 
 
 def kit_drc(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
-    """Markers per rule of the kit's run_drc.py --no_density (drc.run's one switch) on THREADS threads."""
-    proc = drc._run_drc_py(gds, top, run_dir, ["--no_density", f"--density_thr={THREADS}"])
-    if not list(run_dir.glob("*.lyrdb")):
-        raise ViaStackError(f"run_drc.py failed on {gds} (exit {proc.returncode}, see {run_dir}/run_drc.out)")
-    return drc.count_violations(run_dir)
+    """Markers per rule of the kit's run_drc.py --no_density on THREADS threads."""
+    return drc.run(gds, top, run_dir, threads=THREADS)
 
 
 # --- planted faults (tests/test_via_stack.py) ---------------------------------------------------

@@ -8,7 +8,6 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import template as T
-from ..kit import PDN_STACK_PADS, rule
 from . import route as R
 from .geom import Canvas, new_layout, nm
 from .slice import Slice, SliceSpec, widen
@@ -66,7 +65,7 @@ def build(spec: SliceSpec) -> tuple[Canvas, Slice, R.Routing]:
     for c, items in sl.m1_fixed.items():
         for a, b, net in items:
             grid.add(R.M1, c, a, b, net)
-    fit_bridge_pads(grid)
+    grid.fit_bridge_pads()
     terms: dict[str, list[set[R.Node]]] = {k: list(v) for k, v in sl.terminals.items()}
     for extra in (edge_stubs(cv, grid, sl), sc_lanes(cv, grid, sl)):
         for net, ts in extra.items():
@@ -78,7 +77,7 @@ def build(spec: SliceSpec) -> tuple[Canvas, Slice, R.Routing]:
             for n, ts in sorted(terms.items()) if n not in POWER_NETS]
     nets = [n for n in nets if len(n.terminals) > 1 or n.needs_m2]
     nets.sort(key=lambda n: -len(n.terminals))
-    check_bridges(sl, grid, nets)
+    check_bridges(sl, grid)
     lanes = set(T.SC_LANES[k] for k in spec.lanes)
     routing = R.route(grid, nets, avoid_pin=lanes)
     R.draw(cv, grid, routing)
@@ -89,33 +88,11 @@ def build(spec: SliceSpec) -> tuple[Canvas, Slice, R.Routing]:
     return cv, sl, routing
 
 
-def fit_bridge_pads(grid: R.Grid) -> None:
-    """A bridge ends in a pad (0.30 Metal1) on each half's pad track: where a fixed
-    Metal1 shape of a net comes within M1.b of either pad, only that net may take the
-    bridge; of two such nets, neither."""
-    space = rule("M1.b")
-    for c, allowed in list(grid.bridges.items()):
-        owners = {allowed} - {None}
-        for y in (T.Y_PAD, T.mirror_y(T.Y_PAD)):
-            lo, hi = y - T.PAD / 2 - space, y + T.PAD / 2 + space
-            owners |= {net for a, b, net in grid.lines.get((R.M1, c), ()) if a < hi - 1e-9 and b > lo + 1e-9}
-        if len(owners) > 1:
-            del grid.bridges[c]
-        else:
-            grid.bridges[c] = next(iter(owners), None)
-    grid._legal.clear()
-
-
-def check_bridges(sl: Slice, grid: R.Grid, nets: list[R.Net]) -> None:
-    """Every net with terminals in both halves needs a poly bridge of its own; if the
-    columns cannot give each one (a matching of nets to columns), RouteError names
-    where one more column would give the first net left without."""
-    mid = T.N_TRACKS // 2
-    cols = {}
-    for net in nets:
-        tracks = [n[2] for term in net.terminals for n in term]
-        if min(tracks) < mid < max(tracks):
-            cols[net.name] = sorted(n[1] for term in net.terminals for n in term)
+def check_bridges(sl: Slice, grid: R.Grid) -> None:
+    """Every net of both halves needs a poly bridge of its own; if the columns cannot
+    give each one (a matching of nets to columns), RouteError names where one more
+    column would give the first net left without."""
+    cols = cross_nets(sl)
     for name in unbridged(cols, grid.bridges):
         raise R.RouteError(f"net {name} spans both halves and no column is left for its poly bridge",
                            bridge_at=sl.bridge_slot(cols[name][len(cols[name]) // 2]))
@@ -139,16 +116,16 @@ def unbridged(cross: dict[str, list[int]], bridges: dict[int, str | None]) -> li
             if not take(net, set())]
 
 
-def cross_nets(spec: SliceSpec) -> dict[str, list[int]]:
+def cross_nets(sl: Slice) -> dict[str, list[int]]:
     """Nets with something in both halves (rows, SC lanes above, SI/SO below) -> columns."""
+    spec = sl.spec
     where: dict[str, set[int]] = {}
     cols: dict[str, list[int]] = {}
-    for (half, _), toks in spec.rows.items():
+    for (half, _), toks in sl.rows.items():
         for c, tok in enumerate(toks):
-            parts = tok.split(":")
-            if len(parts) > 1:
-                where.setdefault(parts[1], set()).add(half)
-                cols.setdefault(parts[1], []).append(c)
+            if tok.kind in ("c", "g"):
+                where.setdefault(tok.net, set()).add(half)
+                cols.setdefault(tok.net, []).append(c)
     for net in spec.lanes.values():
         where.setdefault(net, set()).add(1)
     for net in (spec.si_net, spec.so_net):
@@ -271,7 +248,8 @@ def aligned(lo, up, min_cols: int, make) -> tuple[dict[tuple[int, str], list[str
         pad = lambda r: r + ["."] * (ncols - len(r))  # noqa: E731
         rows = {(0, "n"): pad(lo_n), (0, "p"): pad(lo_p), (1, "n"): pad(up_n), (1, "p"): pad(up_p)}
         spec = make(rows)
-        short = len(unbridged(cross_nets(spec), Slice(spec).bridge_rules()))
+        sl = Slice(spec)
+        short = len(unbridged(cross_nets(sl), sl.bridge_rules()))
         if best is None or (ncols + short, abs(shift)) < best[0]:
             best = ((ncols + short, abs(shift)), rows, short)
     return best[1], best[2]
@@ -304,7 +282,7 @@ def rail_faults(cv: Canvas, width: float) -> list[str]:
     and any Metal5 at all."""
     faults = [f"{layer} drawn" for layer in ("Metal5",) if not cv.region(layer).is_empty()]
     for layer in ("Metal2", "Metal3", "Metal4"):
-        keep = PDN_STACK_PADS[layer][1] / 2 + rule("Mn.b")
+        keep = T.rail_keep(layer)
         for ys in T.RAILS.values():
             for y in ys:
                 band = kdb.Region(kdb.Box(nm(-1.0), nm(y - keep), nm(width + 1.0), nm(y + keep)))

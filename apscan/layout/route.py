@@ -92,6 +92,22 @@ class Grid:
         p = self.pos(node)
         self.add(*self.line(node), p - EXT[node[0]], p + EXT[node[0]], net)
 
+    def fit_bridge_pads(self) -> None:
+        """A bridge ends in a pad (0.30 Metal1) on each half's pad track: where a fixed
+        Metal1 shape of a net comes within M1.b of either pad, only that net may take the
+        bridge; of two such nets, neither."""
+        space = T.SPACE["Metal1"]
+        for c, allowed in list(self.bridges.items()):
+            owners = {allowed} - {None}
+            for y in (T.Y_PAD, T.mirror_y(T.Y_PAD)):
+                lo, hi = y - T.PAD / 2 - space, y + T.PAD / 2 + space
+                owners |= {net for a, b, net in self.lines.get((M1, c), ()) if a < hi - 1e-9 and b > lo + 1e-9}
+            if len(owners) > 1:
+                del self.bridges[c]
+            else:
+                self.bridges[c] = next(iter(owners), None)
+        self._legal.clear()
+
     def exists(self, node: Node) -> bool:
         layer, c, t = node
         if layer == PO:
@@ -171,13 +187,14 @@ class Congestion:
         return n + self.over_pin(node, net)
 
     def over_pin(self, node: Node, net: str) -> int:
-        """Other nets stacked over a pin's Metal2 (Metal3 or Metal4 at its node) or a pin's
-        Metal2 under another net's: a block router reaches a pin from above, through Metal3."""
+        """Other nets' Metal3 or Metal4 over a pin's Metal2 node or the columns either side
+        of it (or a pin's Metal2 node under them): a block router reaches a pin from above,
+        with a Via2 whose Metal3 landing and exit need that room."""
         layer, c, t = node
         if layer in (M3, M4):
-            return len((self.occ.get((M2, c, t)) or set()) & self.pins - {net})
+            return sum(len((self.occ.get((M2, c + d, t)) or set()) & self.pins - {net}) for d in (-1, 0, 1))
         if layer == M2 and net in self.pins:
-            return sum(len((self.occ.get((up, c, t)) or set()) - {net}) for up in (M3, M4))
+            return sum(len((self.occ.get((up, c + d, t)) or set()) - {net}) for up in (M3, M4) for d in (-1, 0, 1))
         return 0
 
     def cost(self, node: Node, net: str, base: float) -> float:

@@ -80,12 +80,12 @@ change to either searches again and replaces the file.
 | cell | function | size |
 |---|---|---|
 | apscan_celem_1 | Martin C-element: Z goes to 1 when A = B = 1, to 0 when A = B = 0, holds otherwise | 7 sites |
-| apscan_scelem_after_1 | scan C-element, inverter after (paper Fig. 6a): SC[2:0] selects functional (A,B), hold, load SI, set 0/1 (Table 2); SI/SO abut into a scan path; 40 devices | 34 sites |
-| apscan_scelem_before_1 | scan C-element, inverters before (Fig. 6b); same function and pins; 42 devices | 37 sites |
+| apscan_scelem_after_1 | scan C-element, inverter after (paper Fig. 6a): SC[2:0] selects functional (A,B), hold, load SI, set 0/1 (Table 2); SI/SO abut into a scan path; 40 devices | 36 sites |
+| apscan_scelem_before_1 | scan C-element, inverters before (Fig. 6b); same function and pins; 42 devices | 36 sites |
 | apscan_lssd_1, _2 | LSSD scan latch pair: L1 (D/C system, I/A scan) feeding L2 (B), outputs L1 and L2 | 22 sites |
 | apscan_dlatrn_1, _2 | D latch, transparent while G = 1, active-low reset RN clears Q | 14 sites |
 | apscan_icgte_1, _2 | latch-based clock gate: GCLK = CLK & (E \| TE latched while CLK = 0) | 17 sites |
-| apscan_clkmux2_1, _2 | glitch-free 2:1 clock mux: S picks CLK0 / CLK1, switching on the clocks' falling edges | 50, 43 sites |
+| apscan_clkmux2_1, _2 | glitch-free 2:1 clock mux: S picks CLK0 / CLK1, switching on the clocks' falling edges | 49, 43 sites |
 | apscan_tap | well and substrate tie slice (strapped ntap/ptap islands) | 2 sites |
 | apscan_fill_1, _2, _4 | filler: rails, NWell, taps | 1, 2, 4 sites |
 

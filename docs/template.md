@@ -133,10 +133,12 @@ rides a poly bridge (one more node per column, priced like four grid steps).
   **0.71 um long** (`PIN_MIN_LEN` = the platform's vertical Metal2 track pitch 0.42 + a
   0.29 landing: a platform Metal2 track crosses every pin with a whole landing wherever the
   slice sits on the 0.48 grid). The LEF refuses a pin short of either. No other net's
-  Metal3 or Metal4 runs right over a pin's Metal2 (the slice router counts it a conflict):
-  a block router reaches a pin from above. The LEF lists a pin net's own Metal3/Metal4
-  wires as ports of the pin too, not as obstructions (the mixed ORFS block routed with
-  shorts at the scan slices' B pins while other nets' Metal3 covered them).
+  Metal3 or Metal4 runs over a pin's Metal2 node or the columns either side of it (the
+  slice router counts it a conflict, `Congestion.over_pin`): a block router reaches a pin
+  from above, with a Via2 whose Metal3 landing and exit need that room. The LEF lists a
+  pin net's own Metal3/Metal4 wires as ports of the pin too, not as obstructions. (The
+  mixed ORFS block routed with shorts at the scan slices' B pins while other nets' metal
+  covered or flanked them; with both rules it routes clean.)
 - **Scan path.** SI enters on Metal2 **track 2 (y = 0.84)** at x = 0 and SO leaves on
   the same track at x = width: slices abutted left to right form the scan path with
   no routing. A scan slice is not mirrored in X next to another scan slice (that
