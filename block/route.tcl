@@ -8,6 +8,7 @@
 #   VERILOG TOP the block's netlist (block/apscan_block.v)
 #   DIE_W DIE_H block size (um); PLACE_TCL the slices' places (apscan.flow.block)
 #   VDD_X VSS_X STRAP_W  centres and width of the Metal2 power straps (over apscan_tap slices)
+#   PIN_LEN PIN_EXCLUDE  the edge pins' length and the edge stretches kept free of them
 #   SI_Y        the scan-path track (Metal2 track 2); FILL_JSON a run-time copy of the
 #               platform's fill.json with its TopMetal1-2 rules only (apscan.flow.block)
 #   OUT_DEF DRC_RPT      outputs
@@ -62,12 +63,17 @@ source $orfs_views/apscan_pdn_post.tcl
 # Pins. SI on Metal2 where stage 1's SI stub meets the left edge (the scan path
 # enters by abutment); SO on Metal3 on the right edge, on the same track (it
 # leaves stage 8's SO stub over the tap slices, which carry the power straps).
-# The rest on the top and bottom edges, Metal4, where place_pins puts them.
+# The rest on the top and bottom edges, Metal4 (PIN_LEN long: Mn.d alone), where
+# place_pins puts them, off the stretches where a slice's Metal4 comes within a pin's
+# length plus Mn.b of the edge (PIN_EXCLUDE, from apscan.flow.block.pin_keepout).
 set_routing_layers -signal Metal2-Metal5
 set si_y [env SI_Y]
 place_pin -pin_name SI -layer Metal2 -location "0.1 $si_y" -pin_size {0.2 0.2}
 place_pin -pin_name SO -layer Metal3 -location "[expr {$W - 0.1}] $si_y" -pin_size {0.2 0.2}
-place_pins -hor_layers Metal3 -ver_layers Metal4 -exclude left:* -exclude right:*
+set_pin_length -ver_length [env PIN_LEN]
+set exclude {-exclude left:* -exclude right:*}
+foreach e [env PIN_EXCLUDE] { lappend exclude -exclude $e }
+place_pins -hor_layers Metal3 -ver_layers Metal4 {*}$exclude
 
 global_route
 detailed_route -output_drc [env DRC_RPT] -verbose 1

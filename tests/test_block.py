@@ -32,6 +32,27 @@ def test_block_drc_clean(built):
         assert room["rule"] == rule and room["max_pct"] < room["limit_pct"], (rule, room)
 
 
+def m4_macro(y: float, pin: bool = False) -> dict:
+    """A macro with one Metal4 rectangle 0.2 high from y (cell coordinates), x 1.0-2.0."""
+    rect = [[(1.0, y), (2.0, y + 0.2)]]
+    return {"pins": {"A": {"Metal4": rect}} if pin else {}, "obs": {} if pin else {"Metal4": rect}}
+
+
+@pytest.mark.parametrize("row,edge", [(0, "bottom"), (1, "top")])
+def test_pin_keepout_gate(row, edge):
+    """The edge pins keep Mn.b from a slice's Metal4: a shape just inside a pin's length plus
+    Mn.b of the edge excludes its stretch, widened by half a pin and Mn.b; one just past it
+    does not; pins count as obstructions do; the other edge is never touched."""
+    band = block.PIN_LEN + block.T.SPACE["Metal4"]  # 0.93
+    reach = block.PIN_W / 2 + block.T.SPACE["Metal4"]  # 0.31
+    x0 = 4.8
+    place = [block.Place("u", "m", x0, row)]
+    for pin in (False, True):
+        inside = block.pin_keepout(place, {"m": m4_macro(band - 0.01, pin)}, 2 * block.T.HEIGHT)
+        assert inside == [f"{edge}:{x0 + 1.0 - reach:g}-{x0 + 2.0 + reach:g}"], inside
+        assert block.pin_keepout(place, {"m": m4_macro(band + 0.01, pin)}, 2 * block.T.HEIGHT) == []
+
+
 def test_block_lvs_match(built):
     _, f = built
     assert f["lvs"]["match"], f["lvs"]["why"]

@@ -235,6 +235,40 @@ def place_tcl(places: list[Place], out: Path) -> Path:
     return out
 
 
+# Pins on the top and bottom edges: Metal4, 0.20 wide, long enough alone for Mn.d (0.72)
+PIN_W = T.WIRE["Metal4"]
+PIN_LEN = T.snap(T.MIN_AREA["Metal4"] / PIN_W)
+
+
+def pin_keepout(places: list[Place], macros: dict[str, dict], height: float) -> list[str]:
+    """place_pins -exclude intervals (um): the stretches of the top and bottom edges where a
+    slice's Metal4 (pin or obstruction, from its LEF) lies within a pin's length plus Mn.b
+    of the edge, widened by half a pin and Mn.b on each side. The rows fill the die, so an
+    edge pin reaches into the slices; place_pins does not look at a cell's Metal4."""
+    space = T.SPACE["Metal4"]
+    band, reach = PIN_LEN + space, PIN_W / 2 + space
+    spans: dict[str, list[list[float]]] = {"bottom": [], "top": []}
+    for p in places:
+        m = macros[p.master]
+        shapes = [s for pin in m["pins"].values() for s in pin.get("Metal4", [])] + m["obs"].get("Metal4", [])
+        for pts in shapes:
+            ys = [p.row * T.HEIGHT + (y if p.orient == "R0" else T.HEIGHT - y) for _, y in pts]
+            xs = [p.x + x for x, _ in pts]
+            for edge, near in (("bottom", min(ys) < band - 1e-6), ("top", max(ys) > height - band + 1e-6)):
+                if near:
+                    spans[edge].append([T.snap(min(xs) - reach), T.snap(max(xs) + reach)])
+    out = []
+    for edge, ivs in spans.items():
+        merged: list[list[float]] = []
+        for a, b in sorted(ivs):
+            if merged and a <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], b)
+            else:
+                merged.append([a, b])
+        out += [f"{edge}:{a:g}-{b:g}" for a, b in merged]
+    return out
+
+
 # --- views and tools ----------------------------------------------------------------------
 def write_lef(masters: list[str], cells_dir: Path, out: Path) -> Path:
     """apscan.flow.lef for the slices used, read from cells_dir."""
@@ -274,8 +308,8 @@ def topmetal_fill_json(out: Path) -> Path:
 
 
 def route(place: Path, lef_path: Path, width: float, height: float, straps: dict, out: Path,
-          verilog: Path = VERILOG) -> dict:
-    env = {"TECH_LEF": str(tech_lef()), "SITE_LEF": str(kit.stdcell("lef", "sg13g2_stdcell.lef")),
+          verilog: Path = VERILOG, pin_exclude: list[str] = ()) -> dict:
+    env = {"PIN_LEN": f"{PIN_LEN:.3f}", "PIN_EXCLUDE": " ".join(pin_exclude),"TECH_LEF": str(tech_lef()), "SITE_LEF": str(kit.stdcell("lef", "sg13g2_stdcell.lef")),
            "APSCAN_LEF": str(lef_path), "VERILOG": str(verilog), "TOP": TOP,
            "DIE_W": f"{width:.3f}", "DIE_H": f"{height:.3f}", "PLACE_TCL": str(place),
            "SI_Y": f"{T.track_y(2):.3f}", "FILL_JSON": str(topmetal_fill_json(out)),
@@ -573,7 +607,9 @@ def build(cells_dir: Path = BUILD, out: Path = OUT, extract: bool = True, verilo
     place = place_tcl(places, out / "place.tcl")
     facts: dict = {"top": TOP, "width_um": width, "height_um": height, "area_um2": round(width * height, 3)}
     say(f"{len(places)} slices placed, {width:.2f} x {height:.2f} um; OpenROAD: power, pins, route, fill")
-    facts.update(route(place, lef_path, width, height, straps, out, verilog))
+    from . import lef
+    keepout = pin_keepout(places, lef.read(lef_path.read_text()), height)
+    facts.update(route(place, lef_path, width, height, straps, out, verilog, keepout))
     if facts["route_violations"]:
         raise BlockError(f"OpenROAD left {facts['route_violations']} routing violations ({out}/route_drc.rpt)")
     say(f"routed in {facts['openroad_s']:.0f} s; DEF -> GDS, metal fill, kit filler")

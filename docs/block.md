@@ -59,7 +59,11 @@ on their own site, ApscanSite) and the block's rows are the kit's CoreSite rows 
 so pdngen draws Metal1 followpin rails that coincide with the slices' own rails and one VDD and one VSS Metal2 strap
 over the tap slices. Tracks on every routing layer: x pitch 0.48, y pitch 0.42,
 offset 0 (the slices' pin grid). SI and SO are placed on the scan track; every other
-pin is put on the top and bottom edges by place_pins. Global and detailed route on
+pin is put on the top and bottom edges by place_pins, on Metal4, 0.72 um long (Mn.d
+alone). The rows fill the die, so such a pin reaches into the slices, and place_pins does not
+look at a cell's Metal4: `block.pin_keepout` excludes the stretches of an edge where a
+slice's Metal4 (LEF pin or OBS) comes within 0.72 + 0.21 um (Mn.b) of it (in this block, the
+clock mux's Metal4 under the top edge). Global and detailed route on
 Metal2-Metal5, then ORFS's `density_fill` for TopMetal1-2 only (a run-time copy of
 the platform's fill.json with its TopMetal rules, `build/block/fill_topmetal.json`).
 DEF -> GDS with ORFS's def2stream.py and our cells' GDS.
