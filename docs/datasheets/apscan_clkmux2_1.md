@@ -10,16 +10,16 @@ Schematic and symbol: [xschem/apscan_clkmux2_1.sch](../../xschem/apscan_clkmux2_
 
 ## Size
 
-24.00 x 7.56 um (50 sites), area 181.4400 um2, 64 transistors.
+23.52 x 7.56 um (49 sites), area 177.8112 um2, 64 transistors.
 
 ## Pins
 
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 10.57 | clock |
-| CLK1 | input | 8.40 | clock |
-| S | input | 13.32 |  |
+| CLK0 | input | 8.51 | clock |
+| CLK1 | input | 10.89 | clock |
+| S | input | 7.62 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,32 +53,32 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK0->CLKO delay rise (ps) | 271.1 | 414.2 | 415 | 190.8 | 404.2 |
-| CLK0->CLKO delay fall (ps) | 259 | 397.1 | 395.2 | 176.4 | 397.5 |
-| CLK0->CLKO slew rise (ps) | 175.1 | 271.9 | 270.5 | 114 | 253.4 |
-| CLK0->CLKO slew fall (ps) | 136.4 | 222.8 | 227.2 | 93.33 | 206.4 |
-| CLK0->CLKO energy rise (fJ) | 33.07 | 27.09 | 27.34 | 40.26 | 25.79 |
-| CLK0->CLKO energy fall (fJ) | 31.88 | 25.79 | 25.83 | 39.01 | 25.52 |
-| CLK1->CLKO delay rise (ps) | 245.4 | 371.6 | 370.4 | 172.2 | 370.3 |
-| CLK1->CLKO delay fall (ps) | 228.6 | 346.6 | 346.2 | 159.7 | 346.7 |
-| CLK1->CLKO slew rise (ps) | 174.2 | 268.7 | 269.3 | 113.1 | 252.2 |
-| CLK1->CLKO slew fall (ps) | 134.5 | 219.9 | 223.9 | 92.24 | 204.7 |
-| CLK1->CLKO energy rise (fJ) | 33.35 | 27.11 | 27.24 | 40.66 | 26.45 |
-| CLK1->CLKO energy fall (fJ) | 28.39 | 23.21 | 23.31 | 34.74 | 22.73 |
+| CLK0->CLKO delay rise (ps) | 280.9 | 431.2 | 431.9 | 196.3 | 422.2 |
+| CLK0->CLKO delay fall (ps) | 268.2 | 413.1 | 411.4 | 182 | 414.6 |
+| CLK0->CLKO slew rise (ps) | 189.6 | 295.9 | 295.8 | 122.3 | 274.7 |
+| CLK0->CLKO slew fall (ps) | 149 | 244.1 | 249.2 | 101.4 | 226.2 |
+| CLK0->CLKO energy rise (fJ) | 32.76 | 26.67 | 26.89 | 40.1 | 25.61 |
+| CLK0->CLKO energy fall (fJ) | 39.32 | 32.37 | 32.48 | 47.4 | 31.64 |
+| CLK1->CLKO delay rise (ps) | 257.5 | 393.7 | 392.4 | 179.1 | 391.6 |
+| CLK1->CLKO delay fall (ps) | 239.3 | 365.5 | 365.2 | 166.3 | 364.6 |
+| CLK1->CLKO slew rise (ps) | 188.6 | 293.4 | 293 | 121.5 | 274.8 |
+| CLK1->CLKO slew fall (ps) | 146.9 | 241.3 | 246.1 | 100.2 | 224.5 |
+| CLK1->CLKO energy rise (fJ) | 33.83 | 27.49 | 27.59 | 41.28 | 27.03 |
+| CLK1->CLKO energy fall (fJ) | 30.26 | 24.96 | 25.07 | 36.71 | 24.54 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| min pulse CLK0 high (ps) | 111.1 | 178.5 | 180.5 | 77.35 | 174.5 |
-| min pulse CLK0 low (ps) | 111.1 | 172.6 | 168.6 | 71.4 | 178.5 |
-| min pulse CLK1 high (ps) | 87.27 | 140.8 | 140.8 | 61.49 | 142.8 |
-| min pulse CLK1 low (ps) | 87.27 | 134.9 | 132.9 | 57.52 | 138.8 |
-| setup_falling S rise / CLK0 (ps) | 18.12 | 40.27 | 46.31 | 18.12 | 30.2 |
-| hold_falling S rise / CLK0 (ps) | -16.11 | -38.26 | -44.3 | -16.11 | -28.19 |
-| setup_falling S fall / CLK1 (ps) | 62.42 | 108.7 | 112.8 | 44.3 | 98.67 |
-| hold_falling S fall / CLK1 (ps) | -60.41 | -106.7 | -110.8 | -42.29 | -96.66 |
+| min pulse CLK0 high (ps) | 125 | 206.3 | 208.3 | 87.27 | 200.3 |
+| min pulse CLK0 low (ps) | 126.9 | 202.3 | 198.3 | 81.32 | 208.3 |
+| min pulse CLK1 high (ps) | 105.1 | 172.6 | 174.5 | 71.4 | 174.5 |
+| min pulse CLK1 low (ps) | 103.1 | 162.6 | 160.7 | 65.45 | 164.6 |
+| setup_falling S rise / CLK0 (ps) | 10.07 | 24.16 | 28.19 | 12.08 | 16.11 |
+| hold_falling S rise / CLK0 (ps) | -8.055 | -22.15 | -26.18 | -10.07 | -14.1 |
+| setup_falling S fall / CLK1 (ps) | 76.52 | 128.9 | 130.9 | 50.34 | 120.8 |
+| hold_falling S fall / CLK1 (ps) | -74.51 | -126.9 | -128.9 | -48.33 | -118.8 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| leakage, mean over states (nW) | 0.8572 | 4.171 | 13.94 | 1.685 | 0.03942 |
+| leakage, mean over states (nW) | 0.8551 | 4.179 | 13.94 | 1.685 | 0.03942 |

@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_clkmux2_2.sch](../../xschem/apscan_clkmux2_
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 7.60 | clock |
-| CLK1 | input | 8.48 | clock |
-| S | input | 10.46 |  |
+| CLK0 | input | 6.87 | clock |
+| CLK1 | input | 8.41 | clock |
+| S | input | 11.11 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,32 +53,32 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK0->CLKO delay rise (ps) | 229.1 | 348.2 | 349.3 | 165.1 | 345.5 |
-| CLK0->CLKO delay fall (ps) | 226.9 | 340.4 | 336.6 | 155.6 | 349.4 |
-| CLK0->CLKO slew rise (ps) | 102.2 | 157.5 | 158.2 | 68.37 | 145.4 |
-| CLK0->CLKO slew fall (ps) | 86.66 | 138.6 | 140.7 | 58.97 | 128.9 |
-| CLK0->CLKO energy rise (fJ) | 37.26 | 30.17 | 30.42 | 45.8 | 29.02 |
-| CLK0->CLKO energy fall (fJ) | 31.33 | 25.13 | 25.2 | 38.7 | 24.89 |
-| CLK1->CLKO delay rise (ps) | 204.3 | 308.3 | 307.7 | 147.3 | 312 |
-| CLK1->CLKO delay fall (ps) | 199.8 | 296.2 | 294 | 140.8 | 302.2 |
-| CLK1->CLKO slew rise (ps) | 100.5 | 154.5 | 155.4 | 66.64 | 144.2 |
-| CLK1->CLKO slew fall (ps) | 83.85 | 134.5 | 136.5 | 57.36 | 125.7 |
-| CLK1->CLKO energy rise (fJ) | 32.91 | 26.63 | 26.74 | 40.62 | 26.22 |
-| CLK1->CLKO energy fall (fJ) | 31.38 | 25.41 | 25.49 | 38.79 | 25.2 |
+| CLK0->CLKO delay rise (ps) | 230.8 | 351.6 | 352.9 | 166.3 | 348.6 |
+| CLK0->CLKO delay fall (ps) | 229 | 343.9 | 339.9 | 156.8 | 352.6 |
+| CLK0->CLKO slew rise (ps) | 102.3 | 157.9 | 158.2 | 68.44 | 145.8 |
+| CLK0->CLKO slew fall (ps) | 87.11 | 139.4 | 141.5 | 59.23 | 129.6 |
+| CLK0->CLKO energy rise (fJ) | 37.32 | 30.25 | 30.49 | 45.88 | 29.08 |
+| CLK0->CLKO energy fall (fJ) | 34.08 | 27.36 | 27.41 | 41.91 | 27.11 |
+| CLK1->CLKO delay rise (ps) | 203.5 | 306.6 | 306.1 | 146.8 | 310.2 |
+| CLK1->CLKO delay fall (ps) | 199 | 294.9 | 292.8 | 140.4 | 300.8 |
+| CLK1->CLKO slew rise (ps) | 100.2 | 153.9 | 154.8 | 66.34 | 143.6 |
+| CLK1->CLKO slew fall (ps) | 83.75 | 134.3 | 136.3 | 57.26 | 125.7 |
+| CLK1->CLKO energy rise (fJ) | 33.24 | 26.88 | 26.99 | 41.02 | 26.44 |
+| CLK1->CLKO energy fall (fJ) | 30.64 | 24.8 | 24.88 | 37.83 | 24.57 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| min pulse CLK0 high (ps) | 119 | 190.4 | 192.4 | 85.29 | 190.4 |
-| min pulse CLK0 low (ps) | 119 | 182.5 | 180.5 | 79.34 | 192.4 |
-| min pulse CLK1 high (ps) | 97.19 | 156.7 | 156.7 | 69.42 | 160.7 |
-| min pulse CLK1 low (ps) | 99.17 | 152.7 | 148.8 | 67.44 | 156.7 |
-| setup_falling S rise / CLK0 (ps) | 24.16 | 48.33 | 52.36 | 20.14 | 38.26 |
-| hold_falling S rise / CLK0 (ps) | -22.15 | -46.31 | -50.34 | -18.12 | -36.25 |
-| setup_falling S fall / CLK1 (ps) | 72.49 | 122.8 | 126.9 | 50.34 | 116.8 |
-| hold_falling S fall / CLK1 (ps) | -70.48 | -120.8 | -124.8 | -48.33 | -114.8 |
+| min pulse CLK0 high (ps) | 121 | 194.4 | 196.4 | 87.27 | 192.4 |
+| min pulse CLK0 low (ps) | 121 | 186.4 | 182.5 | 79.34 | 194.4 |
+| min pulse CLK1 high (ps) | 97.19 | 154.7 | 154.7 | 69.42 | 158.7 |
+| min pulse CLK1 low (ps) | 99.17 | 150.7 | 146.8 | 65.45 | 156.7 |
+| setup_falling S rise / CLK0 (ps) | 4.027 | 14.1 | 18.12 | 8.055 | 6.041 |
+| hold_falling S rise / CLK0 (ps) | -2.014 | -12.08 | -16.11 | -6.041 | -4.027 |
+| setup_falling S fall / CLK1 (ps) | 92.63 | 159.1 | 165.1 | 64.44 | 149 |
+| hold_falling S fall / CLK1 (ps) | -90.62 | -157.1 | -163.1 | -62.42 | -147 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| leakage, mean over states (nW) | 0.9193 | 4.437 | 14.87 | 1.8 | 0.04201 |
+| leakage, mean over states (nW) | 0.9193 | 4.483 | 14.87 | 1.8 | 0.04181 |

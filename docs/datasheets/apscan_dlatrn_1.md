@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_dlatrn_1.sch](../../xschem/apscan_dlatrn_1.
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Q | output |  | function IQ |
-| D | input | 3.25 |  |
-| G | input | 5.60 | clock |
-| RN | input | 3.36 |  |
+| D | input | 3.23 |  |
+| G | input | 6.08 | clock |
+| RN | input | 3.25 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -40,34 +40,34 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| D->Q delay rise (ps) | 410.2 | 629.6 | 626 | 276.9 | 631.2 |
-| D->Q delay fall (ps) | 367.4 | 568.6 | 568.7 | 251.9 | 567 |
-| D->Q slew rise (ps) | 173.1 | 267.4 | 267.4 | 112.1 | 251.5 |
-| D->Q slew fall (ps) | 131.8 | 215.9 | 220.5 | 90.38 | 200.5 |
-| D->Q energy rise (fJ) | 28.17 | 22.6 | 22.69 | 34.8 | 22.36 |
-| D->Q energy fall (fJ) | 24.3 | 19.58 | 19.64 | 29.92 | 19.44 |
-| G->Q delay rise (ps) | 389.6 | 599.5 | 596 | 262.4 | 602.1 |
-| G->Q delay fall (ps) | 293.5 | 454.6 | 455.3 | 203.3 | 452.9 |
-| G->Q slew rise (ps) | 173.4 | 268.1 | 267.6 | 112.3 | 250.4 |
-| G->Q slew fall (ps) | 132.2 | 216.4 | 220.7 | 90.41 | 200.8 |
-| G->Q energy rise (fJ) | 25.97 | 20.91 | 20.95 | 31.98 | 20.74 |
-| G->Q energy fall (fJ) | 21.69 | 17.75 | 17.83 | 26.55 | 17.55 |
-| RN->Q delay fall (ps) | 238.6 | 358.7 | 358.3 | 167.7 | 357 |
-| RN->Q slew fall (ps) | 141.3 | 231 | 234.7 | 95.75 | 218.9 |
-| RN->Q energy fall (fJ) | 22.45 | 18.23 | 18.29 | 27.42 | 18.04 |
+| D->Q delay rise (ps) | 387.1 | 592.2 | 588.4 | 262 | 592.8 |
+| D->Q delay fall (ps) | 347 | 535.7 | 536.2 | 238.8 | 533.6 |
+| D->Q slew rise (ps) | 172 | 265.6 | 264.5 | 111.8 | 251.1 |
+| D->Q slew fall (ps) | 130.9 | 215.3 | 219.5 | 89.73 | 200 |
+| D->Q energy rise (fJ) | 25.74 | 20.63 | 20.73 | 31.87 | 20.33 |
+| D->Q energy fall (fJ) | 22.66 | 18.24 | 18.32 | 27.97 | 18.07 |
+| G->Q delay rise (ps) | 368.1 | 564.2 | 560.9 | 248.7 | 565.8 |
+| G->Q delay fall (ps) | 272.3 | 420 | 421 | 189.4 | 417.6 |
+| G->Q slew rise (ps) | 172.5 | 266.3 | 265.9 | 111 | 251.1 |
+| G->Q slew fall (ps) | 131.2 | 215.3 | 219.5 | 89.64 | 200.2 |
+| G->Q energy rise (fJ) | 24.1 | 19.42 | 19.48 | 29.71 | 19.25 |
+| G->Q energy fall (fJ) | 20.05 | 16.39 | 16.48 | 24.66 | 16.15 |
+| RN->Q delay fall (ps) | 227.1 | 340.9 | 340.8 | 160.4 | 338.5 |
+| RN->Q slew fall (ps) | 135.6 | 222.3 | 226.2 | 92.45 | 209 |
+| RN->Q energy fall (fJ) | 19.86 | 16.08 | 16.15 | 24.38 | 15.81 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / G (ps) | 136.9 | 215.5 | 213.4 | 90.62 | 217.5 |
-| setup_falling D fall / G (ps) | 155.1 | 243.7 | 243.7 | 106.7 | 237.6 |
-| hold_falling D rise / G (ps) | -134.9 | -213.4 | -211.4 | -88.6 | -215.5 |
-| hold_falling D fall / G (ps) | -153 | -241.6 | -241.6 | -104.7 | -235.6 |
-| min pulse G high (ps) | 125 | 196.4 | 194.4 | 81.32 | 196.4 |
-| recovery_falling RN rise / G (ps) | -36.25 | -62.42 | -62.42 | -20.14 | -62.42 |
-| removal_falling RN rise / G (ps) | 38.26 | 64.44 | 64.44 | 22.15 | 64.44 |
-| min pulse RN low (ps) | 134.9 | 212.2 | 210.2 | 87.27 | 214.2 |
+| setup_falling D rise / G (ps) | 124.8 | 195.3 | 193.3 | 82.56 | 197.3 |
+| setup_falling D fall / G (ps) | 145 | 227.5 | 227.5 | 100.7 | 223.5 |
+| hold_falling D rise / G (ps) | -122.8 | -193.3 | -191.3 | -80.55 | -195.3 |
+| hold_falling D fall / G (ps) | -143 | -225.5 | -225.5 | -98.67 | -221.5 |
+| min pulse G high (ps) | 113.1 | 176.5 | 176.5 | 73.39 | 180.5 |
+| recovery_falling RN rise / G (ps) | -44.3 | -74.51 | -74.51 | -26.18 | -74.51 |
+| removal_falling RN rise / G (ps) | 46.31 | 76.52 | 76.52 | 28.19 | 76.52 |
+| min pulse RN low (ps) | 119 | 186.4 | 184.5 | 79.34 | 186.4 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|

@@ -17,8 +17,8 @@ Schematic and symbol: [xschem/apscan_dlatrn_2.sch](../../xschem/apscan_dlatrn_2.
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Q | output |  | function IQ |
-| D | input | 3.12 |  |
-| G | input | 5.91 | clock |
+| D | input | 3.14 |  |
+| G | input | 5.89 | clock |
 | RN | input | 2.91 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
@@ -40,34 +40,34 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| D->Q delay rise (ps) | 340.2 | 518.3 | 515.7 | 233.3 | 522.4 |
-| D->Q delay fall (ps) | 312 | 475 | 473.9 | 215.2 | 477.8 |
-| D->Q slew rise (ps) | 98.65 | 153.1 | 153.4 | 65.66 | 142.3 |
-| D->Q slew fall (ps) | 80.06 | 129.1 | 131.2 | 54.48 | 120.5 |
-| D->Q energy rise (fJ) | 29.32 | 23.4 | 23.47 | 36.51 | 23.13 |
-| D->Q energy fall (fJ) | 25.17 | 20.16 | 20.27 | 31.22 | 20.02 |
-| G->Q delay rise (ps) | 328.6 | 503 | 500.7 | 224.8 | 508.2 |
-| G->Q delay fall (ps) | 237.6 | 360 | 359.5 | 165.3 | 362.9 |
-| G->Q slew rise (ps) | 99.29 | 153 | 153.5 | 65.63 | 142.7 |
-| G->Q slew fall (ps) | 80.21 | 129.1 | 131.2 | 54.59 | 120.6 |
-| G->Q energy rise (fJ) | 28.05 | 22.52 | 22.6 | 34.69 | 22.43 |
-| G->Q energy fall (fJ) | 22.52 | 18.27 | 18.39 | 27.8 | 18.06 |
-| RN->Q delay fall (ps) | 198.7 | 291.2 | 289.5 | 141.7 | 293.9 |
-| RN->Q slew fall (ps) | 83.9 | 135 | 136.7 | 56.88 | 127.3 |
+| D->Q delay rise (ps) | 341.5 | 520.3 | 517.7 | 234.1 | 524.6 |
+| D->Q delay fall (ps) | 313.1 | 476.8 | 475.6 | 215.9 | 479.7 |
+| D->Q slew rise (ps) | 99.1 | 153 | 153.4 | 65.68 | 142.8 |
+| D->Q slew fall (ps) | 80.06 | 128.7 | 131.2 | 54.51 | 120.5 |
+| D->Q energy rise (fJ) | 29.46 | 23.51 | 23.58 | 36.64 | 23.24 |
+| D->Q energy fall (fJ) | 25.29 | 20.28 | 20.36 | 31.41 | 20.12 |
+| G->Q delay rise (ps) | 329 | 503.7 | 501.4 | 225.1 | 508.9 |
+| G->Q delay fall (ps) | 238.2 | 361 | 360.5 | 165.8 | 363.9 |
+| G->Q slew rise (ps) | 99.29 | 153 | 153.5 | 65.43 | 142.7 |
+| G->Q slew fall (ps) | 80.26 | 129 | 131.3 | 54.63 | 120.6 |
+| G->Q energy rise (fJ) | 28.1 | 22.57 | 22.65 | 34.77 | 22.47 |
+| G->Q energy fall (fJ) | 22.6 | 18.34 | 18.45 | 27.88 | 18.13 |
+| RN->Q delay fall (ps) | 198.6 | 291.2 | 289.4 | 141.6 | 293.8 |
+| RN->Q slew fall (ps) | 83.88 | 135 | 136.7 | 56.86 | 127.3 |
 | RN->Q energy fall (fJ) | 23.97 | 19.37 | 19.46 | 29.49 | 19.12 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / G (ps) | 118.8 | 185.3 | 185.3 | 80.55 | 185.3 |
-| setup_falling D fall / G (ps) | 145 | 225.5 | 227.5 | 100.7 | 219.5 |
-| hold_falling D rise / G (ps) | -116.8 | -183.2 | -183.2 | -78.53 | -183.2 |
-| hold_falling D fall / G (ps) | -143 | -223.5 | -225.5 | -98.67 | -217.5 |
-| min pulse G high (ps) | 115 | 180.5 | 180.5 | 77.35 | 180.5 |
+| setup_falling D rise / G (ps) | 120.8 | 187.3 | 187.3 | 80.55 | 187.3 |
+| setup_falling D fall / G (ps) | 145 | 227.5 | 227.5 | 100.7 | 219.5 |
+| hold_falling D rise / G (ps) | -118.8 | -185.3 | -185.3 | -78.53 | -185.3 |
+| hold_falling D fall / G (ps) | -143 | -225.5 | -225.5 | -98.67 | -217.5 |
+| min pulse G high (ps) | 115 | 182.5 | 180.5 | 77.35 | 182.5 |
 | recovery_falling RN rise / G (ps) | -38.26 | -66.45 | -66.45 | -22.15 | -68.46 |
 | removal_falling RN rise / G (ps) | 40.27 | 68.46 | 68.46 | 24.16 | 70.48 |
-| min pulse RN low (ps) | 138.8 | 214.2 | 212.2 | 91.24 | 216.2 |
+| min pulse RN low (ps) | 138.8 | 214.2 | 212.2 | 91.24 | 218.2 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|

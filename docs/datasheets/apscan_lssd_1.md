@@ -22,7 +22,7 @@ Schematic and symbol: [xschem/apscan_lssd_1.sch](../../xschem/apscan_lssd_1.sch)
 | C | input | 6.67 | clock |
 | I | input | 3.60 |  |
 | A | input | 6.34 | clock |
-| B | input | 6.07 | clock |
+| B | input | 6.06 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 

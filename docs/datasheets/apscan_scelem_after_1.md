@@ -10,19 +10,19 @@ Schematic and symbol: [xschem/apscan_scelem_after_1.sch](../../xschem/apscan_sce
 
 ## Size
 
-16.32 x 7.56 um (34 sites), area 123.3792 um2, 40 transistors.
+17.28 x 7.56 um (36 sites), area 130.6368 um2, 40 transistors.
 
 ## Pins
 
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Z | output |  | state_function IQ, also scan out (SO), right edge |
-| A | input | 4.44 |  |
-| B | input | 5.18 |  |
-| SI | input | 5.04 | scan in, left edge |
-| SC[2] | input | 8.71 |  |
-| SC[1] | input | 10.07 |  |
-| SC[0] | input | 9.05 |  |
+| A | input | 4.42 |  |
+| B | input | 5.04 |  |
+| SI | input | 5.37 | scan in, left edge |
+| SC[2] | input | 9.49 |  |
+| SC[1] | input | 9.87 |  |
+| SC[0] | input | 9.44 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -52,55 +52,55 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| A->Z delay rise (ps) | 531.3 | 826.7 | 813 | 341.6 | 900 |
-| A->Z delay fall (ps) | 408.5 | 639 | 636 | 275.7 | 653.9 |
-| A->Z slew rise (ps) | 179 | 276.8 | 276.4 | 115 | 261.6 |
-| A->Z slew fall (ps) | 135 | 222.3 | 227 | 92.47 | 207 |
-| A->Z energy rise (fJ) | 46.52 | 36.52 | 36.13 | 55.28 | 40.31 |
-| A->Z energy fall (fJ) | 31.83 | 25.42 | 25.47 | 38.95 | 25.99 |
-| B->Z delay rise (ps) | 546.8 | 849.2 | 838.5 | 353.4 | 911.6 |
-| B->Z delay fall (ps) | 423.1 | 658.8 | 657.7 | 286.5 | 666.7 |
-| B->Z slew rise (ps) | 179.7 | 276.1 | 275.7 | 115.5 | 260.6 |
-| B->Z slew fall (ps) | 135.1 | 222.7 | 227.1 | 92.62 | 206.8 |
-| B->Z energy rise (fJ) | 46.73 | 36.64 | 36.39 | 55.45 | 40.06 |
-| B->Z energy fall (fJ) | 32.83 | 26.27 | 26.41 | 40.17 | 26.34 |
-| SI->Z delay rise (ps) | 676.3 | 1052 | 1048 | 450.3 | 1075 |
-| SI->Z delay fall (ps) | 907.3 | 1424 | 1404 | 581 | 1472 |
-| SI->Z slew rise (ps) | 179.3 | 276.1 | 275.7 | 115 | 261.4 |
-| SI->Z slew fall (ps) | 135.2 | 222.7 | 227 | 92.62 | 206.9 |
-| SI->Z energy rise (fJ) | 69.53 | 55.47 | 55.7 | 83.43 | 56.05 |
-| SI->Z energy fall (fJ) | 62.28 | 48.73 | 48.91 | 76.76 | 48.5 |
-| SC[1]->Z delay rise (ps) | 529.9 | 810.2 | 800.2 | 350 | 859.6 |
-| SC[1]->Z delay fall (ps) | 392.4 | 612.3 | 609.7 | 264 | 628.3 |
-| SC[1]->Z slew rise (ps) | 179.1 | 275.8 | 275 | 114.9 | 261 |
-| SC[1]->Z slew fall (ps) | 135 | 222.6 | 226.8 | 92.71 | 206.9 |
-| SC[1]->Z energy rise (fJ) | 51.74 | 41.19 | 41.07 | 61.51 | 43.67 |
-| SC[1]->Z energy fall (fJ) | 42.84 | 34.04 | 34.02 | 52.61 | 34.67 |
-| SC[0]->Z delay rise (ps) | 520.7 | 796 | 787.4 | 344.4 | 845 |
-| SC[0]->Z delay fall (ps) | 404.9 | 629 | 627.3 | 273.5 | 637.3 |
-| SC[0]->Z slew rise (ps) | 179.7 | 276 | 276.2 | 114.7 | 260.8 |
-| SC[0]->Z slew fall (ps) | 135 | 222.6 | 226.8 | 92.66 | 206.9 |
-| SC[0]->Z energy rise (fJ) | 50.88 | 40.63 | 40.58 | 60.41 | 43.14 |
-| SC[0]->Z energy fall (fJ) | 42.37 | 33.61 | 33.67 | 52.13 | 33.82 |
-| SC[2]->Z delay rise (ps) | 622.5 | 965.8 | 960.2 | 414 | 993 |
-| SC[2]->Z delay fall (ps) | 818.8 | 1289 | 1273 | 526.5 | 1334 |
-| SC[2]->Z slew rise (ps) | 179.7 | 277 | 275.2 | 115.1 | 261.3 |
-| SC[2]->Z slew fall (ps) | 135.2 | 222.7 | 227.1 | 92.6 | 207 |
-| SC[2]->Z energy rise (fJ) | 63.35 | 51 | 51.1 | 75.56 | 51.94 |
-| SC[2]->Z energy fall (fJ) | 65.94 | 51.9 | 52.12 | 81.25 | 51.75 |
+| A->Z delay rise (ps) | 533.4 | 830.9 | 815.7 | 342.8 | 905.3 |
+| A->Z delay fall (ps) | 409.8 | 640.9 | 638 | 276.5 | 656.1 |
+| A->Z slew rise (ps) | 178 | 276.2 | 275.3 | 114.8 | 260.6 |
+| A->Z slew fall (ps) | 134.8 | 222.1 | 226.5 | 92.57 | 206.6 |
+| A->Z energy rise (fJ) | 46.77 | 36.79 | 36.28 | 55.53 | 40.62 |
+| A->Z energy fall (fJ) | 32.33 | 25.82 | 25.86 | 39.55 | 26.43 |
+| B->Z delay rise (ps) | 554 | 860.7 | 849.7 | 357.9 | 927.1 |
+| B->Z delay fall (ps) | 426.9 | 665.1 | 663.7 | 289.2 | 673.8 |
+| B->Z slew rise (ps) | 179.3 | 276.3 | 274.6 | 115.1 | 260.1 |
+| B->Z slew fall (ps) | 134.8 | 222.3 | 226.5 | 92.32 | 206.4 |
+| B->Z energy rise (fJ) | 47.56 | 37.32 | 37.03 | 56.41 | 40.92 |
+| B->Z energy fall (fJ) | 33.15 | 26.55 | 26.65 | 40.57 | 26.65 |
+| SI->Z delay rise (ps) | 684.9 | 1065 | 1063 | 456.7 | 1096 |
+| SI->Z delay fall (ps) | 922 | 1448 | 1427 | 589.5 | 1495 |
+| SI->Z slew rise (ps) | 179.2 | 276.6 | 275.8 | 115 | 261 |
+| SI->Z slew fall (ps) | 135.1 | 222.4 | 226.9 | 92.71 | 206.6 |
+| SI->Z energy rise (fJ) | 70.71 | 56.33 | 56.75 | 85.02 | 57.39 |
+| SI->Z energy fall (fJ) | 63.18 | 49.53 | 49.73 | 77.82 | 49.21 |
+| SC[1]->Z delay rise (ps) | 533 | 813.3 | 803.8 | 351.8 | 869.3 |
+| SC[1]->Z delay fall (ps) | 394.4 | 615.3 | 612.4 | 265.4 | 630.6 |
+| SC[1]->Z slew rise (ps) | 178.1 | 275.1 | 274.2 | 115.4 | 260.6 |
+| SC[1]->Z slew fall (ps) | 134.8 | 222.3 | 226.5 | 92.58 | 206.6 |
+| SC[1]->Z energy rise (fJ) | 52.79 | 41.92 | 41.86 | 62.7 | 44.87 |
+| SC[1]->Z energy fall (fJ) | 43.71 | 34.77 | 34.75 | 53.67 | 35.47 |
+| SC[0]->Z delay rise (ps) | 530 | 810.3 | 802 | 350.4 | 861.8 |
+| SC[0]->Z delay fall (ps) | 410.4 | 638 | 636.2 | 276.8 | 647 |
+| SC[0]->Z slew rise (ps) | 179.4 | 275.9 | 275.9 | 115.4 | 260.5 |
+| SC[0]->Z slew fall (ps) | 134.9 | 222.3 | 226.4 | 92.57 | 206.5 |
+| SC[0]->Z energy rise (fJ) | 50.97 | 40.65 | 40.62 | 60.48 | 43.31 |
+| SC[0]->Z energy fall (fJ) | 43.42 | 34.47 | 34.51 | 53.36 | 34.73 |
+| SC[2]->Z delay rise (ps) | 627.6 | 973 | 968.6 | 417.1 | 1002 |
+| SC[2]->Z delay fall (ps) | 823.8 | 1297 | 1280 | 529.4 | 1340 |
+| SC[2]->Z slew rise (ps) | 179.2 | 276.1 | 275.6 | 115 | 260.4 |
+| SC[2]->Z slew fall (ps) | 135.1 | 222.3 | 226.9 | 92.62 | 206.6 |
+| SC[2]->Z energy rise (fJ) | 63.73 | 51.24 | 51.44 | 75.92 | 52.38 |
+| SC[2]->Z energy fall (fJ) | 66.71 | 52.65 | 52.89 | 82.17 | 52.37 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| min pulse A high (ps) | 263.8 | 418.5 | 408.6 | 166.6 | 497.8 |
-| min pulse A low (ps) | 162.6 | 253.9 | 247.9 | 103.1 | 275.7 |
-| min pulse B high (ps) | 287.6 | 454.2 | 446.3 | 182.5 | 521.6 |
-| min pulse B low (ps) | 180.5 | 281.6 | 275.7 | 115 | 297.5 |
-| min pulse SC[1] high (ps) | 251.9 | 392.7 | 384.8 | 158.7 | 444.3 |
-| min pulse SC[1] low (ps) | 158.7 | 249.9 | 244 | 99.17 | 269.7 |
-| min pulse SC[0] high (ps) | 251.9 | 392.7 | 386.8 | 160.7 | 442.3 |
-| min pulse SC[0] low (ps) | 174.5 | 273.7 | 267.8 | 113.1 | 289.6 |
+| min pulse A high (ps) | 265.8 | 420.5 | 410.6 | 166.6 | 503.8 |
+| min pulse A low (ps) | 160.7 | 253.9 | 247.9 | 101.2 | 275.7 |
+| min pulse B high (ps) | 293.5 | 464.1 | 456.2 | 186.4 | 533.5 |
+| min pulse B low (ps) | 182.5 | 285.6 | 281.6 | 117 | 301.5 |
+| min pulse SC[1] high (ps) | 265.8 | 410.6 | 404.6 | 166.6 | 472.1 |
+| min pulse SC[1] low (ps) | 162.6 | 255.9 | 251.9 | 103.1 | 281.6 |
+| min pulse SC[0] high (ps) | 255.9 | 400.6 | 394.7 | 162.6 | 450.2 |
+| min pulse SC[0] low (ps) | 178.5 | 277.7 | 273.7 | 115 | 293.5 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|

@@ -10,19 +10,19 @@ Schematic and symbol: [xschem/apscan_scelem_before_1.sch](../../xschem/apscan_sc
 
 ## Size
 
-17.76 x 7.56 um (37 sites), area 134.2656 um2, 42 transistors.
+17.28 x 7.56 um (36 sites), area 130.6368 um2, 42 transistors.
 
 ## Pins
 
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Z | output |  | state_function IQ, also scan out (SO), right edge |
-| A | input | 4.94 |  |
-| B | input | 4.40 |  |
-| SI | input | 5.11 | scan in, left edge |
-| SC[2] | input | 10.28 |  |
-| SC[1] | input | 11.72 |  |
-| SC[0] | input | 11.40 |  |
+| A | input | 4.89 |  |
+| B | input | 4.32 |  |
+| SI | input | 5.15 | scan in, left edge |
+| SC[2] | input | 10.36 |  |
+| SC[1] | input | 11.95 |  |
+| SC[0] | input | 10.60 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -52,56 +52,56 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| A->Z delay rise (ps) | 463.4 | 732.1 | 730.7 | 309.8 | 743.3 |
-| A->Z delay fall (ps) | 540.5 | 826.5 | 811.4 | 345.5 | 886.8 |
-| A->Z slew rise (ps) | 193.7 | 297.5 | 296.8 | 126.5 | 278 |
-| A->Z slew fall (ps) | 173.4 | 272.7 | 278.9 | 119 | 252.3 |
-| A->Z energy rise (fJ) | 38.6 | 30.09 | 30.23 | 47.58 | 30.22 |
-| A->Z energy fall (fJ) | 47.99 | 37.23 | 36.87 | 56.51 | 39.79 |
-| B->Z delay rise (ps) | 476 | 748.8 | 748.3 | 319.6 | 754.2 |
-| B->Z delay fall (ps) | 543.7 | 830.8 | 817.2 | 349.2 | 885.6 |
-| B->Z slew rise (ps) | 194.2 | 297.4 | 297.1 | 127.1 | 277.5 |
-| B->Z slew fall (ps) | 173.4 | 273.2 | 279.8 | 118.7 | 250.7 |
-| B->Z energy rise (fJ) | 40.04 | 31.35 | 31.5 | 49.17 | 31.15 |
-| B->Z energy fall (fJ) | 47.39 | 36.7 | 36.42 | 55.99 | 39.03 |
-| SI->Z delay rise (ps) | 575.6 | 905.9 | 910.3 | 394.2 | 886.2 |
-| SI->Z delay fall (ps) | 950 | 1483 | 1451 | 593.6 | 1575 |
-| SI->Z slew rise (ps) | 194.3 | 297.4 | 297.3 | 126.7 | 278.4 |
-| SI->Z slew fall (ps) | 174.1 | 274.9 | 280.6 | 119 | 249 |
-| SI->Z energy rise (fJ) | 64.8 | 51.73 | 52.44 | 79.59 | 49.18 |
-| SI->Z energy fall (fJ) | 81.31 | 63.34 | 63.33 | 98.78 | 63.77 |
-| SC[1]->Z delay rise (ps) | 442.1 | 683.4 | 684.2 | 304.2 | 680.9 |
-| SC[1]->Z delay fall (ps) | 531 | 808.8 | 793.6 | 338.7 | 869.5 |
-| SC[1]->Z slew rise (ps) | 194.3 | 297 | 297 | 126.5 | 278.5 |
-| SC[1]->Z slew fall (ps) | 174.2 | 273.6 | 278.8 | 119 | 249.7 |
-| SC[1]->Z energy rise (fJ) | 42.46 | 33.85 | 34.15 | 51.85 | 33.08 |
-| SC[1]->Z energy fall (fJ) | 57.88 | 44.97 | 44.59 | 68.84 | 47.66 |
-| SC[0]->Z delay rise (ps) | 454 | 702.8 | 704.1 | 312.2 | 694.5 |
-| SC[0]->Z delay fall (ps) | 535.6 | 817.1 | 803.4 | 342.7 | 873.2 |
-| SC[0]->Z slew rise (ps) | 194.2 | 297.1 | 297 | 126.4 | 278.4 |
-| SC[0]->Z slew fall (ps) | 173.1 | 273.9 | 279.6 | 118.8 | 249.8 |
-| SC[0]->Z energy rise (fJ) | 44.96 | 36.01 | 36.36 | 54.73 | 34.95 |
-| SC[0]->Z energy fall (fJ) | 57.29 | 44.52 | 44.19 | 68.34 | 47.08 |
-| SC[2]->Z delay rise (ps) | 542.8 | 853.1 | 857.3 | 370.8 | 833.4 |
-| SC[2]->Z delay fall (ps) | 879.9 | 1376 | 1347 | 549.9 | 1464 |
-| SC[2]->Z slew rise (ps) | 194.3 | 297.5 | 297.3 | 126.4 | 278.3 |
-| SC[2]->Z slew fall (ps) | 174.9 | 273.2 | 280.7 | 118.9 | 251.1 |
-| SC[2]->Z energy rise (fJ) | 61.48 | 49.56 | 50.19 | 74.98 | 47.32 |
-| SC[2]->Z energy fall (fJ) | 84.41 | 66 | 66.13 | 102.4 | 66.55 |
+| A->Z delay rise (ps) | 452.2 | 710.5 | 708.7 | 303.4 | 722.3 |
+| A->Z delay fall (ps) | 535.6 | 814.9 | 799.3 | 342.8 | 880.7 |
+| A->Z slew rise (ps) | 192.2 | 295 | 294.6 | 125.8 | 275.7 |
+| A->Z slew fall (ps) | 173.6 | 273.2 | 278.5 | 119.1 | 251.5 |
+| A->Z energy rise (fJ) | 37.85 | 29.47 | 29.56 | 46.66 | 29.7 |
+| A->Z energy fall (fJ) | 47.31 | 36.43 | 36.02 | 55.89 | 39.46 |
+| B->Z delay rise (ps) | 463.4 | 728.4 | 728.1 | 311.6 | 736 |
+| B->Z delay fall (ps) | 537.8 | 818.9 | 804 | 344.3 | 882.8 |
+| B->Z slew rise (ps) | 192.1 | 294 | 294.7 | 125.5 | 276.3 |
+| B->Z slew fall (ps) | 174.6 | 273 | 278.6 | 118.6 | 251.5 |
+| B->Z energy rise (fJ) | 39.01 | 30.5 | 30.66 | 48.01 | 30.35 |
+| B->Z energy fall (fJ) | 46 | 35.44 | 35.09 | 54.18 | 38.29 |
+| SI->Z delay rise (ps) | 562 | 883.2 | 887.6 | 385.5 | 864.6 |
+| SI->Z delay fall (ps) | 932.7 | 1452 | 1420 | 582.4 | 1548 |
+| SI->Z slew rise (ps) | 191.8 | 295 | 294.9 | 125.9 | 275.2 |
+| SI->Z slew fall (ps) | 173.8 | 273.1 | 279.7 | 119.4 | 249.7 |
+| SI->Z energy rise (fJ) | 64.81 | 51.8 | 52.42 | 79.65 | 49.28 |
+| SI->Z energy fall (fJ) | 77.81 | 60.34 | 60.27 | 94.54 | 61.21 |
+| SC[1]->Z delay rise (ps) | 439.6 | 679 | 678.8 | 302.5 | 677.6 |
+| SC[1]->Z delay fall (ps) | 532.9 | 809.6 | 794.1 | 339.7 | 876.4 |
+| SC[1]->Z slew rise (ps) | 191.7 | 294.6 | 294.7 | 125.5 | 275.5 |
+| SC[1]->Z slew fall (ps) | 174.1 | 273.7 | 279.1 | 119.1 | 251.5 |
+| SC[1]->Z energy rise (fJ) | 42.63 | 34 | 34.31 | 51.96 | 33.37 |
+| SC[1]->Z energy fall (fJ) | 56.47 | 43.6 | 43.16 | 67.2 | 46.84 |
+| SC[0]->Z delay rise (ps) | 436.8 | 674.8 | 676.2 | 301.2 | 667.7 |
+| SC[0]->Z delay fall (ps) | 527.8 | 801 | 786.2 | 336.1 | 866.2 |
+| SC[0]->Z slew rise (ps) | 191.8 | 294.8 | 294.7 | 126 | 275.1 |
+| SC[0]->Z slew fall (ps) | 175.3 | 274.5 | 277.8 | 119.2 | 250.2 |
+| SC[0]->Z energy rise (fJ) | 43.1 | 34.44 | 34.81 | 52.62 | 33.41 |
+| SC[0]->Z energy fall (fJ) | 55.96 | 43.19 | 42.81 | 66.63 | 46.26 |
+| SC[2]->Z delay rise (ps) | 530.2 | 832 | 835.8 | 362.7 | 814.2 |
+| SC[2]->Z delay fall (ps) | 859.1 | 1340 | 1312 | 536.7 | 1433 |
+| SC[2]->Z slew rise (ps) | 192.1 | 295 | 294.4 | 126 | 276.4 |
+| SC[2]->Z slew fall (ps) | 174.6 | 272.9 | 280.5 | 118.8 | 250.7 |
+| SC[2]->Z energy rise (fJ) | 60.84 | 49.13 | 49.76 | 74.02 | 46.94 |
+| SC[2]->Z energy fall (fJ) | 82.24 | 64.12 | 64.27 | 99.74 | 65.16 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| min pulse A high (ps) | 182.5 | 303.5 | 303.5 | 125 | 311.4 |
-| min pulse A low (ps) | 180.5 | 275.7 | 267.8 | 109.1 | 303.5 |
-| min pulse B high (ps) | 196.4 | 323.3 | 325.3 | 134.9 | 329.2 |
-| min pulse B low (ps) | 194.4 | 299.5 | 291.6 | 117 | 337.2 |
-| min pulse SC[1] high (ps) | 152.7 | 247.9 | 251.9 | 105.1 | 244 |
-| min pulse SC[1] low (ps) | 188.4 | 285.6 | 275.7 | 113.1 | 321.3 |
-| min pulse SC[0] high (ps) | 158.7 | 259.8 | 263.8 | 109.1 | 253.9 |
-| min pulse SC[0] low (ps) | 206.3 | 317.3 | 305.4 | 123 | 366.9 |
+| min pulse A high (ps) | 172.6 | 281.6 | 283.6 | 117 | 289.6 |
+| min pulse A low (ps) | 180.5 | 271.7 | 261.8 | 107.1 | 323.3 |
+| min pulse B high (ps) | 186.4 | 305.4 | 307.4 | 126.9 | 311.4 |
+| min pulse B low (ps) | 190.4 | 287.6 | 279.7 | 115 | 325.3 |
+| min pulse SC[1] high (ps) | 146.8 | 240 | 242 | 101.2 | 236 |
+| min pulse SC[1] low (ps) | 202.3 | 305.4 | 291.6 | 119 | 388.7 |
+| min pulse SC[0] high (ps) | 154.7 | 249.9 | 253.9 | 107.1 | 244 |
+| min pulse SC[0] low (ps) | 192.4 | 293.5 | 283.6 | 117 | 321.3 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| leakage, mean over states (nW) | 0.6375 | 3.356 | 11.47 | 1.241 | 0.03087 |
+| leakage, mean over states (nW) | 0.6375 | 3.355 | 11.47 | 1.241 | 0.03087 |
