@@ -50,10 +50,11 @@ it at the end of every run. `make release` refuses while it holds a row.
 `make` runs the cells' steps `JOBS` at a time (default: every core) and prints each
 step's cell and verdict as it ends; from a clean clone it took 38 min on 6 cores (most
 of it the setup/hold bisections of reports/latch_clock.md; measured in stop 7). `.ci/run`
-from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took about 25 min, venv
-included: 301 tests, the example block's whole ORFS run among them (about 4 min on one core;
-measured in stop 19). Issue 11 added the abutment CI subset (about 8 min of DRC) and the
-via-stack harness (about 11 min of DRC and LVS over all slices), not yet timed in CI.
+from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took 50 min (2998 s),
+venv included: 387 tests, among them the example block's whole ORFS run (about 8 min), the
+abutment CI subset (about 9 min of DRC) and the via-stack harness over every slice (measured
+at the close of issue 11). That leaves about 10 min of the hour: a new long check must
+bring its own saving.
 
 More targets: `make cell CELL=apscan_celem_1` (one cell through every step),
 `make corners` (function tests at all five corners: tt27, ss125, ss150, ffm40,
