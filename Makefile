@@ -12,7 +12,7 @@
 #   make datasheets      docs/datasheets/<cell>.md and .png from views/lib and the build
 #   make glitch          the clock mux glitch sweep (reports/clkmux_glitch.md, long)
 #   make abut-all        every slice beside every kit cell and every slice, kit DRC (reports/abutment.md)
-#   make block           the routed demonstrator block (docs/block.md)
+#   make block           the demonstrator block through ORFS, signed off, timed, simulated (docs/block.md)
 #   make viastack        the platform's power-grid via stacks on every slice's rails: DRC, LVS
 #   make slow            the long tests CI leaves out (pytest -m slow)
 #   make unmet           the rows of spec/targets.yaml this build does not meet (docs/spec.md)
@@ -172,15 +172,15 @@ abut-all: venv check-tools
 	$(MAKE) --no-print-directory $(foreach c,$(CELLS),$(B)/$(c)/drc.ok)
 	$(PY) -m apscan.flow.abut --all --jobs 2
 
-# --- the demonstrator block (issue 6; docs/block.md) ----------------------------------------
-# routed, filled, DRC/LVS signed off, extracted and simulated into build/block/, reported
-# in reports/block.md; make block BLOCK_CORNERS="tt27 ss125" adds the ss125 simulation
-BLOCK_CORNERS ?= tt27
-BLOCK_CELLS := apscan_scelem_before_1 apscan_icgte_1 apscan_clkmux2_1
+# --- the demonstrator block (issue 12; docs/block.md) ----------------------------------------
+# every cell among kit cells through the platform's ORFS flow (block/config.mk, the include of
+# views/orfs/apscan.mk), the kit's DRC and LVS on the merged GDS, density measured, OpenSTA at
+# tt27 and ss125 in both modes (block/spec.yaml), the scan shift and the clock muxes on the
+# extracted block at BLOCK_CORNERS: build/block/, reports/block.md
+BLOCK_CORNERS ?= tt27 ss125
 .PHONY: block
-block: venv check-tools $(foreach c,$(BLOCK_CELLS),$(B)/$(c)/lvs.ok) \
-  $(foreach c,$(BLOCK_CELLS) apscan_tap apscan_fill_1 apscan_fill_2 apscan_fill_4,$(B)/$(c)/gds.ok $(B)/$(c)/cdl.ok)
-	$(PY) -m apscan.flow.block --corners $(BLOCK_CORNERS) --report
+block: gds check-tools
+	$(PY) -m apscan.flow.block --corners $(BLOCK_CORNERS) --jobs $(JOBS) --report
 
 # --- the platform's power-grid via stacks on the slices' rails (apscan/flow/viastack.py) -------
 # pdngen's Via1..TopVia1 stack at every place a stripe can cross each slice, the kit's DRC

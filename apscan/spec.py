@@ -111,13 +111,18 @@ def cell_tests(name: str) -> list[str]:
     return list(dict.fromkeys(out))
 
 
-def load(path: Path = SPEC) -> list[Row]:
+def read_yaml(path: Path, what: str, error: type[Exception]):
+    """A YAML file, or `error` with one line: missing, or not YAML (its first line of complaint)."""
     try:
-        data = yaml.safe_load(Path(path).read_text())
+        return yaml.safe_load(Path(path).read_text())
     except FileNotFoundError:
-        raise SpecError(f"no specification at {path}") from None
+        raise error(f"no {what} at {path}") from None
     except yaml.YAMLError as err:
-        raise SpecError(f"{path}: not YAML: {str(err).splitlines()[0]}") from None
+        raise error(f"{path}: not YAML: {str(err).splitlines()[0]}") from None
+
+
+def load(path: Path = SPEC) -> list[Row]:
+    data = read_yaml(path, "specification", SpecError)
     if not isinstance(data, dict) or not isinstance(data.get("rows"), list):
         raise SpecError(f"{path}: expected a mapping with a list `rows`")
     rows, seen = [], set()

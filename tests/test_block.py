@@ -1,56 +1,70 @@
-"""The demonstrator block (issue 6): routed by OpenROAD from the slices, clean
-in the kit's DRC (density on; Metal1-5 filled to their density rules, only
-AFil.g and GFil.g left, which the slices leave no room to fill: docs/block.md) and LVS, and it shifts a 1 through all eight stages at
-tt27. The shift runs on the kit LVS's netlist of the routed layout (the drawn
-devices and their connectivity); kpex of the block and the clock test run in
-`make block` (kpex alone takes about ten minutes)."""
+"""The demonstrator block (issue 12; docs/block.md): every Apscan cell and drive among kit
+cells (block/apscan_block.v), placed, powered, routed and filled by the platform's ORFS flow
+with the one include a user's design takes (block/config.mk, views/orfs/apscan.mk).
+
+On the merged GDS the kit's run_drc.py --no_density shows no marker and run_lvs.py
+--run_mode=deep matches the routed netlist (and catches a miswired one); density is measured
+and reported, never judged; OpenSTA at tt27 and ss125 in both modes, on the flow's netlist and
+parasitics, meets setup and hold under the written specification (block/spec.yaml), which the
+flow's SDC and the STA scripts are compared with; the scan shift (0 1 0 through eight stages)
+and the clock muxes run on the LVS-extracted block at tt27. One ORFS run per session; ss125
+after layout is `make block`."""
 from __future__ import annotations
+
+import copy
+import re
 
 import pytest
 
-from apscan.flow import block
-
-# the only kit density rules the block cannot meet: no place in the slices' template
-# is far enough from taps, contacts, gates, pSD and NWell edges for the kit's Activ or
-# GatPoly fill (docs/block.md, "Fill and density"); Metal1-5 are filled to >= 35 %
-CHIP_LEVEL = {"AFil.g": "Activ", "GFil.g": "GatPoly"}
+from apscan.cells import CELLS
+from apscan.flow import block, blockspec
 
 
 @pytest.fixture(scope="module")
-def built(build):
-    out = build.parent / "block"
-    facts = block.build(build, out, extract=False)
-    return out, facts
+def built(build, work):
+    out = work / "block"
+    return out, block.build(build, out, jobs=1)
 
 
-def test_block_drc_clean(built):
+@pytest.fixture(scope="module")
+def spec():
+    return blockspec.load()
+
+
+def test_block_uses_every_cell(built):
+    """Every cell of the library is in the routed netlist, placed by OpenROAD (the DEF has no
+    FIXED or COVER instance of ours: the floorplan writes no coordinates), the power grid from
+    the platform's pdn.tcl."""
+    out, f = built
+    assert f["missing_cells"] == [], f["missing_cells"]
+    assert set(CELLS) <= set(f["masters"])
+    final = block.final_dir(out / "orfs")
+    defs = (final / "6_final.def").read_text()
+    comps = re.findall(r"^\s*- (\S+) (apscan_\w+) \+ (\w+)", defs, re.M)
+    assert len(comps) == sum(v for k, v in f["masters"].items() if k.startswith("apscan_"))
+    assert {status for _, _, status in comps} == {"PLACED"}, comps
+    pdn = (out / "orfs" / "logs" / "ihp-sg13g2" / block.TOP / "base" / "2_4_floorplan_pdn.log").read_text()
+    assert "platforms/ihp-sg13g2/pdn.tcl" in pdn
+
+
+def test_block_flow_clean(built):
+    """The flow's own verdicts (placement, routing, antenna, pin access, the final power grid),
+    every slice's rails on the followpins, no scan slices abutting unjoined."""
     _, f = built
-    assert f["drc"]["other"] == {}, f"DRC violations: {f['drc']['other']}"
-    assert set(f["drc"]["global_density"]) <= set(CHIP_LEVEL), f["drc"]["global_density"]
-    for rule in f["drc"]["global_density"]:  # each one left stands only if the fill has no room
-        room = f["feol_room"][CHIP_LEVEL[rule]]
-        assert room["rule"] == rule and room["max_pct"] < room["limit_pct"], (rule, room)
+    assert f["problems"] == [], f["problems"]
+    assert f["slices"] == sum(v for k, v in f["masters"].items() if k.startswith("apscan_"))
 
 
-def m4_macro(y: float, pin: bool = False) -> dict:
-    """A macro with one Metal4 rectangle 0.2 high from y (cell coordinates), x 1.0-2.0."""
-    rect = [[(1.0, y), (2.0, y + 0.2)]]
-    return {"pins": {"A": {"Metal4": rect}} if pin else {}, "obs": {} if pin else {"Metal4": rect}}
-
-
-@pytest.mark.parametrize("row,edge", [(0, "bottom"), (1, "top")])
-def test_pin_keepout_gate(row, edge):
-    """The edge pins keep Mn.b from a slice's Metal4: a shape just inside a pin's length plus
-    Mn.b of the edge excludes its stretch, widened by half a pin and Mn.b; one just past it
-    does not; pins count as obstructions do; the other edge is never touched."""
-    band = block.PIN_LEN + block.T.SPACE["Metal4"]  # 0.93
-    reach = block.PIN_W / 2 + block.T.SPACE["Metal4"]  # 0.31
-    x0 = 4.8
-    place = [block.Place("u", "m", x0, row)]
-    for pin in (False, True):
-        inside = block.pin_keepout(place, {"m": m4_macro(band - 0.01, pin)}, 2 * block.T.HEIGHT)
-        assert inside == [f"{edge}:{x0 + 1.0 - reach:g}-{x0 + 2.0 + reach:g}"], inside
-        assert block.pin_keepout(place, {"m": m4_macro(band + 0.01, pin)}, 2 * block.T.HEIGHT) == []
+def test_block_drc_no_marker_classified(built, figure):
+    """The kit's DRC (--no_density, nothing else off) on the merged GDS: no marker at all, none
+    set aside. Density is the deck's own table, every layer it measures, reported as is."""
+    _, f = built
+    figure("block/kit_drc_markers", sum(f["kit_drc"].values()), "markers")
+    assert f["kit_drc"] == {}, f["kit_drc"]
+    layers = f["density"]["layers"]
+    main = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+    assert set(main) <= set(layers), layers
+    assert all(0 < layers[k][0] < 100 for k in main), layers
 
 
 def test_block_lvs_match(built):
@@ -58,27 +72,104 @@ def test_block_lvs_match(built):
     assert f["lvs"]["match"], f["lvs"]["why"]
 
 
-def miswired(net: block.Netlist) -> block.Netlist:
-    """Stage 3 on the even SC group: a wiring error the layout does not have."""
-    insts = []
-    for i in net.insts:
-        conns = dict(i.conns)
-        if i.name == "stage3":
-            conns.update({f"SC[{k}]": f"L2SC[{k}]" for k in range(3)})
-        insts.append(block.Inst(i.master, i.name, conns))
-    return block.Netlist(net.top, net.ports, insts)
-
-
 def test_block_lvs_catches_a_miswire(built, build):
+    """Stage 3 on the even SC group: a wiring error the layout does not have."""
     out, _ = built
-    net = block.parse_verilog(block.VERILOG, block.pins_in(build))
-    cdl = block.write_cdl(miswired(net), build, out / "miswired.cdl")
+    net = block.routed_netlist(block.final_dir(out / "orfs") / "6_final.odb", out)
+    odd, even = (next(i for i in net.insts if i.name == s) for s in ("stage3", "stage2"))
+    odd.conns.update({f"SC[{k}]": even.conns[f"SC[{k}]"] for k in range(3)})
+    cdl = block.write_cdl(net, build, out / "miswired.cdl")
     ok, why = block.lvs_deep(out / f"{block.TOP}.gds", cdl, out / "lvs_miswired")
     assert not ok, "LVS matched a miswired netlist"
 
 
-def test_block_shifts_tt27(built, build):
+@pytest.mark.parametrize("mode", ["functional", "test"])
+@pytest.mark.parametrize("corner", ["tt27", "ss125"])
+def test_block_sta(built, figure, corner, mode):
+    """OpenSTA on 6_final.v with 6_final.spef: setup and hold met, no design-rule violation,
+    every net annotated, no timing loop but the spec's breaks."""
+    _, f = built
+    s = f["sta"][f"{corner} {mode}"]
+    figure(f"block/sta/{corner}/{mode}/setup_wns_ns", s["setup_wns_ns"], "ns")
+    figure(f"block/sta/{corner}/{mode}/hold_wns_ns", s["hold_wns_ns"], "ns")
+    assert s["unannotated_nets"] == 0 and s["partially_annotated_nets"] == 0, s
+    assert s["loops_unbroken"] == 0, s["loop_cuts_not_in_spec"]
+    assert s["setup_wns_ns"] is not None and s["setup_wns_ns"] >= 0, s["violating_endpoints"]
+    assert s["hold_wns_ns"] is not None and s["hold_wns_ns"] >= 0, s["violating_endpoints"]
+    assert s["met"], s
+
+
+def flow_setup(out) -> tuple[str, dict, str]:
+    """The SDC the flow ends with (OpenROAD's write_sdc of 6_final), the STA scripts run and
+    the log of the flow's final report (its Liberty and its extraction)."""
+    final = block.final_dir(out / "orfs")
+    scripts = {tuple(p.stem[len("sta_"):].split("_", 1)): p.read_text() for p in sorted((out / "sta").glob("sta_*.tcl"))}
+    log = (out / "orfs" / "logs" / "ihp-sg13g2" / block.TOP / "base" / "6_report.log").read_text()
+    return (final / "6_final.sdc").read_text(), scripts, log
+
+
+def test_sdc_matches_spec(built, spec):
+    """Every value of the flow's final SDC and of the sign-off STA scripts (corner/RC pairs,
+    derates, case analysis, loop breaks) equals block/spec.yaml."""
     out, _ = built
-    sh = block.simulate(["tt27"], build, out, source="lvs", clock=False)["tt27"]["shift"]
+    sdc, scripts, log = flow_setup(out)
+    assert set(scripts) == {(c, m) for c in spec["corners"] for m in spec["modes"]}, sorted(scripts)
+    assert blockspec.check_sdc(spec, sdc, blockspec.ports()) == []
+    assert blockspec.check_sta_setup(spec, scripts) == []
+    assert blockspec.check_flow_setup(spec, log) == []
+
+
+def _period(s, d):
+    s["modes"]["functional"]["clocks"]["CLK"]["period"] += d
+
+
+def _derate(s, d):
+    s["corners"]["ss125"]["derate"]["late"] += d
+
+
+def _swap(s, d):
+    c = s["corners"]
+    c["tt27"]["kit_lib"], c["ss125"]["kit_lib"] = c["ss125"]["kit_lib"], c["tt27"]["kit_lib"]
+
+
+def _flow_corner(s, d):
+    s["flow_corner"] = "ss125"
+
+
+@pytest.mark.parametrize("change,d", [(_period, 0.01), (_period, -0.01), (_derate, 0.01), (_derate, -0.01),
+                                      (_swap, 0), (_flow_corner, 0)])
+def test_sdc_matches_spec_fails_just_past(built, spec, change, d):
+    """The flow's own SDC, scripts and corner against a spec one period, one derate (0.01 either
+    way), one corner/RC pair or the flow's corner off: caught."""
+    out, _ = built
+    sdc, scripts, log = flow_setup(out)
+    s = copy.deepcopy(spec)
+    change(s, d)
+    assert (blockspec.check_sdc(s, sdc, blockspec.ports()) + blockspec.check_sta_setup(s, scripts)
+            + blockspec.check_flow_setup(s, log))
+
+
+def test_block_after_layout_tt27(built):
+    """The LVS-extracted block at tt27: the scan shift walks a 1 through all eight stages and
+    out at SO, and GCLK follows CLK, then TCLK, then CLK as TM switches, gated by EN, with no
+    runt pulse."""
+    out, _ = built
+    sim = block.simulate(["tt27"], out)["tt27"]
+    sh, ck = sim["shift"], sim["clock"]
     assert not sh["failures"], sh["failures"][:6]
     assert sh["flush_rise_ps"] and sh["flush_fall_ps"], "no SI -> SO edge through the eight stages"
+    assert not ck["failures"], ck["failures"][:6]
+
+
+@pytest.mark.parametrize("past", [-0.01, 0.01])
+def test_block_sta_hold_just_past(built, spec, past):
+    """The STA verdict at its limit on the routed block: the hold uncertainty raised to 0.01 ns
+    short of the worst hold slack still meets; 0.01 ns past it fails."""
+    out, f = built
+    s = f["sta"]["tt27 functional"]
+    tight = copy.deepcopy(spec)
+    tight["clock_uncertainty"]["hold"] = round(tight["clock_uncertainty"]["hold"] + s["hold_wns_ns"] + past, 4)
+    final = block.final_dir(out / "orfs")
+    r = blockspec.sta(tight, "tt27", "functional", final / "6_final.v", final / "6_final.spef",
+                      out / f"sta_hold_{'past' if past > 0 else 'inside'}")
+    assert r["met"] == (past < 0), (past, r["hold_wns_ns"], r["violating_endpoints"])

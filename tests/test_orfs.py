@@ -265,7 +265,9 @@ def fragment_vars(tmp: Path, home: Path | None, platform: str = "ihp-sg13g2") ->
                   "show:\n\t@echo LEFS=$(ADDITIONAL_LEFS)\n\t@echo TYP=$(ADDITIONAL_TYP_LIBS)\n"
                   "\t@echo SLOW=$(ADDITIONAL_SLOW_LIBS)\n\t@echo FAST=$(ADDITIONAL_FAST_LIBS)\n"
                   "\t@echo GDS=$(ADDITIONAL_GDS)\n\t@echo SITES=$(ADDITIONAL_SITES)\n"
-                  "\t@echo PRE=$(PRE_PDN_TCL)\n\t@echo POST=$(POST_PDN_TCL)\n\t@echo DONT=$(DONT_USE_CELLS)\n")
+                  "\t@echo PRE=$(PRE_PDN_TCL)\n\t@echo POST=$(POST_PDN_TCL)\n\t@echo DONT=$(DONT_USE_CELLS)\n"
+                  "\t@echo PAD=$(PRE_DETAIL_PLACE_TCL) $(PRE_REPAIR_TIMING_POST_PLACE_TCL) $(PRE_CTS_TCL) "
+                  "$(PRE_GLOBAL_ROUTE_TCL)\n")
     return subprocess.run(["make", "-s", "-f", str(mk), "show"], capture_output=True, text=True, cwd=tmp)
 
 
@@ -287,6 +289,9 @@ def test_orfs_fragment_sets_the_views(tmp_path):
     assert got["DONT"] == "apscan_*"
     for key in ("LEFS", "TYP", "SLOW", "FAST", "PRE", "POST"):
         assert Path(got[key]).exists(), key
+    # every detailed placement keeps a site free beside each scan slice (apscan_pad.tcl)
+    assert got["PAD"].split() == [f"{v}/orfs/apscan_pad.tcl"] * 4, got["PAD"]
+    assert "set_placement_padding -masters $apscan_scan_masters -left 1 -right 1" in Path(got["PAD"].split()[0]).read_text()
     # the hooks and the rails check name our site and rails as the template does
     assert f'"{T.SITE}"' in Path(got["PRE"]).read_text()
     rails_tcl = (REPO / "views" / "orfs" / "apscan_rails.tcl").read_text()
@@ -304,21 +309,7 @@ def test_orfs_fragment_one_line_errors(tmp_path, case, msg):
     assert p.returncode != 0 and msg in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
 
 
-# --- the plain ORFS run -----------------------------------------------------------------------------
-def test_orfs_mixed_block(fresh_lef, build, work, figure):
-    """The platform's whole flow with only the include (tests/cases/orfs_mixed/config.mk),
-    on this build's LEF and GDS: placement, routing, antenna, the final power-grid check,
-    every slice's rails, all clean; and the kit's DRC (--no_density) on the final GDS, with
-    every slice among kit cells under the platform's power grid, without a marker (spec row
-    check.orfs_block_kit_drc)."""
-    apscan_home = orfs.home(work / "orfs" / "home", fresh_lef, build)
-    r = orfs.run(work / "orfs" / "run", apscan_home, jobs=1)
-    figure("orfs_mixed/kit_drc_markers", sum(r.drc.values()), "markers")
-    assert r.problems == [], r.problems
-    assert sum(r.drc.values()) == 0, r.drc
-    assert r.slices == len([c for c in CELLS if cell_spec(c).pins])
-
-
+# --- the ORFS run's verdict (the run itself: tests/test_block.py, the demonstrator block) --------------
 CLEAN = {"detailedplace__design__violations": 0, "detailedroute__route__drc_errors": 0,
          "detailedroute__antenna__violating__nets": 0, "detailedroute__antenna__violating__pins": 0,
          "psm_VDD": 1, "psm_VSS": 1, "pins_without_access": 0}

@@ -87,28 +87,31 @@ def home(out: Path, lef_file: Path, cells_dir: Path) -> Path:
     return h
 
 
-def run(out: Path = OUT, apscan_home: Path = REPO, jobs: int = 1, config: Path = CONFIG) -> Result:
-    """The whole platform flow on config, then the checks; stage by stage, with progress."""
+def run(out: Path = OUT, apscan_home: Path = REPO, jobs: int = 1, config: Path = CONFIG, design: str = "mixed",
+        env_extra: dict[str, str] | None = None) -> Result:
+    """The whole platform flow on config (its DESIGN_NAME: design), then the checks; stage
+    by stage, with progress. env_extra: what the design's config.mk takes from the
+    environment besides APSCAN_HOME."""
     out = out.resolve()
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
     env = {"APSCAN_HOME": str(apscan_home.resolve()), "FLOW_HOME": str(kit.FLOW_HOME),
-           "XDG_RUNTIME_DIR": str(out / "runtime"), "TMPDIR": str(out / "tmp")}
+           "XDG_RUNTIME_DIR": str(out / "runtime"), "TMPDIR": str(out / "tmp"), **(env_extra or {})}
     for d in ("runtime", "tmp"):
         (out / d).mkdir(mode=0o700)
     res = Result()
     make = ["make", "-C", str(kit.FLOW_HOME), f"DESIGN_CONFIG={config.resolve()}", f"WORK_HOME={out}",
             f"NUM_CORES={jobs}"]
     for k, stage in enumerate(STAGES):
-        print(f"[orfs] {stage} ({k + 1}/{len(STAGES)})", flush=True)
+        print(f"[orfs] {design}: {stage} ({k + 1}/{len(STAGES)})", flush=True)
         t0 = time.time()
         proc = tools.run([*make, stage], env_extra=env, log=out / f"make_{stage}.log")
         res.seconds[stage] = round(time.time() - t0, 1)
         if proc.returncode != 0:
             tail = "\n".join(((proc.stdout or "") + (proc.stderr or "")).splitlines()[-5:])
             raise OrfsError(f"ORFS stopped in {stage} (see {out}/make_{stage}.log):\n{tail}")
-    base = out / "logs" / "ihp-sg13g2" / "mixed" / "base"
+    base = out / "logs" / "ihp-sg13g2" / design / "base"
     for f in sorted(base.glob("*.json")):
         res.metrics.update({k: v for k, v in json.loads(f.read_text()).items() if isinstance(v, (int, float))})
     noap = re.findall(r"#stdCellPinNoAp\s*=\s*(\d+)", (base / "5_2_route.log").read_text())
@@ -116,10 +119,12 @@ def run(out: Path = OUT, apscan_home: Path = REPO, jobs: int = 1, config: Path =
     report = (base / "6_report.log").read_text()
     for net in ("VDD", "VSS"):
         res.metrics[f"psm_{net}"] = int(f"PSM-0040] All shapes on net {net} are connected" in report)
-    final = out / "results" / "ihp-sg13g2" / "mixed" / "base"
+    final = out / "results" / "ihp-sg13g2" / design / "base"
     res.slices, res.rail_bad, res.scan_bad = final_rails(final / "6_final.odb", out)
-    print("[orfs] the kit's DRC on 6_final.gds", flush=True)
-    res.drc = drc.run(final / "6_final.gds", "mixed", out / "kit_drc")
+    print(f"[orfs] {design}: the kit's DRC on 6_final.gds", flush=True)
+    t0 = time.time()
+    res.drc = drc.run(final / "6_final.gds", design, out / "kit_drc")
+    res.seconds["kit drc"] = round(time.time() - t0, 1)
     (out / "orfs.json").write_text(json.dumps({"seconds": res.seconds, "slices": res.slices,
                                                "rail_bad": res.rail_bad, "scan_bad": res.scan_bad, "drc": res.drc,
                                                "problems": res.problems}, indent=1))

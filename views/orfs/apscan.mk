@@ -33,6 +33,14 @@ export ADDITIONAL_SITES += ApscanSite
 export PRE_PDN_TCL ?= $(APSCAN_VIEWS)/orfs/apscan_pdn_pre.tcl
 export POST_PDN_TCL ?= $(APSCAN_VIEWS)/orfs/apscan_pdn_post.tcl
 
+# Two scan slices side by side join one's Z to the other's SI (their edge stubs): every
+# detailed placement of the flow keeps a site free on each side of a scan slice
+APSCAN_PAD_TCL := $(APSCAN_VIEWS)/orfs/apscan_pad.tcl
+export PRE_DETAIL_PLACE_TCL ?= $(APSCAN_PAD_TCL)
+export PRE_REPAIR_TIMING_POST_PLACE_TCL ?= $(APSCAN_PAD_TCL)
+export PRE_CTS_TCL ?= $(APSCAN_PAD_TCL)
+export PRE_GLOBAL_ROUTE_TCL ?= $(APSCAN_PAD_TCL)
+
 # Synthesis, repair and CTS never insert a slice of their own accord: slices are placed
 # where the design instantiates them
 export DONT_USE_CELLS += apscan_*

@@ -64,7 +64,8 @@ corners), `make hold` (1 ms hot hold at ss125/ss150 and 100-sample Monte Carlo),
 (Liberty at the five corners from ngspice on the extracted netlists, views/lib; about half
 an hour on 8 cores, `JOBS=` sets the workers), `make datasheets` (docs/datasheets),
 `make reports`, `make glitch` (the clock mux's S sweep over every phase of two unrelated clocks,
-both cells at tt27 and ss125, reports/clkmux_glitch.md; long), `make block` (the routed demonstrator, build/block),
+both cells at tt27 and ss125, reports/clkmux_glitch.md; long), `make block` (the demonstrator: every cell among kit
+cells through ORFS, signed off, timed at tt27 and ss125, simulated; build/block, reports/block.md),
 `make slow` (the long tests CI leaves out: far corners, 1 ms retention at ss150, the clock
 mux glitch sweep, the whole abutment matrix), `make abut-all` (every slice between
 two-row stacks of every kit cell and beside every slice, the kit's DRC, reports/abutment.md;
@@ -92,8 +93,10 @@ change to either searches again and replaces the file.
 
 A site is 0.48 um; every slice is 7.56 um high. Device counts, delays and leakage beside the
 kit's cells: [reports/cells.md](reports/cells.md), [reports/latch_clock.md](reports/latch_clock.md);
-datasheets in [docs/datasheets/](docs/datasheets/). The demonstrator block (eight scan
-C-elements, clock gate, clock mux, routed by OpenROAD) is described in [docs/block.md](docs/block.md).
+datasheets in [docs/datasheets/](docs/datasheets/). The demonstrator block (every cell and
+drive among kit cells: the eight-stage scan path, a Muller ring, clock muxes, gates, latches and
+an LSSD pair, placed and routed by OpenROAD through the platform's ORFS flow, with its timing
+specification) is described in [docs/block.md](docs/block.md).
 
 ## Using the library
 
@@ -114,13 +117,13 @@ Step by step, and for plain OpenROAD: [docs/using.md](docs/using.md).
 | `apscan/template.py` | the slice template, every number (explained in [docs/template.md](docs/template.md)) |
 | `apscan/layout/` | slice drawing (`slice.py`), the in-slice router (`route.py`), GDS writer (`build.py`) |
 | `apscan/cells/` | one module per cell family: columns, sizes (argued), function vectors |
-| `apscan/flow/` | the flow steps: `cdl` (xschem), `drc`, `lvs`, `pex`, `function`, `abut`, `report`, `kitref`; `rows` (slices placed and powered among kit cells in plain OpenROAD), `orfs` (the example block through ORFS) |
+| `apscan/flow/` | the flow steps: `cdl` (xschem), `drc`, `lvs`, `pex`, `function`, `abut`, `report`, `kitref`; `rows` (slices placed and powered among kit cells in plain OpenROAD), `orfs` (a design through ORFS), `block` (the demonstrator through ORFS, sign-off, simulation), `blockspec` (its SDC and STA from block/spec.yaml) |
 | `xschem/` | the hand-drawn schematics and symbols; CDL is netlisted from them |
 | `reports/` | `cells.md` (numbers beside the kit's), `scan_celement.md`, `hold.md`, `bench_proof.md` (bench vs kit Liberty), `clkmux_glitch.md` (the S sweep), `latch_clock.md` (latch and clock cells beside the kit's), `block.md` |
 | `views/` | `cdl/apscan.cdl`, `lef/apscan.lef`, `verilog/apscan.v` (+ `tb_apscan.v`), `lib/apscan_<corner>.lib`: how they are made in [docs/views.md](docs/views.md); `orfs/` the ORFS include and its Tcl hooks ([docs/using.md](docs/using.md)) |
 | `docs/datasheets/` | one page and one picture per cell |
 | `docs/` | `template.md` (the slice template), `scan_logic.md` (the scan control logic) |
-| `block/` | the demonstrator block: Verilog netlist, OpenROAD Tcl |
+| `block/` | the demonstrator block: Verilog netlist, ORFS config, timing specification (`spec.yaml`) |
 | `spec/targets.yaml` | the specification: every row of the brief and our targets, with the tests that decide them ([docs/spec.md](docs/spec.md)) |
 | `apscan/spec.py` | `make unmet` and `make release`: the rows this build does not meet |
 | `apscan/tools.py`, `apscan/cli.py` | every external tool run (environment, missing tool, the one hung guard); one-line errors |

@@ -1,182 +1,154 @@
 # The demonstrator block `apscan_block`
 
-Eight scan C-element slices in one scan path, a glitch-free clock mux and a clock
-gate, tiled from the Apscan slices and powered and routed by OpenROAD: the test of
-whether the slices abut and route in a real block. Measured numbers:
+A corner of the sensor interface's self-timed handshake controller with its full scan path:
+every Apscan cell and drive among the kit's cells, placed, powered, routed and filled by
+OpenROAD through the platform's own ORFS flow, with nothing but the one include a user's
+design takes (`views/orfs/apscan.mk`, [docs/using.md](using.md)). Measured numbers:
 [reports/block.md](../reports/block.md).
 
-    make block                               # route, sign off, extract, simulate at tt27, report
-    make block BLOCK_CORNERS="tt27 ss125"    # the simulation at ss125 too
-    pytest tests/test_block.py               # DRC, LVS (and a miswire LVS must catch), shift at tt27
+    make block                               # ORFS, sign-off, STA, simulation at tt27 and ss125, report
+    make block BLOCK_CORNERS=tt27            # the simulation at tt27 only
+    pytest tests/test_block.py               # what CI runs (simulation at tt27)
 
-Sources: `block/apscan_block.v` (the netlist), `block/route.tcl` (OpenROAD),
-`apscan/flow/block.py` (everything else). Outputs in `build/block/`: the final
-`apscan_block.gds`, the `apscan_block.cdl` it is compared with, `apscan_block.def`,
-`apscan_block_routed.gds` (before the kit's filler), `drc/`, `lvs/`, `pex/`, `sim/`,
-`block.json` (every number of the report).
+Sources: `block/apscan_block.v` (the netlist), `block/config.mk` (the ORFS design),
+`block/physical.tcl` (our tap and fill slices), `block/spec.yaml` (the timing specification),
+`apscan/flow/block.py` (the run, sign-off, simulation, report), `apscan/flow/blockspec.py`
+(SDC and STA from the specification). Outputs in `build/block/`: `orfs/` (ORFS's WORK_HOME:
+results, logs, reports), `apscan_block.gds` (the merged GDS), `apscan_block.cdl` (the routed
+netlist for LVS), `lvs/`, `density/`, `sta/`, `sim/`, `block.json` (every number of the report).
 
-## What drives what
+## What is in it
 
-| pin | direction | drives / comes from |
+| part | cells | drives / comes from |
 |---|---|---|
-| SI | in | stage 1's SI (Metal2 on track 2 at the left edge, where stage 1's SI stub is) |
-| SO | out | stage 8's Z, its SO stub on track 2 at the right edge (Metal3 pin over the tap slices) |
-| L1SC[2:0] | in | SC[2:0] of the odd stages 1, 3, 5, 7 |
-| L2SC[2:0] | in | SC[2:0] of the even stages 2, 4, 6, 8 |
-| A[8:1], B[8:1] | in | the functional inputs of each stage |
-| Z[7:1] | out | stage k's Z (also stage k+1's SI, by abutment) |
-| CLK | in | the mux's CLK0: the system clock |
-| TCLK | in | the mux's CLK1: the test clock |
-| TM | in | test mode: the mux's select S (0: CLK, 1: TCLK) and the clock gate's TE |
-| EN | in | the clock gate's enable E |
-| GCLK | out | the gated clock: CLK or TCLK (by TM) while EN = 1 or TM = 1, low otherwise |
-| VDD, VSS | power | Metal1 rails, Metal2 straps over the two tap slices at the right edge |
+| scan C-element path | `stage1..8`: apscan_scelem_after_1 (odd) and apscan_scelem_before_1 (even) | SI -> stage1 -> ... -> stage8 -> SO; each stage's SI is the previous stage's Z |
+| its SC groups | six sg13g2_buf_2 (the flow may resize them) | L1SC[2:0] to the odd stages, L2SC[2:0] to the even ones (the paper's B-scan path) |
+| its functional inputs and outputs | sg13g2_buf_1 | A[k], B[k] in; Z[7:1], SO out |
+| Muller ring | `ring0..2`: apscan_celem_1; sg13g2_inv_1, sg13g2_nand2_1 `rclose` | ring k = C(ring k-1, not ring k+1); closes through `rclose` with RUN (RUN = 0 stops it); RING out |
+| clocks | `cmux1` apscan_clkmux2_1, `cmux2` apscan_clkmux2_2 | CLK (TM = 0) or TCLK (TM = 1), switched without a runt |
+| clock gates | `icg1` apscan_icgte_1, `icg2` apscan_icgte_2 | E = EN, TE = TM; icg1 drives GCLK, icg2 the LSSD pair's C |
+| latches | `lat0` apscan_dlatrn_1, `lat1` apscan_dlatrn_2, with sg13g2_xor2_1 and sg13g2_dfrbpq_1 | D[1:0] through GCLK-clocked latches (reset RN) to Q[1:0]; their XOR, flopped on GCLK, to Q[2] |
+| LSSD pair | `lssd0` apscan_lssd_1, `lssd1` apscan_lssd_2, sg13g2_and2_1 | D[3:2] on C = icg2's clock; scan LSI -> L1/L2 -> L1/L2 -> LSO on SA, SB; LQ = L1 and L1 |
+| physical | apscan_tap, apscan_fill_1/2/4 (block/physical.tcl); the platform's fill and decap cells | placed by the placer and the platform's filler |
 
-The scan path is the paper's B-scan path: two SC groups, odd and even stages, so a
-shift is L1 load, hold, L2 load, hold (one SC bit changes at a time, Algorithm 1),
-and a bit moves two stages per cycle. The C-elements have no clock; the clock
-slices make the block's clock for the logic around it (the scan-control sequencer):
-the mux `cmux` picks CLK or TCLK on TM without a runt pulse, and the gate `icg`
-(E = EN, TE = TM) passes the muxed clock `mclk` to GCLK.
+A shift of the scan C-element path is L1 load, hold, L2 load, hold: one SC bit changes at a
+time (Algorithm 1), a bit moves two stages per cycle. The C-elements have no clock.
+`tests/test_block.py::test_block_uses_every_cell` checks that the routed netlist holds every
+cell of the library.
 
-## Placement (apscan.flow.block.floorplan)
+## The flow (block/config.mk)
 
-Two rows of slices, each 7.56 um high (two CoreSite rows), on the 0.48 um grid:
+The platform's whole ORFS flow, stage by stage (`apscan.flow.orfs.run`): Yosys, floorplan on
+the kit's CoreSite rows plus our ApscanSite rows (the fragment's ADDITIONAL_SITES), the
+platform's `pdn.tcl` unchanged (our rows set aside around it by the fragment's hooks), global
+and detailed placement (no coordinates anywhere: only the core utilisation, 45 %, and the
+placement density, 0.60), CTS, repair, global and detailed routing, the platform's filler
+and decap cells, the platform's metal fill (`USE_FILL = 1`, its `fill.json`), the final
+report (OpenRCX with the platform's `rcx_patterns.rules` into `6_final.spef`) and the GDS merge.
+The detailed router stops after 16 iterations (DETAILED_ROUTE_END_ITERATION; the block's
+routes converge in three or four), so a run that cannot converge fails in minutes, not hours.
 
-- row 0 (upright): stage 1 ... stage 8 abutted in scan order from x = 0, SI on the
-  left edge, so each SO stub meets the next SI; then two apscan_tap slices.
-- row 1 (mirrored in Y, sharing the VSS rail at y = 7.56): cmux, icg, then fill
-  slices (largest first) to the taps, and two taps above row 0's.
+**Why 45 %.** At 40 % core utilisation the router was left with one Metal2 spacing violation
+it could not clear (0.175 um where 0.21 is the rule): a TopMetal1 stripe of the platform's
+grid crossed the VSS rail right over stage3's SI pin, and the router's Via2 landing beside the
+pin came too near the stripe's via stack. The same netlist at 35 % and 45 %, and at 40 % with
+placement density 0.55, routes clean and passes the kit's DRC; 45 % is the densest of them.
+Which placements meet this is the router's business, not the slices' (their metal keeps
+clear of the via stack at every position, tests/test_via_stack.py); the flow's verdict and
+the kit's DRC catch it wherever it happens.
 
-The order follows the netlist (the scan path is traced SI <- Z), so a netlist
-whose scan slices do not form one path SI -> ... -> SO stops with a message.
+Two things the block needs beyond a plain design, both in the library's views:
 
-## Power and routing (block/route.tcl)
+- **Scan slices keep apart.** A scan slice's SI and SO are Metal2 stubs on its left and right
+  edges on one track, so two scan slices side by side join the left one's Z to the right
+  one's SI: right for a scan path's own neighbours, a short for any other pair. The fragment
+  sources `views/orfs/apscan_pad.tcl` before every detailed placement of the flow, which keeps
+  one free site beside each scan slice (`set_placement_padding -masters`); the router joins
+  the scan path. `apscan_check_scan_abutment` checks the final database all the same.
+- **Our physical slices.** ORFS's floorplan drops instances without connections and the
+  platform's filler places single-row cells only, so `block/physical.tcl` (POST_FLOORPLAN_TCL)
+  adds one apscan_tap and one of each fill slice, unplaced, for the placer to put down.
 
-OpenROAD reads the kit's tech LEF, the kit's stdcell LEF (for the CoreSite only)
-and our LEF (apscan.flow.lef, from the built GDS). The slices are row cells (CLASS CORE
-on their own site, ApscanSite) and the block's rows are the kit's CoreSite rows only,
-so pdngen draws Metal1 followpin rails that coincide with the slices' own rails and one VDD and one VSS Metal2 strap
-over the tap slices. Tracks on every routing layer: x pitch 0.48, y pitch 0.42,
-offset 0 (the slices' pin grid). SI and SO are placed on the scan track; every other
-pin is put on the top and bottom edges by place_pins, on Metal4, 0.72 um long (Mn.d
-alone). The rows fill the die, so such a pin reaches into the slices, and place_pins does not
-look at a cell's Metal4: `block.pin_keepout` excludes the stretches of an edge where a
-slice's Metal4 (LEF pin or OBS) comes within 0.72 + 0.21 um (Mn.b) of it (in this block, the
-clock mux's Metal4 under the top edge). Global and detailed route on
-Metal2-Metal5, then ORFS's `density_fill` for TopMetal1-2 only (a run-time copy of
-the platform's fill.json with its TopMetal rules, `build/block/fill_topmetal.json`).
-DEF -> GDS with ORFS's def2stream.py and our cells' GDS.
+## Sign-off on the merged GDS
 
-## Fill and density
+- **DRC**: the kit's `run_drc.py --no_density` (nothing else switched off) on ORFS's
+  `6_final.gds`: zero markers, counted from the `.lyrdb` files, none classified away.
+- **Density**: the kit's density deck alone (`--density_only`) on the same GDS, reported per
+  layer as it measures it (reports/block.md), never counted as passed or excused. A block is
+  not a chip: the global density rules hold for the chip the block sits in.
+- **LVS**: the kit's `run_lvs.py --run_mode=deep` against `build/block/apscan_block.cdl`,
+  written from the routed database (OpenROAD's own netlist: every instance, the flow's
+  buffers, decaps and fill included; cells without devices are left out, as the kit's LVS
+  drops them from the layout) with our cells' CDL (xschem) and the kit's CDL. The verdict is
+  read from the `.lvsdb`; a CDL with stage 3 on the wrong SC group must not match.
 
-The final GDS is signed off with the kit's `run_drc.py` with its defaults: main and
-extra decks, **density on**, nothing switched off. The density deck computes its
-global rules over the block's extent, as if the block were the chip (no cell draws
-prBoundary.drawing, 189/0, which the deck would take for the chip: the slices' outlines
-are on 189/4 like the kit's, and so is the DEF's die area), so the block is filled to
-meet them by itself. Three fills, in this order:
+## Timing specification (block/spec.yaml)
 
-- **Metal1-5: `apscan.flow.block.metal_fill`**, our own generator (klayout.db) that
-  draws Metal*:filler (datatype 22) by the kit's filler rules, the stricter value
-  where the kit's tech json and its deck differ: every piece fits in 5 x 5 um
-  (M*Fil.a2), is at least 2.0 um wide (MFil.a1 in the json; the deck checks 1.0),
-  keeps 0.6 um from other fill (MFil.b; deck 0.42), at least 0.42 um from every
-  drawn shape and pin of its layer (M*Fil.c), 1.0 um from TRANS, stays out of the
-  layer's nofill, slit and NoMetFiller, and 0.42 um inside the die area (so a
-  neighbour's metal at its own edge is never nearer than M*Fil.c). The pieces are
-  the free area cut by a grid of 5 um squares (streets between them) and opened by
-  the minimum width; a piece that still has a neck or a gap below the rules is
-  dropped. Per layer the generator tries keep distances of 1, 1.5, 2, 3, 4 and 6 x
-  0.42 um, streets of 1, 1.4 and 2.1 x 0.6 um and four grid phases, and takes the
-  widest keep distance (least coupling to the signals) whose density (drawn +
-  fill) lands in 40-50 %, nearest 45 %: 5 points over the 35 % minimum (M*.j), 10
-  under the 60 % maximum (M*.k) and the 75 % local maximum (M*Fil.k). The report
-  gives each layer's choice and density.
-- **TopMetal1-2**: ORFS's `density_fill` in OpenROAD (above); the block draws no
-  TopMetal, and the platform's 10 x 5 um pieces at 3 um spacing give about 40 %
-  and 48 % (TM1.c / TM2.c: 25-70 %).
-- **Activ, GatPoly (and TopMetal)**: the **kit's filler** (`libs.tech/klayout/tech/
-  scripts/filler.py`, with `-rd no_metal`). It fills inside the chip's seal ring
-  (EdgeSeal holes); a block has no seal ring, so an EdgeSeal ring is drawn around
-  the die area for its run only and removed from its output. It places no Activ
-  or GatPoly fill here, and no rule of the kit allows any, see below.
+`block/spec.yaml` is the block's written timing specification, the one source of its
+constraints: `apscan/flow/blockspec.py` writes the flow's SDC and the sign-off OpenSTA scripts
+from it and compares, value by value, what the tools were given (the SDC as OpenROAD writes it
+back, the scripts); `tests/test_blockspec.py` catches a value 0.01 off.
 
-Why not the kit's or the platform's metal fill: the kit filler's metal squares (3.5
-or 4 um, then 1 um) sit on a fixed grid 1.5-2 um apart, and the platform's 2 x 5 um
-pieces keep 1.0 um from every wire and 1.2 um from each other, so the strips between
-the routes and in the slices stay empty. Measured once on this routed block (its
-Metal1-5 fill stripped), the kit's metal filler alone reaches Metal1-5 23.7, 28.7,
-11.2, 10.6 and 12.9 %; the platform's fill and the kit's together reached 23.7,
-26.8, 23.6, 16.6 and 39.8 %. metal_fill, with pieces up to the kit's 5 um and the
-kit's own spacings, could reach the "max" the report gives per layer (about 46, 47,
-42, 64 and 64 %) and is held to 40-50 %.
+| mode | set_case_analysis | clocks: period, waveform (ns) | reference |
+|---|---|---|---|
+| functional | TM = 0, SA = 0 | CLK 20 {0 10}; SB_F on SB 20 {12 17} (B after C falls) | CLK |
+| test | TM = 1 | TCLK 40 {0 20}; SA 40 {22 27}; SB_T on SB 40 {28 31} | TCLK |
 
-**The only markers left: AFil.g (Activ >= 35 %) and GFil.g (GatPoly >= 15 %).**
-`apscan.flow.block.feol_room` measures, on every build, the area of the block where
-a piece of Activ or GatPoly fill of the minimum width could go under the kit's
-rules, and the report prints it. It is **0.00 um2 for both**, so the block's Activ
-stays at its devices and taps (31.98 %, 56.9 um2 short of 35 %) and its GatPoly at
-its gates (5.65 %, 176.5 um2 short of 15 %). Why, in the slice template (numbers
-from the fill slices' GDS; the logic slices are only more crowded):
+Every data input (no clock port, no pin the mode holds) and every output is delayed by 20 % of
+the mode's reference period (4 ns against CLK, 8 ns against TCLK); inputs are driven by
+`sg13g2_buf_2`/X, outputs load 10 fF; clock uncertainty 0.25 ns setup, 0.10 ns hold; limits
+1.0 ns transition, 0.15 pF, fanout 8. The flow sees both modes in one SDC: the modes' clocks
+logically exclusive, every data port delayed against both reference clocks, one clock per
+port (SB carries SB_F: `flow_shared_port_mode`), tt27 Liberty (`flow_corner`). Sign-off times
+each mode alone at each corner, clocks propagated:
 
-- Activ:filler must keep 1.1 um from Cont (AFil.c) and 1.0 um from either side of
-  an NWell edge (AFil.d: the deck checks space and enclosure). Every slice has a
-  contacted tap row under each of its three rails: Cont at y = -0.08..0.08,
-  3.70..3.86 and 7.48..7.64 (x pitch 0.48 um, so the rows are continuous once grown),
-  which keep fill out of y < 1.18, 2.60..4.96 and y > 6.38; the NWell band
-  (1.68..5.88) keeps it out of 0.68..2.68 and 4.88..6.88. These bands overlap (by
-  0.08 um at 2.60..2.68 and 4.88..4.96) and cover the whole 7.56 um slice height:
-  measured, the Cont and NWell-edge keep-outs alone leave 0.0 um2 of the 1887.0 um2
-  block, before the 0.42 um to Activ (AFil.c1), the 1.1 um to GatPoly and the 1.0 um
-  minimum width are even applied.
-- GatPoly:filler must keep 1.1 um from Activ, GatPoly, Cont and pSD (GFil.d). pSD
-  covers the slice but for gaps of 1.21 um (0.48..1.69 and 5.87..7.08) and 0.36 um
-  (3.60..3.96), all narrower than 2 x 1.1 um: the pSD keep-out alone leaves 4.3 um2
-  of the block (slivers at its ends), and with the Activ keep-out 0.0 um2.
+| corner | Liberty: ours, the kit's | RC corner | derate early / late |
+|---|---|---|---|
+| tt27 | apscan_tt_1p20V_27C, sg13g2_stdcell_typ_1p20V_25C | rcx_patterns.rules, model 0 | 0.95 / 1.05 |
+| ss125 | apscan_ss_1p08V_125C, sg13g2_stdcell_slow_1p08V_125C | rcx_patterns.rules, model 0 | 0.93 / 1.07 |
 
-These two could only be met by changing the block rather than its fill: empty area
-added around the slices for fill (which dilutes the block, it does not fill it), or
-a slice template with room for fill between its tap rows. Neither is done here: on
-a chip the die around the block and its fill set the global averages (AFil.g and
-GFil.g are chip rules; the local 800 um window rules, AFil.g2/g3, have no marker).
-The test (`tests/test_block.py`) allows exactly AFil.g and GFil.g, and each only
-while the measured room shows its limit cannot be reached.
+The platform has one RC corner (its `rcx_patterns.rules` holds one model, 0, which the flow's
+final report extracts into `6_final.spef`): both corners read that SPEF and differ in their
+cells, not their wires. The derates scale cell and net delays: early for hold, late for setup.
 
-## Sign-off, extraction, simulation
+**The Muller ring.** Each C-element `ring0..2` takes its predecessor on A and the inverse of
+its successor on B; the ring closes through the kit NAND2 `rclose` (A = r2, B = RUN). STA
+cannot time a loop, so the spec breaks them (`set_disable_timing`): `rclose` A -> Y, where the
+ring closes, and each stage's B -> Z, fed back from its successor through an inverter. STA
+then times the one open path RUN -> rclose -> ring0 -> ring1 -> ring2 -> RING, an input to an
+output against the mode's reference clock. The ring's cycle is self-timed, not a clocked
+path: its period is a simulation's result, not a check. OpenSTA still lists the structural
+loops (`check_setup -loops`: three); sign-off requires every arc it cuts to levelize the graph
+to be one of the spec's breaks, so no loop is left.
 
-- **DRC**: as above; markers are split into global density markers and all others;
-  any other marker fails `make block`, and any marker but AFil.g and GFil.g fails
-  the test.
-- **LVS**: the kit's `run_lvs.py` in its hierarchical mode (`--run_mode=deep`) against
-  `build/block/apscan_block.cdl`, which is written from the Verilog netlist and the
-  cells' CDL (xschem). The verdict is read from the `.lvsdb` (the script exits 0 on
-  a mismatch). Flat mode would merge the slices' own pin labels into the top nets
-  (A|A[1]) and fail the kit's top-port check on names, not on the circuit.
-- **Extraction**: kpex 2.5D, capacitances (CC), of the final GDS flattened with only
-  the block's own labels: the slices' devices and wires, the routing and the fill
-  with all their coupling (about 13 minutes on the shared machine; the Metal1-5 fill
-  of metal_fill, 190 pieces, makes it about 10 % slower than the platform's and the
-  kit's sparser fill did: 766 s against 699 s, the two GDS extracted side by side).
-  The fill is floating metal joined
-  to the nets by capacitors only; the decks carry `.option rshunt=1e12` so these
-  islands have a DC path.
-- **Scan shift** (Fig. 14 on eight stages): SC = 000 with A = B = 0 clears every
-  stage, then per SI bit L1 load, hold, L2 load, hold with SI = 0, 1, 0, 0, 0, 0:
-  every stage loads 0, then a single 1 walks through all eight and leaves at SO,
-  then 0 again. Every stage's Z is checked at the end of every step (below 20 % /
-  above 80 % of VDD, against the switch-level model of Table 2). Then both groups
-  load at once (the path is transparent) and SI rises and falls: the SI -> SO
+**Sign-off STA** (`blockspec.sta`): OpenSTA on the flow's `6_final.v` with its `6_final.spef`,
+each corner with its own Liberty pair, each mode alone: setup and hold met, no transition,
+capacitance or fanout violation, every net annotated, no loop left but the spec's breaks. The
+test compares the flow's final SDC (OpenROAD's write_sdc of `6_final`) and the scripts it ran
+with the spec, value by value, and a spec one period, one derate or one corner pair off fails.
+
+## After layout
+
+The kit LVS's extracted netlist of the merged GDS (the layout's own devices as drawn and
+their connectivity; no wire parasitics), in ngspice; the expected levels come from the routed
+netlist traced through the flow's buffers and Table 2. The benches hold VDD and VSS at ideal
+sources, so the platform's decap cells (every terminal on a rail: a third of the devices)
+change no node and are left out of the simulated netlist; the shift caps ngspice's step at
+30 ps (period / 100; ngspice refines it at every edge). Measured once on the same extracted
+block at tt27, both ways: with the decaps and the function benches' 7.5 ps cap the shift took
+743 s and gave flush delays of 3154.4 / 4766.8 ps; as run, 154 s and 3172.2 / 4784.1 ps (0.6 %
+and 0.4 % longer), every level the same; the clock test 300 s against 229 s, its shortest
+pulses (1.935 ns high, 2.034 ns low) the same.
+
+- **Scan shift** (Fig. 14 on eight stages): SC = 000 with A = B = 0 clears every stage, then
+  per SI bit L1 load, hold, L2 load, hold with SI = 0, 1, 0, 0, 0, 0: every stage loads 0,
+  then a single 1 walks through all eight and leaves at SO, then 0 again. Every stage's output
+  (Z[7:1], SO) is checked at the end of every step (below 20 % / above 80 % of VDD). Then
+  both groups load at once (the path is transparent) and SI rises and falls: the SI -> SO
   delay through eight stages.
-- **Clock**: CLK (4 ns) and TCLK (5.48 ns) free running and unrelated; EN rises,
-  TM rises in a CLK high phase (the worst case for a plain mux), EN falls while TM
-  holds the gate open, TM falls, EN rises. GCLK must follow the right clock (or
-  stay low) in every window and every pulse must last at least the shorter half
-  period minus 0.25 ns, with no runt (a pulse that leaves a logic band and comes
-  back without reaching the other).
-- **The test** (`tests/test_block.py`, in `make test`): builds the block from the
-  cells of the test build, asserts DRC (no marker but AFil.g and GFil.g, each with
-  no room for its fill) and LVS, asserts that LVS fails against a CDL with stage 3 on the wrong SC
-  group, and simulates the shift at tt27 on the kit LVS's device netlist of the
-  routed layout (devices as drawn, no wire parasitics: the kpex run is too long for
-  CI). `make block` does the parasitic simulation and the clock test.
+- **Clock**: CLK (4 ns) and TCLK (5.48 ns) free running and unrelated; EN rises, TM rises in a
+  CLK high phase (the worst case for a plain mux), EN falls while TM holds the gate open, TM
+  falls, EN rises. GCLK must follow the right clock (or stay low) in every window and every
+  pulse must last at least the shorter half period minus 0.25 ns, with no runt.
+
+tt27 runs in CI (`test_block_after_layout_tt27`), ss125 in `make block`.

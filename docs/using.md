@@ -40,14 +40,17 @@ What `views/orfs/apscan.mk` sets, and why:
 | `ADDITIONAL_GDS` | `build/gds/apscan.gds` | the final GDS merge |
 | `ADDITIONAL_SITES` | `ApscanSite` | rows of our site beside the kit's (floorplan's `-additional_sites`) |
 | `PRE_PDN_TCL`, `POST_PDN_TCL` | `views/orfs/apscan_pdn_pre.tcl`, `_post.tcl` | pdngen lays a followpin on both edges of every row and takes an R0 row's top edge for VDD: from a 7.56 um slice row it would put VDD on a VSS rail. Our rows are set aside while pdngen runs and put back after, whole, so the followpins come from the kit's rows alone. A slice may sit under a power stripe: its Metal2/Metal3 keep clear of the via stack there |
+| `PRE_DETAIL_PLACE_TCL`, `PRE_REPAIR_TIMING_POST_PLACE_TCL`, `PRE_CTS_TCL`, `PRE_GLOBAL_ROUTE_TCL` | `views/orfs/apscan_pad.tcl` | every detailed placement of the flow keeps one free site on each side of a scan slice (`set_placement_padding -masters`), so no two scan slices abut (below) |
 | `DONT_USE_CELLS` | `apscan_*` | synthesis, repair and CTS never insert a slice of their own accord |
 
 The fragment stops with one line if `APSCAN_HOME` is not set, if `PLATFORM` is not
 ihp-sg13g2, or if `build/gds/apscan.gds` has not been built. If your design has its own
-`PRE_PDN_TCL` or `POST_PDN_TCL`, source ours from them (the fragment sets them with `?=`).
+`PRE_PDN_TCL`, `POST_PDN_TCL` or one of the four placement hooks, source ours from them
+(the fragment sets them with `?=`).
 
-The worked example is `tests/cases/orfs_mixed/` (every slice with a function among kit
-cells); `make orfs` runs it through the whole platform flow into `build/orfs/`.
+The worked examples: the demonstrator block `block/` (every cell and drive among kit cells,
+with its timing specification; `make block`, [docs/block.md](block.md)) and the smaller
+`tests/cases/orfs_mixed/` (`make orfs`, into `build/orfs/`).
 
 **Pins and tracks.** Signal pins are horizontal Metal2 strips 0.21 um tall (the platform's
 Via2 landing) and at least 0.71 um long, on y = 0.42 t inside the slice: a vertical
@@ -58,8 +61,11 @@ reaches all of them (no pin without an access point in the example's run).
 
 **Scan slices** join a scan path by abutment (SI on the left edge, SO = Z on the right, on
 one Metal2 track). Placed freely, two scan slices side by side are joined that way whether
-the netlist says so or not: `apscan_check_scan_abutment` (views/orfs/apscan_rails.tcl)
-lists every such pair the netlist does not join, and the example's run checks it.
+the netlist says so or not. The fragment's placement hook keeps every scan slice one site
+apart from its neighbours, so they never abut in the flow and the router joins the path;
+`apscan_check_scan_abutment` (views/orfs/apscan_rails.tcl) lists every abutting pair the
+netlist does not join, and the examples' runs check it. In plain OpenROAD, source
+`views/orfs/apscan_pad.tcl` before `detailed_placement`.
 
 ## 3. Plain OpenROAD
 
@@ -79,6 +85,7 @@ lists every such pair the netlist does not join, and the example's run checks it
     source $APSCAN_HOME/views/orfs/apscan_pdn_post.tcl
     place_pins -hor_layers Metal3 -ver_layers Metal2
     global_placement -density 0.5
+    source $APSCAN_HOME/views/orfs/apscan_pad.tcl   ;# scan slices one site apart
     detailed_placement
     check_placement
     check_power_grid -net VDD

@@ -11,3 +11,4 @@ Inputs the tests use that we wrote ourselves. Files taken from elsewhere go in
 | `known_inverter.spice` | test_latch_clock.py | a circuit with a known answer (20 fF input, an inverter driving 200 fF) for the timing helpers |
 | `apscan_celem_1_stub.spice` | test_setup.py | a netlist with the cell's ports only, for the bad-input tests that stop before any simulation |
 | `orfs_mixed/` (`mixed.v`, `config.mk`, `constraint.sdc`) | test_orfs.py, `make orfs` | a small user design: every slice with a function among kit cells; the rails check places it in plain OpenROAD (apscan/flow/rows.py), and its config.mk (one include of views/orfs/apscan.mk) runs it through the platform's ORFS flow (apscan/flow/orfs.py) |
+| `block_sdc/apscan_block_openroad.sdc` | test_blockspec.py | the block's flow SDC (written from block/spec.yaml by apscan.flow.blockspec) as OpenROAD's `write_sdc` gives it back; remade by `python -m apscan.flow.blockspec sdc` (build/blockspec/apscan_block_openroad.sdc) when the spec changes |
