@@ -192,15 +192,19 @@ viastack: venv check-tools $(foreach c,$(VIASTACK_CELLS),$(B)/$(c)/gds.ok $(B)/$
 
 # --- tests ------------------------------------------------------------------------------
 # one pytest worker per core (CI: 2); a cell's tests stay on one worker (tests/conftest.py);
-# each session's results go to build/results/<session>.json, read by `make unmet`
+# groups go out in the order they are collected (--no-loadscope-reorder: by default
+# pytest-xdist hands out the groups with most tests first, which left the long one-test
+# groups, the kit abutment batches, to the end of a CI run on one worker); each session's
+# results go to build/results/<session>.json, read by `make unmet`
 TEST_JOBS ?= $(shell nproc)
+XDIST := -n $(TEST_JOBS) --dist loadgroup --no-loadscope-reorder
 test: venv check-tools
-	APSCAN_RESULTS=test $(PY) -m pytest -q -m "not slow" -n $(TEST_JOBS) --dist loadgroup --durations=15
+	APSCAN_RESULTS=test $(PY) -m pytest -q -m "not slow" $(XDIST) --durations=15
 
 # the long checks CI leaves out: far corners, 1 ms retention at ss150, hold at every
 # condition, the clock mux glitch sweep (pytest -m slow)
 slow: venv check-tools
-	APSCAN_RESULTS=slow $(PY) -m pytest -q -m slow -n $(TEST_JOBS) --dist loadgroup --durations=15
+	APSCAN_RESULTS=slow $(PY) -m pytest -q -m slow $(XDIST) --durations=15
 
 # --- the specification: what is not met yet, and the release it holds back -----------------
 unmet: venv

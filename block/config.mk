@@ -19,10 +19,13 @@ export PLACE_DENSITY    = 0.60
 # one of each of our physical slices (tap, fills), placed by the placer (block/physical.tcl)
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/physical.tcl
 
-# the detailed router's iterations: this block's routes converge in a few; a run that has not
-# by the 16th stops there, its violations counted (the flow's verdict fails), instead of
-# grinding through the default 64 stubborn iterations
-export DETAILED_ROUTE_END_ITERATION = 16
+# The detailed router (these replace the flow's default arguments, of which the platform
+# sets none but the iterations): -no_pin_access takes the pin access the global-route stage
+# computed and stored (the same access points; half of the flow's time on our slices);
+# 16 iterations, where this block's routes converge in four: a run that has not by then
+# stops with its violations counted (the flow's verdict fails) instead of grinding through
+# the default 64
+export DETAILED_ROUTE_ARGS = -droute_end_iter 16 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # the platform's metal fill (fill.json), as the platform does it
 export USE_FILL = 1

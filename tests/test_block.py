@@ -16,6 +16,7 @@ import re
 
 import pytest
 
+from apscan import kit
 from apscan.cells import CELLS
 from apscan.flow import block, blockspec
 
@@ -43,8 +44,9 @@ def test_block_uses_every_cell(built):
     comps = re.findall(r"^\s*- (\S+) (apscan_\w+) \+ (\w+)", defs, re.M)
     assert len(comps) == sum(v for k, v in f["masters"].items() if k.startswith("apscan_"))
     assert {status for _, _, status in comps} == {"PLACED"}, comps
+    assert block.flow_var(out, "PDN_TCL") == str(kit.ORFS_PLATFORM / "pdn.tcl")
     pdn = (out / "orfs" / "logs" / "ihp-sg13g2" / block.TOP / "base" / "2_4_floorplan_pdn.log").read_text()
-    assert "platforms/ihp-sg13g2/pdn.tcl" in pdn
+    assert "Inserting grid: grid" in pdn  # the platform's grid, named by its pdn.tcl
 
 
 def test_block_flow_clean(built):
@@ -151,13 +153,21 @@ def test_sdc_matches_spec_fails_just_past(built, spec, change, d):
 
 def test_block_after_layout_tt27(built):
     """The LVS-extracted block at tt27: the scan shift walks a 1 through all eight stages and
-    out at SO, and GCLK follows CLK, then TCLK, then CLK as TM switches, gated by EN, with no
-    runt pulse."""
+    out at SO."""
     out, _ = built
-    sim = block.simulate(["tt27"], out)["tt27"]
-    sh, ck = sim["shift"], sim["clock"]
+    sh = block.simulate(["tt27"], out, clock=False)["tt27"]["shift"]
     assert not sh["failures"], sh["failures"][:6]
     assert sh["flush_rise_ps"] and sh["flush_fall_ps"], "no SI -> SO edge through the eight stages"
+
+
+@pytest.mark.slow
+def test_block_clock_muxes_tt27(built):
+    """The LVS-extracted block at tt27: GCLK follows CLK, then TCLK, then CLK as TM switches,
+    gated by EN, with no runt pulse (`make slow`; `make block` runs it at tt27 and ss125)."""
+    out, _ = built
+    net = block.routed_netlist(block.final_dir(out / "orfs") / "6_final.odb", out)
+    netlist = block.lvs_spice(out)
+    ck = block.simulate_clock(net, netlist, block.wrapper(netlist, out / f"{block.TOP}_tb.spice"), "tt27", out)
     assert not ck["failures"], ck["failures"][:6]
 
 

@@ -226,6 +226,17 @@ def final_dir(run: Path) -> Path:
     return run / "results" / "ihp-sg13g2" / TOP / "base"
 
 
+def flow_var(out: Path, name: str) -> str:
+    """A variable of the block's ORFS flow as the flow's make sees it (its print-NAME target)."""
+    env = {"APSCAN_HOME": str(out / "home" / "apscan_home"), "APSCAN_BLOCK_SDC": str(out / f"{TOP}.sdc")}
+    proc = tools.run(["make", "-s", "-C", str(kit.FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out / 'orfs'}",
+                      f"print-{name}"], env_extra=env)
+    m = re.search(rf"^{name}[:=]\s*(.*)$", proc.stdout or "", re.M)
+    if proc.returncode != 0 or not m:
+        raise BlockError(f"the flow's make did not print {name}")
+    return m.group(1).strip()
+
+
 def wire_by_layer(def_path: Path) -> dict[str, float]:
     """Routed wire length per layer (um) from the final DEF's NETS: every segment of every
     net's ROUTED/NEW path (vias and patches excluded)."""

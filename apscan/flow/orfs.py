@@ -114,7 +114,10 @@ def run(out: Path = OUT, apscan_home: Path = REPO, jobs: int = 1, config: Path =
     base = out / "logs" / "ihp-sg13g2" / design / "base"
     for f in sorted(base.glob("*.json")):
         res.metrics.update({k: v for k, v in json.loads(f.read_text()).items() if isinstance(v, (int, float))})
-    noap = re.findall(r"#stdCellPinNoAp\s*=\s*(\d+)", (base / "5_2_route.log").read_text())
+    # pin access as the detailed router used it: its own, or the global-route stage's where it
+    # took that one (detailed_route -no_pin_access)
+    noap = (re.findall(r"#stdCellPinNoAp\s*=\s*(\d+)", (base / "5_2_route.log").read_text())
+            or re.findall(r"#stdCellPinNoAp\s*=\s*(\d+)", (base / "5_1_grt.log").read_text()))
     res.metrics["pins_without_access"] = int(noap[-1]) if noap else -1
     report = (base / "6_report.log").read_text()
     for net in ("VDD", "VSS"):

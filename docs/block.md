@@ -8,7 +8,7 @@ design takes (`views/orfs/apscan.mk`, [docs/using.md](using.md)). Measured numbe
 
     make block                               # ORFS, sign-off, STA, simulation at tt27 and ss125, report
     make block BLOCK_CORNERS=tt27            # the simulation at tt27 only
-    pytest tests/test_block.py               # what CI runs (simulation at tt27)
+    pytest tests/test_block.py               # what CI runs (the shift at tt27; -m slow: the clock test)
 
 Sources: `block/apscan_block.v` (the netlist), `block/config.mk` (the ORFS design),
 `block/physical.tcl` (our tap and fill slices), `block/spec.yaml` (the timing specification),
@@ -45,8 +45,11 @@ and detailed placement (no coordinates anywhere: only the core utilisation, 45 %
 placement density, 0.60), CTS, repair, global and detailed routing, the platform's filler
 and decap cells, the platform's metal fill (`USE_FILL = 1`, its `fill.json`), the final
 report (OpenRCX with the platform's `rcx_patterns.rules` into `6_final.spef`) and the GDS merge.
-The detailed router stops after 16 iterations (DETAILED_ROUTE_END_ITERATION; the block's
-routes converge in three or four), so a run that cannot converge fails in minutes, not hours.
+The detailed router takes the pin access the global-route stage computed and stored
+(`-no_pin_access`: the same access points, not computed twice; pin access on our slices was
+half the flow's time, about 5 min of a single-threaded run) and stops after 16 iterations (the
+block's routes converge in four), so a run that cannot converge fails in minutes, not hours
+(block/config.mk, DETAILED_ROUTE_ARGS).
 
 **Why 45 %.** At 40 % core utilisation the router was left with one Metal2 spacing violation
 it could not clear (0.175 um where 0.21 is the rule): a TopMetal1 stripe of the platform's
@@ -151,4 +154,5 @@ pulses (1.935 ns high, 2.034 ns low) the same.
   falls, EN rises. GCLK must follow the right clock (or stay low) in every window and every
   pulse must last at least the shorter half period minus 0.25 ns, with no runt.
 
-tt27 runs in CI (`test_block_after_layout_tt27`), ss125 in `make block`.
+The shift at tt27 runs in CI (`test_block_after_layout_tt27`), the clock test at tt27 in
+`make slow` (`test_block_clock_muxes_tt27`); `make block` runs both at tt27 and ss125.

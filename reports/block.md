@@ -49,18 +49,19 @@ A setup slack of 0.000 is OpenSTA's for a latch that borrows: the D inputs of la
 | orfs synth | 8 |
 | orfs floorplan | 13 |
 | orfs place | 16 |
-| orfs cts | 8 |
-| orfs route | 203 |
-| orfs finish | 20 |
-| lvs | 12 |
-| density | 12 |
+| orfs cts | 11 |
+| orfs route | 86 |
+| orfs finish | 17 |
+| orfs kit drc | 63 |
+| lvs | 11 |
+| density | 11 |
 | sta | 1 |
 
 ## After layout (the kit LVS's extracted netlist of the merged GDS; ngspice)
 
 | corner | scan shift (eight stages, 0 1 0) | SI -> SO through eight stages (both groups loading), rise / fall | clock muxes + gates |
 |---|---|---|---|
-| tt27 | pass (40 steps of 3 ns, 139 s) | 3172.2 / 4784.1 ps | pass: shortest pulse high 1.935 ns, low 2.034 ns (limit 1.75 ns) |
-| ss125 | pass (40 steps of 3 ns, 166 s) | 5073.5 / 7597.3 ps | pass: shortest pulse high 1.888 ns, low 2.065 ns (limit 1.75 ns) |
+| tt27 | pass (40 steps of 3 ns, 144 s) | 3172.2 / 4784.1 ps | pass: shortest pulse high 1.935 ns, low 2.034 ns (limit 1.75 ns) |
+| ss125 | pass (40 steps of 3 ns, 168 s) | 5073.5 / 7597.3 ps | pass: shortest pulse high 1.888 ns, low 2.065 ns (limit 1.75 ns) |
 
 ![scan shift](block_shift.png)
