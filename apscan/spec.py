@@ -307,13 +307,38 @@ def release(rows: list[Row], res: Results, dry_run: bool = False) -> int:
     return 0
 
 
+# --- the CI's own time ----------------------------------------------------------------------------
+CI_NODE = ".ci/run::make test"
+CI_FIGURE = "ci/make_test_s_2cores"
+CI_CORES = 2
+
+
+def ci_time(seconds: float, passed: bool, cores: int, folder: Path = RESULTS) -> Path:
+    """.ci/run's record of its `make test`: passed or failed, and its wall time as the figure
+    the 60-minute budget is judged by, when it ran on the brief's 2 cores (on more cores the
+    figure is not measured, and the row stays unmet)."""
+    figures = {}
+    if cores == CI_CORES:
+        figures[CI_FIGURE] = {"key": CI_FIGURE, "value": float(seconds), "unit": "s", "test": CI_NODE}
+    return write_results(Path(folder) / "ci.json", fingerprint(), {CI_NODE: "passed" if passed else "failed"}, figures)
+
+
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python -m apscan.spec", description=__doc__.split("\n")[0])
-    ap.add_argument("command", choices=("unmet", "release"))
+    ap.add_argument("command", choices=("unmet", "release", "ci-time"))
     ap.add_argument("--spec", type=Path, default=SPEC)
     ap.add_argument("--results", type=Path, default=RESULTS)
     ap.add_argument("--dry-run", action="store_true")
+    ap.add_argument("--seconds", type=float, help="ci-time: make test's wall time")
+    ap.add_argument("--rc", type=int, help="ci-time: make test's exit code")
+    ap.add_argument("--cores", type=int, help="ci-time: the cores it ran on (nproc)")
     a = ap.parse_args(argv)
+    if a.command == "ci-time":
+        if a.seconds is None or a.rc is None or a.cores is None:
+            print("error: ci-time needs --seconds, --rc and --cores", file=sys.stderr)
+            return 2
+        print(f"recorded {_rel(ci_time(a.seconds, a.rc == 0, a.cores, a.results))}")
+        return 0
     rows, res = load(a.spec), results(a.results)
     if a.command == "release":
         return release(rows, res, a.dry_run)

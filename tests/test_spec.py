@@ -149,3 +149,28 @@ def test_unmet_prints_the_heading_and_exits_zero():
     p = subprocess.run([sys.executable, "-m", "apscan.spec", "unmet"], capture_output=True, text=True, cwd=REPO)
     assert p.returncode == 0, p.stderr
     assert re.match(r"== Unmet: \d+ of \d+ rows of spec/targets.yaml", p.stdout)
+
+
+CI_ROW = {"rows": [{"id": "check.ci_budget", "kind": "check", "issue": 12, "what": "CI within the hour",
+                    "tests": [spec.CI_NODE], "limits": [{"figure": spec.CI_FIGURE, "max": 3600}]}]}
+
+
+@pytest.mark.parametrize("seconds,rc,cores,met", [(3599, 0, 2, True), (3601, 0, 2, False), (3599, 2, 2, False),
+                                                  (900, 0, 8, False)])
+def test_ci_time_against_the_budget(tmp_path, seconds, rc, cores, met):
+    """.ci/run's record of itself: within the hour on 2 cores meets the row; a second past it,
+    a failed make test, or a run on more cores (nothing measured on 2) does not."""
+    path = tmp_path / "spec.yaml"
+    path.write_text(json.dumps(CI_ROW))
+    p = subprocess.run([sys.executable, "-m", "apscan.spec", "ci-time", "--seconds", str(seconds), "--rc", str(rc),
+                        "--cores", str(cores), "--results", str(tmp_path / "results")],
+                       capture_output=True, text=True, cwd=REPO)
+    assert p.returncode == 0, p.stderr
+    why = spec.judge(spec.load(path)[0], spec.results(tmp_path / "results"))
+    assert (why == []) == met, why
+
+
+def test_ci_time_needs_its_numbers():
+    p = subprocess.run([sys.executable, "-m", "apscan.spec", "ci-time", "--seconds", "10"],
+                       capture_output=True, text=True, cwd=REPO)
+    assert p.returncode == 2 and p.stderr.strip() == "error: ci-time needs --seconds, --rc and --cores", p.stderr

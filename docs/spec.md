@@ -8,7 +8,9 @@ end of every run, pass or fail. `make release` refuses while the list holds a ro
 The list is never typed by hand. It is computed (`apscan/spec.py`) from this build's results:
 every pytest session writes `build/results/<session>.json` (`make test`: `test.json`,
 `make slow`: `slow.json`) with the outcome of every test and the figures the tests recorded,
-stamped with a fingerprint of the sources (every file git tracks or would track). Results of
+and `.ci/run` writes `ci.json`, its own `make test` verdict and wall time (`python -m apscan.spec
+ci-time`; the figure is recorded only on 2 cores, the brief's CI machine, for the row
+check.ci_budget), all stamped with a fingerprint of the sources (every file git tracks or would track). Results of
 other sources are ignored, so a row met last week on other code is not met today until the
 tests run again.
 
