@@ -18,7 +18,7 @@ import pytest
 
 from apscan import kit
 from apscan.cells import CELLS
-from apscan.flow import block, blockspec
+from apscan.flow import block, blockspec, lvs
 
 
 @pytest.fixture(scope="module")
@@ -81,7 +81,7 @@ def test_block_lvs_catches_a_miswire(built, build):
     odd, even = (next(i for i in net.insts if i.name == s) for s in ("stage3", "stage2"))
     odd.conns.update({f"SC[{k}]": even.conns[f"SC[{k}]"] for k in range(3)})
     cdl = block.write_cdl(net, build, out / "miswired.cdl")
-    ok, why = block.lvs_deep(out / f"{block.TOP}.gds", cdl, out / "lvs_miswired")
+    ok, why = lvs.run(out / f"{block.TOP}.gds", cdl, block.TOP, out / "lvs_miswired", deep=True)
     assert not ok, "LVS matched a miswired netlist"
 
 

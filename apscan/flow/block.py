@@ -35,7 +35,7 @@ from pathlib import Path
 from .. import kit, tools
 from ..cells import CELLS, scelem
 from ..cells import spec as cell_spec
-from . import blockspec, drc, lef, lvs, orfs
+from . import blockspec, drc, lef, liberty, lvs, orfs
 from .bench import RAW_FORMAT, Arc, Bench, BenchError, ngspice, read_raw, subckt_ports
 from .cell import BUILD
 from .cell import paths as cell_paths
@@ -127,7 +127,7 @@ def cdl_of(master: str, cells_dir: Path) -> tuple[Path, str]:
 
 def pins(master: str, cells_dir: Path) -> list[str]:
     """A master's pins in CDL order."""
-    return cdl_of(master, cells_dir)[1].split("\n", 1)[0].split()[2:]
+    return subckt_ports(cdl_of(master, cells_dir)[0], master)
 
 
 def pin_dir(master: str, pin: str) -> str:
@@ -138,15 +138,12 @@ def pin_dir(master: str, pin: str) -> str:
     return kit_pin_dirs(master).get(pin, "input")
 
 
-_KIT_LIB: dict[str, dict[str, str]] = {}
+KIT_LIB = kit.ORFS_PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def kit_pin_dirs(master: str) -> dict[str, str]:
-    if not _KIT_LIB:
-        text = (kit.ORFS_PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
-        for cm in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
-            _KIT_LIB[cm.group(1)] = dict(re.findall(r'pin \("?(\w+)"?\) \{[^{}]*?direction : "?(\w+)"?', cm.group(2)))
-    return _KIT_LIB.get(master, {})
+    """A kit cell's pin directions, from the platform's Liberty (apscan.flow.liberty)."""
+    return {g.args[0]: str(g.attrs.get("direction")) for g in liberty.read_cell(KIT_LIB, master).sub("pin")}
 
 
 def devices(sub: str) -> int:
@@ -167,10 +164,7 @@ def write_cdl(net: Netlist, cells_dir: Path, out: Path) -> Path:
     subs = {m: cdl_of(m, cells_dir)[1] for m in masters}
     keep = [m for m in masters if devices(subs[m])]
     parts = [f"* {net.top}: written by apscan.flow.block from the routed netlist\n"]
-    parts += [subs[m] + "\n" for m in keep if m.startswith("apscan_")]
-    kit_keep = [m for m in keep if not m.startswith("apscan_")]
-    if kit_keep:
-        parts += [subs[m] + "\n" for m in kit_keep]
+    parts += [subs[m] + "\n" for m in keep]
     ports = [p for p, _ in net.ports if p not in POWER] + list(POWER)
     lines = [f".SUBCKT {net.top} " + " ".join(ports)]
     for i in net.insts:
@@ -181,20 +175,6 @@ def write_cdl(net: Netlist, cells_dir: Path, out: Path) -> Path:
     lines.append(".ENDS")
     out.write_text("\n".join(parts) + "\n" + "\n".join(lines) + "\n")
     return out
-
-
-def lvs_deep(gds: Path, cdl: Path, run_dir: Path) -> tuple[bool, str]:
-    """The kit's run_lvs.py in its hierarchical mode (--run_mode=deep); the verdict read from
-    its .lvsdb (apscan.flow.lvs), never from its exit code."""
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    cmd = [kit.kit_python(), str(kit.run_lvs_py()), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
-           f"--topcell={TOP}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
-    proc = tools.run(cmd, log=run_dir / "run_lvs.out")
-    if proc.returncode != 0 and not (run_dir / f"{TOP}.lvsdb").exists():
-        raise BlockError(f"run_lvs.py failed (see {run_dir}/run_lvs.out)")
-    return lvs.verdict(run_dir, TOP)
 
 
 def densities(run_dir: Path) -> dict[str, list[float | None]]:
@@ -291,7 +271,7 @@ def build(cells_dir: Path = BUILD, out: Path = OUT, jobs: int = 1) -> dict:
     facts: dict = {
         "problems": r.problems, "rail_bad": r.rail_bad, "scan_bad": r.scan_bad, "slices": r.slices,
         "kit_drc": r.drc, "masters": masters_used(net), "missing_cells": missing_cells(net),
-        "die_um": [metrics.get("finish__design__die__area")], "metrics": {
+        "metrics": {
             k: metrics.get(k) for k in ("finish__design__die__area", "finish__design__core__area",
                                         "finish__design__instance__area", "finish__design__instance__utilization",
                                         "finish__design__instance__count", "detailedroute__route__wirelength",
@@ -300,7 +280,7 @@ def build(cells_dir: Path = BUILD, out: Path = OUT, jobs: int = 1) -> dict:
     say("the kit's LVS (deep) and density deck, side by side")
     t = time.time()
     with ThreadPoolExecutor(2) as pool:
-        lvs_job = pool.submit(lvs_deep, gds, cdl, out / "lvs")
+        lvs_job = pool.submit(lvs.run, gds, cdl, TOP, out / "lvs", True)
         den_job = pool.submit(density, gds, out / "density")
         ok, why = lvs_job.result()
         seconds["lvs"] = round(time.time() - t, 1)

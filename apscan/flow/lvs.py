@@ -40,14 +40,19 @@ def verdict(run_dir: Path, top: str) -> tuple[bool, str]:
     return True, f"{len(circuits)} circuit(s) match"
 
 
-def run(gds: Path, cdl: Path, top: str, run_dir: Path) -> tuple[bool, str]:
+def run(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> tuple[bool, str]:
+    """deep: the kit's hierarchical mode (--run_mode=deep), for a block of cells: each cell a
+    subcircuit compared as such (flat mode would merge the cells' own pin labels into the top's
+    nets and fail the top-port check on names). Deep mode exits 2 on a mismatch, so there only
+    a run that wrote no .lvsdb (named after the GDS: top must be its stem) has failed."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.run_lvs_py()), f"--layout={gds.resolve()}",
            f"--netlist={cdl.resolve()}", f"--topcell={top}", f"--run_dir={run_dir.resolve()}"]
+    cmd += ["--run_mode=deep"] if deep else []
     proc = tools.run(cmd, log=run_dir / "run_lvs.out")
-    if proc.returncode != 0:
+    if proc.returncode != 0 and not (deep and (run_dir / f"{top}.lvsdb").exists()):
         raise LvsError(f"run_lvs.py failed on {gds} (see {run_dir}/run_lvs.out)")
     return verdict(run_dir, top)
 

@@ -6,10 +6,13 @@
 # apart, so every scan slice keeps one site free on each side; the router joins the scan
 # path, and the platform's filler fills the gaps. apscan_rails.tcl's
 # apscan_check_scan_abutment checks the result.
+# A scan slice is an Apscan master with an SI pin, as apscan_check_scan_abutment takes it.
 set apscan_scan_masters {}
 foreach lib [[ord::get_db] getLibs] {
   foreach m [$lib getMasters] {
-    if {[regexp {^apscan_scelem_} [$m getName]]} { lappend apscan_scan_masters [$m getName] }
+    if {[string match apscan_* [$m getName]] && [$m findMTerm SI] ne "NULL"} {
+      lappend apscan_scan_masters [$m getName]
+    }
   }
 }
 if {[llength $apscan_scan_masters]} {
