@@ -52,7 +52,11 @@ def spiceinit() -> Path:
 # appended to the kit's .spiceinit: one thread per ngspice run. ngspice evaluates the OSDI
 # models on OpenMP threads (two by default, each busy): they gain nothing on a cell, and
 # parallel runs (make -j, pytest workers, characterization jobs) oversubscribe the cores.
-SPICEINIT_EXTRA = "set num_threads=1"
+# KLU (the kit's .spiceinit offers it, commented out): an RC extraction couples most nets of
+# a slice (apscan_clkmux2_1: 4,500 capacitors on 155 nodes), where ngspice's default sparse
+# solver spends two thirds of a run factoring; KLU halves the run and gives the same
+# measures to the last printed digit (tests/test_bench_proof.py: test_klu_is_the_sparse_solver).
+SPICEINIT_EXTRA = "set num_threads=1\noption klu"
 
 
 def spiceinit_beside(workdir: Path) -> Path:

@@ -1,8 +1,8 @@
 """The bench, run on kit cells, must agree with the kit's own Liberty."""
 import pytest
 
-from apscan import kit
-from apscan.flow import kitref, liberty
+from apscan import kit, tools
+from apscan.flow import bench, function, kitref, liberty
 
 # Fixed before any comparison was run.  Same models, corner, slew and load as the
 # Liberty, so what is left is the parasitic extraction (kpex 2.5D vs the kit's
@@ -59,3 +59,32 @@ def test_extracted_agrees_with_liberty(rows, flipped, cell):
            if not within(r) and not (cell == "sg13g2_mux2_1" and (r.arc, r.load) in alt
                                      and within(alt[(r.arc, r.load)]))]
     assert not bad, bad
+
+
+def _measures(deck: str, workdir, klu: bool) -> dict[str, float]:
+    """The deck through ngspice beside the project's .spiceinit, or the same without KLU."""
+    init = kit.spiceinit_beside(workdir)
+    if not klu:
+        init.write_text(init.read_text().replace("option klu", "* (KLU left out)"))
+    (workdir / "b.spice").write_text(deck)
+    out = tools.run(["ngspice", "-b", "b.spice"], cwd=workdir).stdout
+    assert ("Using KLU" in out) == klu
+    return {k.lower(): float(v) for k, v in bench.MEAS_RE.findall(out)}
+
+
+@pytest.mark.parametrize("name", ["apscan_icgte_2"])
+def test_klu_is_the_sparse_solver(extracted, work, name):
+    """kit.SPICEINIT_EXTRA turns KLU on for every bench: on an extracted slice (every level,
+    delay and transition of its function bench at tt27) it gives what ngspice's default
+    solver gives, to 1e-5 (of the value, or of a volt for a level); 2e-5 off must not pass."""
+    f = function.vectors(name)
+    deck = bench.Bench(name, extracted(name), f.inputs, f.outputs, f.steps, f.arcs,
+                       slew=function.SLEW, load=function.LOAD).deck("tt27")
+    klu = _measures(deck, work / "klu" / "on", True)
+    sparse = _measures(deck, work / "klu" / "off", False)
+    assert len(klu) == len(f.steps) * len(f.outputs) + 3 * len(f.arcs) and set(klu) == set(sparse)
+    assert bench.agree(klu, sparse) == []
+    t = next(k for k in klu if k.startswith("d_"))
+    assert bench.agree(klu, {**sparse, t: sparse[t] * (1 + 2e-5)}) == [t]
+    v = next(k for k in klu if k.startswith("v_"))
+    assert bench.agree(klu, {**sparse, v: sparse[v] + 2e-5}) == [v]

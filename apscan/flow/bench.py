@@ -11,8 +11,9 @@ Corners come from apscan.kit.CORNERS; the kit's .spiceinit sits beside the deck.
 """
 from __future__ import annotations
 
+import hashlib
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,14 @@ MEAS_RE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 class BenchError(RuntimeError):
     pass
+
+
+def agree(a: dict[str, float], b: dict[str, float], rel: float = 1e-5, volts: float = 1e-5) -> list[str]:
+    """The measures of two runs of one deck that differ: a level (v_*) by more than `volts`,
+    a time by more than `rel` of itself."""
+    return sorted(k for k in a.keys() | b.keys()
+                  if k not in a or k not in b
+                  or abs(a[k] - b[k]) > (volts if k.startswith("v_") else rel * max(abs(a[k]), abs(b[k]))))
 
 
 def ngspice(deck: str, workdir: Path, name: str, check: bool = True) -> str:
@@ -141,13 +150,30 @@ class Bench:
                        f"targ v({a.out}) val={w2} {oe}=1 td={td:.4e}")
         return out
 
+    def key(self, corner: str) -> str:
+        """What a run's measures depend on: the deck (without its raw dump) and the netlist's
+        text."""
+        h = hashlib.sha256(replace(self, raw=False).deck(corner).encode())
+        h.update(self.netlist.read_bytes())
+        return h.hexdigest()
+
     def run(self, corner: str, workdir: Path) -> "Result":
+        """The deck through ngspice. A deck this process has already run on the same netlist
+        gives that run's measures again (the function test and the clock-to-output goal of a
+        clock mux are one bench), unless this one must write a raw file."""
+        key = self.key(corner)
+        if not self.raw and key in _RUNS:
+            return _RUNS[key]
         name = f"{self.cell}_{corner}"
         out = ngspice(self.deck(corner), workdir, name)
         log = workdir / f"{name}.log"
         # ngspice lower-cases .meas names; Result looks them up lower-cased too
         values = {k.lower(): float(v) for k, v in MEAS_RE.findall(out)}
-        return Result(self, corner, kit.corner(corner)[1], values, log)
+        _RUNS[key] = Result(self, corner, kit.corner(corner)[1], values, log)
+        return _RUNS[key]
+
+
+_RUNS: dict[str, "Result"] = {}  # Bench.key -> its result, in this process
 
 
 def read_raw(path: Path) -> dict[str, list[float]]:
