@@ -1,12 +1,18 @@
 """Every cell through the flow: DRC 0, LVS match, schematic = layout devices,
-abutment clean, and the function on the extracted netlist at the CI corners."""
+abutment clean, and the function on the extracted netlist at the CI corners.
+
+The kit's DRC of every cell alone and of every cell's abutment harness (the flow's drc and
+abut steps) is one run over a sheet of all thirty (drc.sheet; each part gets its own
+markers back): the module's sheet tests take `slice_name`, not a cell parameter, so they
+are one xdist group and the sheet runs once. tests/test_mutations.py shows a fault landing
+on its own part of a sheet."""
 from __future__ import annotations
 
 import pytest
 
 from apscan import kit
 from apscan.cells import CELLS, cell
-from apscan.flow import cdl, function
+from apscan.flow import abut, cdl, drc, function, lvs
 from apscan.flow import cell as flow
 from apscan.layout.slice import Slice
 
@@ -14,9 +20,29 @@ ALL = list(CELLS)
 WITH_DEVICES = [n for n in CELLS if cell(n).function]
 
 
-@pytest.mark.parametrize("name", ALL)
-def test_drc_clean(step, name):
-    assert step(name, "drc") == "0 violations"  # violations raise StepFailed with the rules
+@pytest.fixture(scope="module")
+def sheet(build, work):
+    """Every cell alone, then every cell's abutment harness (abut.harness: beside itself, the
+    tap and the fills, mirrored in X and Y), through one run of the kit's run_drc.py
+    --no_density: (markers per part, the harnesses' (GDS, CDL, top), run folder)."""
+    out = work / "cells_sheet"
+    parts = [(n, flow.paths(n, build)["gds"]) for n in ALL]
+    harnesses = {}
+    for n in ALL:
+        names = {n, *abut.neighbours(n)}
+        harnesses[n] = abut.harness(n, {m: flow.paths(m, build)["gds"] for m in names},
+                                    {m: flow.paths(m, build)["cdl"] for m in names}, out / n)
+        parts.append((harnesses[n][2], harnesses[n][0]))
+    gds = drc.sheet(parts, out / "cells_sheet.gds", "cells_sheet")
+    drc.run(gds, "cells_sheet", out / "drc")
+    return drc.sheet_markers(out / "drc", gds, [p for p, _ in parts]), harnesses, out
+
+
+@pytest.mark.parametrize("slice_name", ALL)
+def test_drc_clean(sheet, slice_name):
+    """The cell alone: no marker of the kit's decks."""
+    mine = sheet[0][slice_name]
+    assert mine == [], drc.by_rule(mine)
 
 
 @pytest.mark.parametrize("name", WITH_DEVICES)
@@ -32,10 +58,14 @@ def test_schematic_devices_are_the_drawn_ones(build, name):
     assert sch == lay
 
 
-@pytest.mark.parametrize("name", ALL)
-def test_abutment_clean(step, name):
+@pytest.mark.parametrize("slice_name", ALL)
+def test_abutment_clean(sheet, slice_name):
     """Beside itself, the tap and the fills, mirrored in X and Y: DRC 0 and LVS match."""
-    assert step(name, "abut").startswith("DRC 0, LVS match")
+    markers, harnesses, out = sheet
+    gds, cdl_path, top = harnesses[slice_name]
+    assert markers[top] == [], drc.by_rule(markers[top])
+    ok, why = lvs.run(gds, cdl_path, top, out / slice_name / "lvs")
+    assert ok, why
 
 
 @pytest.mark.parametrize("corner", kit.CI_CORNERS)

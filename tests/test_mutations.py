@@ -7,9 +7,8 @@ checks in test_cells.py.
 from __future__ import annotations
 
 import dataclasses
-import shutil
 
-import pytest
+import klayout.db as kdb
 
 from apscan import template as T
 from apscan.cells import celem
@@ -30,11 +29,27 @@ def mutant(tmp_path, spec, monkeypatch=None):
     return gds, cdl
 
 
-def test_drc_catches_short_activ_end(tmp_path, monkeypatch):
+def renamed(gds, new: str):
+    """A copy of the GDS beside it, its top cell NAME renamed new (two parts of one sheet)."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    layout.cell(NAME).name = new
+    out = gds.with_name(f"{new}.gds")
+    layout.write(str(out))
+    return out
+
+
+def test_drc_catches_short_activ_end(build, tmp_path, monkeypatch):
+    """On a sheet beside the unbroken cell: the broken one gets the markers, the unbroken
+    one none (drc.sheet_markers hands each part its own)."""
     monkeypatch.setattr(T, "ACT_END", 0.10)  # Activ 0.02 past a contact: Cnt.c wants 0.07
     gds, _ = mutant(tmp_path, celem.celem_spec(1))
-    counts = drc.run(gds, NAME, tmp_path / "drc")
-    assert counts.get("Cnt.c", 0) > 0, counts
+    parts = [(NAME, flow.paths(NAME, build)["gds"]), ("celem_short_activ", renamed(gds, "celem_short_activ"))]
+    sheet = drc.sheet(parts, tmp_path / "sheet.gds", "sheet")
+    drc.run(sheet, "sheet", tmp_path / "drc")
+    got = drc.sheet_markers(tmp_path / "drc", sheet, [p for p, _ in parts])
+    assert got[NAME] == [], drc.by_rule(got[NAME])
+    assert drc.by_rule(got["celem_short_activ"]).get("Cnt.c", 0) > 0, drc.by_rule(got["celem_short_activ"])
 
 
 def test_lvs_catches_a_miswired_keeper(build, tmp_path):
@@ -57,12 +72,16 @@ def test_abutment_catches_inset_psd(build, tmp_path):
             cv.rect("pSD", 0.1, y0, spec.width - 0.1, y1)
     spec = dataclasses.replace(celem.celem_spec(1), psd_bands=False, extra=inset_bands)
     gds, cdl = mutant(tmp_path, spec)
-    assert sum(drc.run(gds, NAME, tmp_path / "drc").values()) == 0  # alone it is clean
     names = abut.neighbours(NAME)
     gdss = {n: flow.paths(n, build)["gds"] for n in names} | {NAME: gds}
     cdls = {n: flow.paths(n, build)["cdl"] for n in names} | {NAME: flow.paths(NAME, build)["cdl"]}
-    n_drc, ok, _ = abut.run(NAME, gdss, cdls, tmp_path / "abut")
-    assert n_drc > 0
+    h_gds, _, top = abut.harness(NAME, gdss, cdls, tmp_path / "abut")
+    parts = [("celem_inset_psd", renamed(gds, "celem_inset_psd")), (top, h_gds)]
+    sheet = drc.sheet(parts, tmp_path / "sheet.gds", "sheet")
+    drc.run(sheet, "sheet", tmp_path / "drc")
+    got = drc.sheet_markers(tmp_path / "drc", sheet, [p for p, _ in parts])
+    assert got["celem_inset_psd"] == [], drc.by_rule(got["celem_inset_psd"])  # alone it is clean
+    assert drc.by_rule(got[top]).get("pSD.b", 0) > 0, drc.by_rule(got[top])
 
 
 def test_function_catches_a_strong_keeper(tmp_path, monkeypatch):

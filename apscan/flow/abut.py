@@ -146,7 +146,8 @@ def harness_cdl(cell: str, placed, cdls: dict[str, Path]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(cell: str, gds: dict[str, Path], cdls: dict[str, Path], out: Path) -> tuple[int, bool, str]:
+def harness(cell: str, gds: dict[str, Path], cdls: dict[str, Path], out: Path) -> tuple[Path, Path, str]:
+    """The harness of cell as <out>/abut_<cell>.gds and .cdl: (GDS, CDL, top cell)."""
     out.mkdir(parents=True, exist_ok=True)
     layout, placed = place(cell, gds)
     top = f"abut_{cell}"
@@ -154,6 +155,12 @@ def run(cell: str, gds: dict[str, Path], cdls: dict[str, Path], out: Path) -> tu
     layout.write(str(path))
     cdl = out / f"{top}.cdl"
     cdl.write_text(harness_cdl(cell, placed, cdls))
+    return path, cdl, top
+
+
+def run(cell: str, gds: dict[str, Path], cdls: dict[str, Path], out: Path) -> tuple[int, bool, str]:
+    """The harness through the kit's DRC and LVS: (markers, LVS match, LVS's word)."""
+    path, cdl, top = harness(cell, gds, cdls, out)
     counts = drc.run(path, top, out / "drc")
     ok, why = lvs.run(path, cdl, top, out / "lvs")
     return sum(counts.values()), ok, why
@@ -367,22 +374,6 @@ def write_batch(blocks: list[Block], gds: dict[str, Path], path: Path, top_name:
 
 
 # --- markers, back to their seams -------------------------------------------------------------
-def _value_box(v) -> kdb.DBox | None:
-    for test, get in ((v.is_box, v.box), (v.is_edge_pair, v.edge_pair), (v.is_polygon, v.polygon),
-                      (v.is_edge, v.edge), (v.is_path, v.path), (v.is_text, v.text)):
-        if test():
-            return get().bbox()
-    return None
-
-
-def _to_top(db, cell_id: int, depth: int = 0) -> list[kdb.DCplxTrans]:
-    """Every transformation from a report cell into the top cell (its references, up)."""
-    refs = list(db.cell_by_id(cell_id).each_reference())
-    if not refs or depth > 8:
-        return [kdb.DCplxTrans()]
-    return [t * r.trans for r in refs for t in _to_top(db, r.parent_cell_id, depth + 1)]
-
-
 def charge(run_dir: Path, placed: list[Placed]) -> dict[Entry, dict[str, int]]:
     """Markers per matrix entry and rule: each marker of the kit's reports, in the top cell's
     coordinates, goes to the block it lies in and there to the nearest seam of its row.
@@ -393,8 +384,8 @@ def charge(run_dir: Path, placed: list[Placed]) -> dict[Entry, dict[str, int]]:
         db.load(str(path))
         for item in db.each_item():
             name = db.category_by_id(item.category_id()).name().strip("'")
-            boxes = [b for b in (_value_box(v) for v in item.each_value()) if b is not None]
-            for t in _to_top(db, item.cell_id()):
+            boxes = [b for b in (drc.value_box(v) for v in item.each_value()) if b is not None]
+            for t in drc.to_top(db, item.cell_id()):
                 box = boxes[0].transformed(t) if boxes else None
                 entry = ("outside", "", "") if box is None else _entry(placed, box.center())
                 by_rule = out.setdefault(entry, {})

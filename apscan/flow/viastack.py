@@ -18,14 +18,19 @@ from its GDS, as built. `positions` lists every such centre from -reach to width
 (reach: the stack's longest half-length along the rail plus the kit's widest metal spacing,
 Mn.e), each with the net of the stripe there.
 
-`run` draws one copy of the slice per position, side by side in one GDS, the stack of that
-position's stripe on every rail of its net (VSS: y = 0 and 7.56; VDD: 3.78) and the stripe
-over the copy, the followpins running through all copies; then the kit's run_drc.py
-(--no_density, two threads) must find no marker, and the kit's run_lvs.py must match a
-netlist of one slice instance per copy (the stacks touch VDD and VSS only; the slice's pin
-labels move to the copies as <pin>_<k>, the netlist's names). Markers are traced back to
-their copy (position, rail, rule, the height of the slice's edge they face); LVS shorts are
-named from the extracted netlist; `touching` lists where a stack touches the slice's metal.
+`harness` draws copies of the slice side by side in one GDS, the followpins running through
+all copies; each copy carries the stacks of some positions (VSS: y = 0 and 7.56; VDD: 3.78),
+each with its stripe over the copy. Stacks on one copy are `spacing` apart: farther than
+twice the reach plus a stripe and TM1.b, so no rule sees two of them at once and each meets
+the slice as it would alone (a clock mux takes four per copy).
+`run` puts every harness asked for (and any extra GDS, such as a planted fault alone) on one
+sheet (drc.sheet) through one run of the kit's run_drc.py (--no_density, two
+threads): its fixed cost, half a minute, is paid once, not per slice. Each harness must have
+no marker, and the kit's run_lvs.py on its own GDS must match a netlist of one slice
+instance per copy (the stacks touch VDD and VSS only; the slice's pin labels move to the
+copies as <pin>_<k>, the netlist's names). Markers are traced back to their harness and
+stack (position, rail, rule, the height of the slice's edge they face); LVS shorts are named
+from the extracted netlist; `touching` lists where a stack touches the slice's metal.
 
     python -m apscan.flow.viastack [--out DIR] [--build DIR] [--stack] [cell ...]
 """
@@ -39,7 +44,6 @@ import os
 import re
 import sys
 import time
-import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -338,6 +342,7 @@ def positions(width: float, flips: bool, stack: dict) -> list[tuple[float, str]]
 class Result:
     cell: str
     positions: int = 0
+    copies: int = 0  # copies of the slice the positions' stacks sit on
     drc: dict[str, int] = field(default_factory=dict)  # rule -> markers
     where: dict[str, list[str]] = field(default_factory=dict)  # rule -> "rail y, x from..to" of its markers
     touching: dict[str, list[str]] = field(default_factory=dict)  # layer -> where a stack touches the slice's shapes
@@ -359,7 +364,25 @@ class Result:
               f"MISMATCH ({self.lvs}{'; shorts ' + ', '.join(self.shorts) if self.shorts else ''})")
         rules = ", ".join(f"{k} x{n}" for k, n in sorted(self.drc.items()))
         rules = f" ({rules})" if rules else ""
-        return f"{self.cell}: {self.positions} positions, DRC {self.markers} marker(s){rules}, LVS {lv}, {self.seconds:.0f} s"
+        return (f"{self.cell}: {self.positions} positions on {self.copies} copies, DRC {self.markers} marker(s)"
+                f"{rules}, LVS {lv}, {self.seconds:.0f} s")
+
+
+def spacing(stack: dict) -> float:
+    """Closest two stacks on one copy: each one's reach, a stripe and the stripes' TM1.b apart."""
+    return T.snap(2 * reach(stack) + stack["stripe_w"] + kit.rule("TM1.b"))
+
+
+def pack(pos: list[tuple[float, str]], sep: float) -> list[list[tuple[float, str]]]:
+    """The positions on as few copies as the spacing allows: each in turn (by x) onto the
+    first copy whose last stack is sep or more to its left."""
+    copies: list[list[tuple[float, str]]] = []
+    for x, net in sorted(pos):
+        home = next((c for c in copies if x - c[-1][0] >= sep - 1e-9), None)
+        if home is None:
+            copies.append(home := [])
+        home.append((x, net))
+    return copies
 
 
 def pitch(width: float, stack: dict) -> float:
@@ -384,9 +407,10 @@ def _stack_boxes(stack: dict, x: float, net: str) -> list[tuple[str, kdb.Box]]:
 
 
 def harness(name: str, gds: Path, cdl: Path, stack: dict, out: Path, top: str, extra=None):
-    """Write <out>/<top>.gds and .cdl: copy k of the slice at k * pitch with the stack of
-    position k, its pins' labels <pin>_<k>. extra(layout, slice_cell) may add shapes to the
-    slice (a planted fault). Returns (gds, cdl, [(copy origin, position, net)], copy pitch)."""
+    """Write <out>/<top>.gds and .cdl: copy k of the slice at k * pitch with the stacks of
+    its positions (`pack`), its pins' labels <pin>_<k>. extra(layout, slice_cell) may add
+    shapes to the slice (a planted fault). Returns (gds, cdl, [(copy origin, [(position,
+    net), ...])], copy pitch)."""
     for p in (gds, cdl):
         if not p.is_file():
             raise ViaStackError(f"{name}: {p} is missing (build the cell's gds and cdl first)")
@@ -411,14 +435,15 @@ def harness(name: str, gds: Path, cdl: Path, stack: dict, out: Path, top: str, e
                 texts.append((li, sh.text.dup()))
                 child.shapes(li).erase(sh)
     copies = []
-    for k, (x, net) in enumerate(pos):
+    for k, stacks in enumerate(pack(pos, spacing(stack))):
         x0 = k * step
         cell.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(nm(x0), 0)))
         for li, t in texts:
             cell.shapes(li).insert(kdb.Text(f"{t.string}_{k}", kdb.Trans(nm(x0), 0) * t.trans))
-        for layer, box in _stack_boxes(stack, x0 + x, net):
-            cell.shapes(layout.layer(*layers[layer])).insert(box)
-        copies.append((x0, x, net))
+        for x, net in stacks:
+            for layer, box in _stack_boxes(stack, x0 + x, net):
+                cell.shapes(layout.layer(*layers[layer])).insert(box)
+        copies.append((x0, stacks))
     # the followpins, through every copy and past the outermost stacks
     r = reach(stack) + stack["stripe_w"]
     m1, h = layout.layer(*layers["Metal1"]), stack["followpin_w"] / 2
@@ -451,7 +476,7 @@ def touching(gds: Path, name: str, stack: dict, copies) -> dict[str, list[str]]:
         li = layout.find_layer(*layers[layer])
         own = kdb.Region(child.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
         spots: dict[float, list[float]] = {}
-        for x0, x, net in copies:
+        for x, net in sorted({p for _, stacks in copies for p in stacks}):
             st = kdb.Region([b for lay, b in _stack_boxes(stack, x, net) if lay == layer])
             for y in T.RAILS[net]:  # the stack on this rail: its shapes within a stripe's width
                 near = kdb.Region(kdb.Box(nm(x - stack["stripe_w"]), nm(y - 1), nm(x + stack["stripe_w"]), nm(y + 1)))
@@ -474,64 +499,73 @@ def shorts(run_dir: Path) -> list[str]:
     return [f"{k} in {len(v)} copies" for k, v in sorted(found.items())]
 
 
-_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
 
-def markers(run_dir: Path, top: str, copies, step: float) -> dict[str, list[str]]:
+def markers(items: list[drc.Item], top: str, copies, step: float) -> dict[str, list[str]]:
     """Rule -> where its markers are: "y=<rail> x=<from>..<to> (<n>), against y <...>" over
-    the copies' positions (the stack centre's x from the slice's origin), with the heights of
+    the positions (the nearest stack centre's x from its copy's origin), with the heights of
     the edges facing the stack's (the slice's shapes), or "in <cell>" inside a cell."""
     spots: dict[str, dict[str, tuple[list[float], set[str]]]] = {}
-    for rdb in sorted(run_dir.glob("*.lyrdb")):
-        root = ET.parse(rdb).getroot()
-        for item in root.iter("item"):
-            rule = (item.findtext("category") or "?").strip("'")
-            cell = (item.findtext("cell") or "").strip()
-            nums = [float(v) for v in _NUM.findall(" ".join(v.text or "" for v in item.iter("value")))]
-            if cell != top or len(nums) < 2:
-                spots.setdefault(rule, {}).setdefault(f"in {cell or '?'}", ([], set()))
-                continue
-            k = min(max(int(round((nums[0] - copies[0][0]) / step)), 0), len(copies) - 1)
-            rail = min(T.RAILS["VSS"] + T.RAILS["VDD"], key=lambda y: abs(y - nums[1]))
-            xs, ys = spots.setdefault(rule, {}).setdefault(f"y={rail:g}", ([], set()))
-            xs.append(copies[k][1])
-            if len(nums) == 8:  # an edge pair: the edge farther from the rail is the slice's
-                e = max((nums[0:4], nums[4:8]), key=lambda e: abs((e[1] + e[3]) / 2 - rail))
-                ys.add(f"{e[1]:g}" if e[1] == e[3] else "a side")
+    for rule, cell, nums in items:
+        if cell != top or len(nums) < 2:
+            spots.setdefault(rule, {}).setdefault(f"in {cell or '?'}", ([], set()))
+            continue
+        x0, stacks = copies[min(max(int(round((nums[0] - copies[0][0]) / step)), 0), len(copies) - 1)]
+        x = min((p for p, _ in stacks), key=lambda p: abs(x0 + p - nums[0]))
+        rail = min(T.RAILS["VSS"] + T.RAILS["VDD"], key=lambda y: abs(y - nums[1]))
+        xs, ys = spots.setdefault(rule, {}).setdefault(f"y={rail:g}", ([], set()))
+        xs.append(x)
+        if len(nums) == 8:  # an edge pair: the edge farther from the rail is the slice's
+            e = max((nums[0:4], nums[4:8]), key=lambda e: abs((e[1] + e[3]) / 2 - rail))
+            ys.add(f"{e[1]:g}" if e[1] == e[3] else "a side")
     return {rule: [f"{w} x={min(xs):g}..{max(xs):g} ({len(xs)}), against y {' '.join(sorted(ys))}"
                    if xs else w for w, (xs, ys) in sorted(where.items())]
             for rule, where in sorted(spots.items())}
 
 
-def run(name: str, build: Path, stack: dict, out: Path, extra=None, tag: str = "") -> Result:
-    """One slice's harness through the kit's DRC and LVS; tag names a variant (a fault)."""
+SHEET = "viastack_sheet"
+
+
+def run(jobs: list[tuple[str, str, object]], build: Path, stack: dict, out: Path,
+        alone: list[tuple[str, Path]] = ()) -> tuple[dict[tuple[str, str], Result], dict[str, dict[str, int]]]:
+    """Harnesses of (slice, tag, extra) - tag names a variant, extra plants its fault - and
+    the GDS of `alone` ((top, GDS): a slice by itself), on one sheet through the kit's DRC;
+    then each harness of a slice with devices through the kit's LVS. Returns the results
+    by (slice, tag), and the markers per rule of each part of `alone`."""
     t0 = time.monotonic()
-    top = f"viastack_{name}{'_' + tag if tag else ''}"
-    folder = out / top
-    done = folder / "result.json"
-    done.unlink(missing_ok=True)
-    src = (build / name / f"{name}.gds", build / name / f"{name}.cdl")
-    gds, cdl, copies, step = harness(name, *src, stack, folder, top, extra)
-    res = Result(name, positions=len(copies))
-    print(f"[viastack] {top}: {len(copies)} positions, DRC ...", flush=True)
-    res.drc = kit_drc(gds, top, folder / "drc")
-    res.where = markers(folder / "drc", top, copies, step)
-    res.touching = touching(gds, name, stack, copies)
-    if CELLS[name].function is not None:
-        print(f"[viastack] {top}: DRC {res.markers} marker(s), LVS ...", flush=True)
-        res.lvs_ok, res.lvs = lvs.run(gds, cdl, top, folder / "lvs")
-        res.shorts = shorts(folder / "lvs")
-    res.seconds = time.monotonic() - t0
-    tmp = done.with_suffix(".tmp")
-    tmp.write_text(json.dumps(res.__dict__, indent=1) + "\n")
-    os.replace(tmp, done)
-    print(f"[viastack] {res.line()}", flush=True)
-    return res
-
-
-def kit_drc(gds: Path, top: str, run_dir: Path) -> dict[str, int]:
-    """Markers per rule of the kit's run_drc.py --no_density on THREADS threads."""
-    return drc.run(gds, top, run_dir, threads=THREADS)
+    made, parts = {}, []
+    for name, tag, extra in jobs:
+        top = f"viastack_{name}{'_' + tag if tag else ''}"
+        src = (build / name / f"{name}.gds", build / name / f"{name}.cdl")
+        made[(name, tag)] = (top, *harness(name, *src, stack, out / top, top, extra))
+        parts.append((top, made[(name, tag)][1]))
+    parts += list(alone)
+    n_pos = sum(len(s) for _, (_, _, _, copies, _) in made.items() for _, s in copies)
+    print(f"[viastack] sheet: {len(jobs)} harnesses ({n_pos} positions), {len(alone)} alone: DRC ...", flush=True)
+    gds = drc.sheet(parts, out / SHEET / f"{SHEET}.gds", SHEET)
+    drc.run(gds, SHEET, out / SHEET / "drc", threads=THREADS)
+    items = drc.sheet_markers(out / SHEET / "drc", gds, [p for p, _ in parts])
+    t_drc = time.monotonic() - t0
+    results = {}
+    for i, ((name, tag), (top, h_gds, cdl, copies, step)) in enumerate(made.items(), 1):
+        t1 = time.monotonic()
+        res = Result(name, positions=sum(len(s) for _, s in copies), copies=len(copies))
+        mine = items[top]
+        res.drc = drc.by_rule(mine)
+        res.where = markers(mine, top, copies, step)
+        res.touching = touching(h_gds, name, stack, copies)
+        if CELLS[name].function is not None:
+            print(f"[viastack] {top} ({i}/{len(made)}): DRC {res.markers} marker(s), LVS ...", flush=True)
+            res.lvs_ok, res.lvs = lvs.run(h_gds, cdl, top, out / top / "lvs")
+            res.shorts = shorts(out / top / "lvs")
+        res.seconds = time.monotonic() - t1 + t_drc / len(made)
+        done = out / top / "result.json"
+        tmp = done.with_suffix(".tmp")
+        tmp.write_text(json.dumps(res.__dict__, indent=1) + "\n")
+        os.replace(tmp, done)
+        print(f"[viastack] {res.line()}", flush=True)
+        results[(name, tag)] = res
+    return results, {top: drc.by_rule(items[top]) for top, _ in alone}
 
 
 # --- planted faults (tests/test_via_stack.py) ---------------------------------------------------
@@ -616,7 +650,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"[viastack] kit.PDN_STACK_PADS: {b}")
     if a.stack:
         return 1 if bad else 0
-    results = [run(c, a.build, stack, a.out) for c in (a.cells or CELLS)]
+    results = list(run([(c, "", None) for c in (a.cells or CELLS)], a.build, stack, a.out)[0].values())
     tmp = summary.with_suffix(".tmp")
     tmp.write_text(json.dumps([r.__dict__ for r in results], indent=1) + "\n")
     os.replace(tmp, summary)
