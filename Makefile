@@ -52,7 +52,9 @@ UV_BOOT := build/tools/uv
 UV ?= $(shell command -v uv 2>/dev/null || echo $(UV_BOOT)/bin/uv)
 
 CELLS := $(shell [ -x $(PY) ] && $(PY) -m apscan cells 2>/dev/null)
-JOBS ?= $(shell nproc)
+# the cores we may use: nproc, capped by a cgroup CPU quota (scripts/cores)
+CORES := $(shell scripts/cores)
+JOBS ?= $(CORES)
 B := build/cells
 CORNERS_ALL := tt27 ss125 ss150 ffm40 ssm40
 TOOLS := klayout ngspice xschem magic netgen openroad sta yosys iverilog vvp git
@@ -192,11 +194,12 @@ viastack: venv check-tools $(foreach c,$(VIASTACK_CELLS),$(B)/$(c)/gds.ok $(B)/$
 
 # --- tests ------------------------------------------------------------------------------
 # one pytest worker per core (CI: 2); a cell's tests stay on one worker (tests/conftest.py);
-# groups go out in the order they are collected (--no-loadscope-reorder: by default
-# pytest-xdist hands out the groups with most tests first, which left the long one-test
-# groups, the kit abutment batches, to the end of a CI run on one worker); each session's
-# results go to build/results/<session>.json, read by `make unmet`
-TEST_JOBS ?= $(shell nproc)
+# groups go out in the order they are collected, the longest modules first (conftest's
+# LONG_FIRST; --no-loadscope-reorder: by default pytest-xdist hands out the groups with most
+# tests first, which left the long one-test groups, the kit abutment batches, to the end of
+# a CI run on one worker); each session's results go to build/results/<session>.json, read
+# by `make unmet`
+TEST_JOBS ?= $(CORES)
 XDIST := -n $(TEST_JOBS) --dist loadgroup --no-loadscope-reorder
 test: venv check-tools
 	APSCAN_RESULTS=test $(PY) -m pytest -q -m "not slow" $(XDIST) --durations=15

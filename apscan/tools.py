@@ -20,7 +20,9 @@ REPO = Path(__file__).resolve().parents[1]
 # tools that keep state in ~ (xschem's ~/.xschem, KLayout's ~/.klayout) get a HOME inside
 # the clone: nothing is read from or written to the user's HOME
 TOOL_HOME = REPO / "build" / "cache" / "home"
-HUNG_S = 6 * 3600  # the one guard per process: far beyond any run of the flow
+HUNG_S = 3600  # the one guard per process: far beyond any one run of the flow (the longest, a
+# kit DRC of a whole abutment batch or the block's detailed route, take minutes), short enough
+# that a run that never ends fails CI with its command named instead of outlasting it
 
 
 class ToolError(RuntimeError):
@@ -57,7 +59,7 @@ def run(cmd: list[str], *, cwd: Path | None = None, env_extra: dict[str, str] | 
     kw = {"stdout": stdout, "stderr": subprocess.STDOUT} if stdout is not None else {"capture_output": True}
     try:
         proc = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env(env_extra, kit_env), text=True,
-                              timeout=HUNG_S, **kw)
+                              stdin=subprocess.DEVNULL, timeout=HUNG_S, **kw)
     except subprocess.TimeoutExpired:
         raise ToolError(f"hung: `{shlex.join(map(str, cmd))}` had not ended after {HUNG_S} s") from None
     if log is not None:

@@ -79,14 +79,23 @@ def work() -> Path:
     return WORK
 
 
+# modules of the longest single groups (minutes each on one worker: the block's flow, the kit
+# abutment batches, the via-stack sheet): collected first, so that the workers start on
+# them and the many short groups fill in around them, not the other way round
+LONG_FIRST = ("test_block", "test_abutment", "test_via_stack")
+
+
 def pytest_collection_modifyitems(items):
-    """Group every test by the cell it checks (its `name` or `cell` parameter)."""
+    """Group every test by the cell it checks (its `name` or `cell` parameter); the long
+    groups' modules first (xdist hands the groups out in this order)."""
     for item in items:
         params = getattr(getattr(item, "callspec", None), "params", {})
         group = next((params[p] for p in CELL_PARAMS if p in params), None)
         if group is None:
             group = item.module.__name__
         item.add_marker(pytest.mark.xdist_group(str(group)))
+    rank = {m: k for k, m in enumerate(LONG_FIRST)}
+    items.sort(key=lambda it: rank.get(it.module.__name__, len(LONG_FIRST)))
 
 
 @pytest.fixture(scope="session")

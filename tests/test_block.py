@@ -160,10 +160,9 @@ def test_block_after_layout_tt27(built):
     assert sh["flush_rise_ps"] and sh["flush_fall_ps"], "no SI -> SO edge through the eight stages"
 
 
-@pytest.mark.slow
 def test_block_clock_muxes_tt27(built):
     """The LVS-extracted block at tt27: GCLK follows CLK, then TCLK, then CLK as TM switches,
-    gated by EN, with no runt pulse (`make slow`; `make block` runs it at tt27 and ss125)."""
+    gated by EN, with no runt pulse (`make block` runs it at tt27 and ss125)."""
     out, _ = built
     net = block.routed_netlist(block.final_dir(out / "orfs") / "6_final.odb", out)
     netlist = block.lvs_spice(out)

@@ -132,3 +132,31 @@ def test_no_verdict_rests_on_a_wall_clock_timeout():
              if p.name != "tools.py" and p.name != Path(__file__).name
              for n, line in enumerate(p.read_text().splitlines(), 1) if re.search(r"\btimeout\s*=", line)]
     assert found == [], found
+
+
+CORES = REPO / "scripts" / "cores"
+
+
+@pytest.mark.parametrize("files,want", [
+    ({"cpu.max": "max 100000"}, "nproc"),
+    ({"cpu.max": "200000 100000"}, 2),
+    ({"cpu.max": "200001 100000"}, 3),  # just past two cores: a third worker
+    ({"cpu.max": "50000 100000"}, 1),
+    ({"cpu/cpu.cfs_quota_us": "-1", "cpu/cpu.cfs_period_us": "100000"}, "nproc"),
+    ({"cpu/cpu.cfs_quota_us": "200000", "cpu/cpu.cfs_period_us": "100000"}, 2),
+    ({}, "nproc"),
+])
+def test_cores_capped_by_the_cgroup_quota(tmp_path, files, want):
+    """make's workers (scripts/cores): nproc, or fewer where a CPU quota allows fewer."""
+    for name, text in files.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text + "\n")
+    nproc = int(subprocess.run(["nproc"], capture_output=True, text=True).stdout)
+    p = subprocess.run([str(CORES)], capture_output=True, text=True, env={**os.environ, "APSCAN_CGROUP": str(tmp_path)})
+    assert p.returncode == 0 and int(p.stdout) == min(nproc, nproc if want == "nproc" else want), p.stdout
+
+
+def test_a_tool_reading_its_input_ends():
+    """Tools get no terminal input: one that reads it sees its end, never waits on CI's."""
+    p = tools.run(["cat"], kit_env=False)
+    assert p.returncode == 0 and p.stdout == ""

@@ -73,7 +73,8 @@ cells through ORFS, signed off, timed at tt27 and ss125, simulated; build/block,
 mux glitch sweep, the whole abutment matrix), `make abut-all` (every slice between
 two-row stacks of every kit cell and beside every slice, the kit's DRC, reports/abutment.md;
 about 13 min on 2 cores), `make viastack` (the platform's power-grid via stack at every
-place a stripe can cross every slice, the kit's DRC and LVS; about 10 min), `make gds` (build/gds/apscan.gds, every signed-off cell in one GDS for a
+place a stripe can cross every slice: one kit DRC run over every slice's harness, the kit's
+LVS per slice), `make gds` (build/gds/apscan.gds, every signed-off cell in one GDS for a
 user's flow), `make orfs` (the mixed example block through OpenROAD-flow-scripts with the
 library's include, build/orfs), `make clean`. The placements of the scan, latch and clock
 slices come from a search of a few minutes, kept in `apscan/cells/placements/`
@@ -130,7 +131,7 @@ Step by step, and for plain OpenROAD: [docs/using.md](docs/using.md).
 | `spec/targets.yaml` | the specification: every row of the brief and our targets, with the tests that decide them ([docs/spec.md](docs/spec.md)) |
 | `apscan/spec.py` | `make unmet` and `make release`: the rows this build does not meet |
 | `apscan/tools.py`, `apscan/cli.py` | every external tool run (environment, missing tool, the one hung guard); one-line errors |
-| `scripts/python312` | finds Python 3.12 for the venv |
+| `scripts/python312`, `scripts/cores` | find Python 3.12 for the venv; the cores make may use (nproc capped by a cgroup CPU quota) |
 | `tests/` | pytest: template, every cell through DRC/LVS/abutment/extracted function, mutations, views, Liberty, block, row cells in OpenROAD and ORFS (`test_orfs.py`), goals, spec, set-up; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
 Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice`,
@@ -144,8 +145,19 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   devices, which the kit's LVS drops; they are compared in the abutment harness.
 - **Abutment**: the cell beside itself, the tap and the fills, mirrored in X and Y, two
   rows, through the same DRC and LVS.
+- **One DRC run for many layouts**: a run of the kit's decks costs about half a minute
+  however small the layout, so the tests put every cell alone and every abutment harness
+  on one sheet (`drc.sheet`, parts 25 um apart, farther than any rule reaches between two
+  slices), and every via-stack harness on another; each marker is taken into the sheet's
+  top through its cell's references and handed to the part it lies in (a planted fault
+  lands on its own part: `tests/test_mutations.py`). `make cell` still runs each step on
+  its own.
 - **Extraction and simulation**: klayout-pex 2.5D RC, then ngspice with the kit's
-  `.spiceinit` and `cornerMOSlv.lib`: the full truth table at logic levels (below 20 % /
-  above 80 % of VDD), delays at 5 fF, leakage from a DC operating point per state.
+  `.spiceinit` and `cornerMOSlv.lib` (plus one thread per run and the KLU solver, which
+  the kit's `.spiceinit` offers commented out: an extracted slice couples most of its nets,
+  where the default solver spends two thirds of a run factoring; KLU halves it and gives
+  the same measures, `test_klu_is_the_sparse_solver`): the full truth table at logic
+  levels (below 20 % / above 80 % of VDD), delays at 5 fF, leakage from a DC operating
+  point per state.
 - **The checks can fail**: `tests/test_mutations.py` breaks the generator on purpose (a
   rule value, a wire, a pSD band, a keeper size) and each check must catch it.

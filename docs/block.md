@@ -154,5 +154,5 @@ pulses (1.935 ns high, 2.034 ns low) the same.
   falls, EN rises. GCLK must follow the right clock (or stay low) in every window and every
   pulse must last at least the shorter half period minus 0.25 ns, with no runt.
 
-The shift at tt27 runs in CI (`test_block_after_layout_tt27`), the clock test at tt27 in
-`make slow` (`test_block_clock_muxes_tt27`); `make block` runs both at tt27 and ss125.
+The shift and the clock test at tt27 run in CI (`test_block_after_layout_tt27`,
+`test_block_clock_muxes_tt27`); `make block` runs both at tt27 and ss125.
