@@ -270,12 +270,8 @@ def load(gds: dict[str, Path]) -> kdb.Layout:
     for name, path in gds.items():
         if layout.cell(name) is not None:
             raise AbutError(f"{name}: a cell of that name is already loaded")
-        one = kdb.Layout()
-        one.read(str(path))
-        if one.cell(name) is None:
+        if drc.copy_in(layout, path, name) is None:
             raise AbutError(f"{path} has no cell {name}")
-        cell = layout.create_cell(name)
-        cell.copy_tree(one.cell(name))
     return layout
 
 

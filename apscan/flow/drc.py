@@ -75,6 +75,18 @@ SHEET_GAP = 25.0
 Item = tuple[str, str, list[float]]  # (rule, part it lies in, the numbers of its shape there)
 
 
+def copy_in(layout: kdb.Layout, gds: Path, name: str) -> kdb.Cell | None:
+    """The cell `name` of a GDS, with its hierarchy, as a new cell of layout (its own cells
+    renamed where layout has their names already); None where the GDS has no such cell."""
+    src = kdb.Layout()
+    src.read(str(gds))
+    if src.cell(name) is None:
+        return None
+    cell = layout.create_cell(name)
+    cell.copy_tree(src.cell(name))
+    return cell
+
+
 def sheet(parts: list[tuple[str, Path]], path: Path, top_name: str) -> Path:
     """Each (top cell, GDS) of parts in one GDS under top_name, part j at y = j * (HEIGHT +
     SHEET_GAP); each keeps its top cell's name, its own cells are copies of its own (renamed
@@ -83,12 +95,9 @@ def sheet(parts: list[tuple[str, Path]], path: Path, top_name: str) -> Path:
     layout.dbu = 0.001
     top = layout.create_cell(top_name)
     for j, (name, gds) in enumerate(parts):
-        src = kdb.Layout()
-        src.read(str(gds))
-        if src.cell(name) is None:
+        part = copy_in(layout, gds, name)
+        if part is None:
             raise DrcError(f"{gds} has no cell {name}")
-        part = layout.create_cell(name)
-        part.copy_tree(src.cell(name))
         top.insert(kdb.CellInstArray(part.cell_index(), kdb.Trans(0, nm(j * (T.HEIGHT + SHEET_GAP)))))
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".part.gds")
