@@ -50,14 +50,17 @@ it at the end of every run. `make release` refuses while it holds a row.
 `make` runs the cells' steps `JOBS` at a time (default: every core) and prints each
 step's cell and verdict as it ends; from a clean clone it took 38 min on 6 cores (most
 of it the setup/hold bisections of reports/latch_clock.md; measured in stop 7). `.ci/run`
-from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took 70 min (4180 s),
-venv included: 447 tests, among them the demonstrator block's whole ORFS run, sign-off, STA
-and scan-shift simulation (about 9 min of one core), the abutment CI subset (two batches of
-about 9 min of DRC each) and the via-stack harness over every slice (measured at the close of
-issue 12). This machine's speed moved that day: an unchanged test took 558 s in that run and
-395 s in one an hour before (the kit abutment batch 1), and the suite before the new block had
-taken 50 min (2998 s) in the run before. Either way it is over the brief's hour: `.ci/run` records its own time (`apscan.spec ci-time`) and the row
-check.ci_budget stays on the unmet list until a 2-core run ends within 3600 s.
+from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took 43 min (2554 s),
+venv included: 463 tests, among them the demonstrator block's whole ORFS run, sign-off, STA
+and both simulations after layout (about 15 min of one core), the abutment CI subset (two
+batches of about 7 min of DRC each) and the via-stack sheet (about 6 min); 2348 s in a run
+before it without the block's clock-mux simulation (measured at the close of issue 12, other
+work on the machine's other cores both times). It was 70 min before: the kit's DRC once per
+cell, per abutment harness and per via-stack harness (half a minute of fixed cost each,
+now two sheets), ngspice's default solver, and the clock muxes' function bench run twice.
+On 6 cores the same run took 17 min. `.ci/run` records its own time (`apscan.spec ci-time`):
+row check.ci_budget is met by a 2-core run within 3600 s, and not measured on more cores.
+make's workers are `scripts/cores` (nproc, capped by a cgroup CPU quota).
 
 More targets: `make cell CELL=apscan_celem_1` (one cell through every step),
 `make corners` (function tests at all five corners: tt27, ss125, ss150, ffm40,
