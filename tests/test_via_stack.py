@@ -113,7 +113,7 @@ def test_stacks_on_one_copy_keep_their_spacing(stack):
     """pack: every position once, on as few copies as a window of `spacing` holds, stacks on
     a copy spacing or more apart; positions a hair closer go to another copy."""
     sep = viastack.spacing(stack)
-    pos = viastack.positions(23.52, True, stack)
+    pos = viastack.positions(cell_spec("apscan_clkmux2_1").width, True, stack)  # the widest slice
     copies = viastack.pack(pos, sep)
     assert sorted(p for c in copies for p in c) == sorted(pos)
     assert all(b[0] - a[0] >= sep - 1e-9 for c in copies for a, b in zip(c, c[1:]))

@@ -17,6 +17,7 @@ import re
 import shutil
 import sys
 import xml.etree.ElementTree as ET
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
@@ -131,7 +132,10 @@ def _numbers(v, t: kdb.DCplxTrans) -> list[float]:
         return [ep.first.x1, ep.first.y1, ep.first.x2, ep.first.y2,
                 ep.second.x1, ep.second.y1, ep.second.x2, ep.second.y2]
     b = value_box(v)
-    return [] if b is None else list((lambda b: (b.left, b.bottom, b.right, b.top))(b.transformed(t)))
+    if b is None:
+        return []
+    b = b.transformed(t)
+    return [b.left, b.bottom, b.right, b.top]
 
 
 def sheet_markers(run_dir: Path, gds: Path, names: list[str]) -> dict[str, list[Item]]:
@@ -167,10 +171,8 @@ def sheet_markers(run_dir: Path, gds: Path, names: list[str]) -> dict[str, list[
 
 
 def by_rule(items: list[Item]) -> dict[str, int]:
-    counts: dict[str, int] = {}
-    for rule, _, _ in items:
-        counts[rule] = counts.get(rule, 0) + 1
-    return counts
+    """Markers per rule, as count_violations gives them for a whole run."""
+    return dict(Counter(rule for rule, _, _ in items))
 
 
 # the density deck's word on the area it measures density over (rule_decks/density.drc)

@@ -349,7 +349,7 @@ class Result:
     lvs_ok: bool | None = None  # None: the slice has no devices (the kit's LVS drops such circuits)
     lvs: str = ""
     shorts: list[str] = field(default_factory=list)  # nets the layout joins (LVS's extracted netlist)
-    seconds: float = 0.0
+    seconds: float = 0.0  # this harness: drawn, markers read, LVS (the sheet's DRC is one run for all)
 
     @property
     def markers(self) -> int:
@@ -532,20 +532,22 @@ def run(jobs: list[tuple[str, str, object]], build: Path, stack: dict, out: Path
     the GDS of `alone` ((top, GDS): a slice by itself), on one sheet through the kit's DRC;
     then each harness of a slice with devices through the kit's LVS. Returns the results
     by (slice, tag), and the markers per rule of each part of `alone`."""
-    t0 = time.monotonic()
-    made, parts = {}, []
+    made, parts, built = {}, [], {}
     for name, tag, extra in jobs:
+        t1 = time.monotonic()
         top = f"viastack_{name}{'_' + tag if tag else ''}"
         src = (build / name / f"{name}.gds", build / name / f"{name}.cdl")
         made[(name, tag)] = (top, *harness(name, *src, stack, out / top, top, extra))
         parts.append((top, made[(name, tag)][1]))
+        built[(name, tag)] = time.monotonic() - t1
+    t0 = time.monotonic()
     parts += list(alone)
     n_pos = sum(len(s) for _, (_, _, _, copies, _) in made.items() for _, s in copies)
     print(f"[viastack] sheet: {len(jobs)} harnesses ({n_pos} positions), {len(alone)} alone: DRC ...", flush=True)
     gds = drc.sheet(parts, out / SHEET / f"{SHEET}.gds", SHEET)
     drc.run(gds, SHEET, out / SHEET / "drc", threads=THREADS)
     items = drc.sheet_markers(out / SHEET / "drc", gds, [p for p, _ in parts])
-    t_drc = time.monotonic() - t0
+    print(f"[viastack] sheet: DRC {time.monotonic() - t0:.0f} s", flush=True)
     results = {}
     for i, ((name, tag), (top, h_gds, cdl, copies, step)) in enumerate(made.items(), 1):
         t1 = time.monotonic()
@@ -558,7 +560,7 @@ def run(jobs: list[tuple[str, str, object]], build: Path, stack: dict, out: Path
             print(f"[viastack] {top} ({i}/{len(made)}): DRC {res.markers} marker(s), LVS ...", flush=True)
             res.lvs_ok, res.lvs = lvs.run(h_gds, cdl, top, out / top / "lvs")
             res.shorts = shorts(out / top / "lvs")
-        res.seconds = time.monotonic() - t1 + t_drc / len(made)
+        res.seconds = time.monotonic() - t1 + built[(name, tag)]
         done = out / top / "result.json"
         tmp = done.with_suffix(".tmp")
         tmp.write_text(json.dumps(res.__dict__, indent=1) + "\n")
