@@ -27,7 +27,7 @@ WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 REPO = Path(__file__).resolve().parents[1]
 WORK = REPO / "build" / "test" / WORKER  # this worker's run folder
 TEST_BUILD = WORK / "cells"
-CELL_PARAMS = ("name", "cell")
+CELL_PARAMS = ("name", "cell", "fault")  # a planted fault (test_planted.py) is a group of its own
 
 # outputs of the report modules go to this worker's folder, not the shared build/
 kitref.OUT = WORK / "kit"

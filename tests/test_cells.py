@@ -50,6 +50,18 @@ def test_lvs_matches_xschem(step, name):
     assert step(name, "lvs").startswith("match")  # a mismatch raises StepFailed with the reason
 
 
+def test_port_order_is_the_declared_one(tmp_path):
+    """LVS's port check (lvs.port_order): the .SUBCKT line, continuation lines joined, must list
+    the declared ports in order; two exchanged, one missing or one more fail; no .SUBCKT fails."""
+    cdl_file = tmp_path / "c.cdl"
+    want = flow.ports("apscan_scelem_before_1")
+    cdl_file.write_text(".SUBCKT apscan_scelem_before_1 A B SI SC[2]\n+ SC[1] SC[0] Z VDD VSS\nM1 a b c d m\n.ENDS\n")
+    assert lvs.port_order(cdl_file, "apscan_scelem_before_1", want) is None
+    for bad in (["B", "A", *want[2:]], want[:-1], [*want, "X"]):
+        assert "declares" in lvs.port_order(cdl_file, "apscan_scelem_before_1", bad)
+    assert "no .SUBCKT" in lvs.port_order(cdl_file, "apscan_celem_1", flow.ports("apscan_celem_1"))
+
+
 @pytest.mark.parametrize("name", ALL)
 def test_schematic_devices_are_the_drawn_ones(build, name):
     """The CDL from xschem and the generator's columns list the same transistors."""

@@ -55,13 +55,18 @@ def step_drc(name: str, build: Path) -> str:
     return "0 violations"
 
 
+def ports(name: str) -> list[str]:
+    """The cell's ports in order, as a netlist places it: its declared pins, then the supplies."""
+    return [*get_cell(name).spec().pins, *cdl.SUPPLIES]
+
+
 def step_lvs(name: str, build: Path) -> str:
     if not has_devices(name):
         # the kit's LVS drops circuits without devices: tap and fill are
         # compared in the abutment harness, between device slices
         return "no devices: LVS in the abutment harness"
     p = paths(name, build)
-    ok, why = lvs.run(p["gds"], p["cdl"], name, folder(name, build) / "lvs")
+    ok, why = lvs.run(p["gds"], p["cdl"], name, folder(name, build) / "lvs", ports=ports(name))
     if not ok:
         raise StepFailed(f"LVS {name}: {why}")
     return f"match ({why})"

@@ -3,6 +3,16 @@
 run_lvs.py exits 0 on a mismatch, so the verdict is read from the .lvsdb
 cross-reference: every circuit pair must have status match ('1' in the short
 format), and the log must carry KLayout's "Netlists match".
+
+The kit's compare pairs a cell's pins by name, so a schematic whose .SUBCKT line lists two
+ports the other way round matches as well; but every netlist that places the cell by
+position (a SPICE deck, the library CDL, a block netlisted from it) then wires them
+crossed. With `ports` (a cell's declared order: its SliceSpec.pins, then VDD VSS) the
+verdict also requires the schematic's .SUBCKT line to list exactly those, in that order.
+
+The kit's deck sets no tolerance on MOS W and L (it sets one for inductors and diodes only),
+so KLayout compares them to its rounding: a schematic W of 0.520001u against a drawn 0.52
+fails (tests/test_planted.py plants 1 nm, the layout's database unit, both ways).
 """
 from __future__ import annotations
 
@@ -40,11 +50,25 @@ def verdict(run_dir: Path, top: str) -> tuple[bool, str]:
     return True, f"{len(circuits)} circuit(s) match"
 
 
-def run(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> tuple[bool, str]:
+def port_order(cdl: Path, top: str, ports: list[str]) -> str | None:
+    """Why the schematic's .SUBCKT line of top is not `ports` in that order (None: it is)."""
+    text = Path(cdl).read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*)", text, re.I | re.M)
+    if not m:
+        return f"no .SUBCKT {top} in {cdl}"
+    got = [p for p in m.group(1).split() if "=" not in p]
+    if got != list(ports):
+        return f"ports in the schematic's .SUBCKT line {' '.join(got)}, the cell declares {' '.join(ports)}"
+    return None
+
+
+def run(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False,
+        ports: list[str] | None = None) -> tuple[bool, str]:
     """deep: the kit's hierarchical mode (--run_mode=deep), for a block of cells: each cell a
     subcircuit compared as such (flat mode would merge the cells' own pin labels into the top's
     nets and fail the top-port check on names). Deep mode exits 2 on a mismatch, so there only
-    a run that wrote no .lvsdb (named after the GDS: top must be its stem) has failed."""
+    a run that wrote no .lvsdb (named after the GDS: top must be its stem) has failed.
+    ports: the order the schematic's .SUBCKT line must list (port_order)."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -54,7 +78,11 @@ def run(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> tu
     proc = tools.run(cmd, log=run_dir / "run_lvs.out")
     if proc.returncode != 0 and not (deep and (run_dir / f"{top}.lvsdb").exists()):
         raise LvsError(f"run_lvs.py failed on {gds} (see {run_dir}/run_lvs.out)")
-    return verdict(run_dir, top)
+    ok, why = verdict(run_dir, top)
+    wrong = port_order(cdl, top, ports) if ports is not None else None
+    if wrong:
+        return False, wrong + ("" if ok else f"; {why}")
+    return ok, why
 
 
 def main(argv: list[str]) -> int:

@@ -1,0 +1,89 @@
+"""Planted faults: each is a patch applied to a copy of the sources (tests/planted.py), and
+the check that owns the fault must fail in that copy, for the fault's own reason.
+
+The list is fixed: every fault below runs in every CI run. The patches we wrote are in
+tests/cases/faults/, those taken from the issues in tests/fixtures/faults/; each patch's first
+line says it is a deliberate test bug.
+"""
+from __future__ import annotations
+
+import pytest
+
+import planted
+from planted import CASES, FIXTURES, Fault, Steps
+
+LVS = ("gds", "cdl", "lvs")  # LVS alone: the cell drawn and netlisted as the copy has them, then LVS
+
+
+def lvs_fault(fid: str, patch, cell: str, expect: str, what: str) -> Fault:
+    return Fault(fid, patch, Steps(cell, LVS, rf"LVS {cell}: .*{expect}"), what)
+
+
+PORTS = "ports in the schematic's .SUBCKT line"
+MISMATCH = "mismatch in"
+FAULTS = [
+    # LVS alone fails two ports swapped in the .SUBCKT line (the kit's compare pairs pins by
+    # name) and one device's W or L 1 nm off (the kit's deck sets no MOS tolerance), both ways
+    lvs_fault("lvs_ports_dlatrn_1", FIXTURES / "ports_swapped.patch", "apscan_dlatrn_1", PORTS, "G before D"),
+    lvs_fault("lvs_ports_celem_1", CASES / "lvs_ports_celem_1.patch", "apscan_celem_1", PORTS, "B before A"),
+    lvs_fault("lvs_ports_scelem_before_1", CASES / "lvs_ports_scelem_before_1.patch", "apscan_scelem_before_1",
+              PORTS, "SC[2] before SI"),
+    lvs_fault("lvs_ports_icgte_2", CASES / "lvs_ports_icgte_2.patch", "apscan_icgte_2", PORTS, "TE before E"),
+    lvs_fault("lvs_ports_clkmux2_1", CASES / "lvs_ports_clkmux2_1.patch", "apscan_clkmux2_1", PORTS,
+              "CLK1 before CLK0"),
+    lvs_fault("lvs_ports_lssd_1", CASES / "lvs_ports_lssd_1.patch", "apscan_lssd_1", PORTS, "L2 before L1"),
+    lvs_fault("lvs_w_up_icgte_1", FIXTURES / "width_past_tolerance.patch", "apscan_icgte_1", MISMATCH,
+              "MNCKN W +5 nm"),
+    lvs_fault("lvs_w_up_celem_1", CASES / "lvs_w_up_celem_1.patch", "apscan_celem_1", MISMATCH, "MP1 W +1 nm"),
+    lvs_fault("lvs_w_down_dlatrn_2", CASES / "lvs_w_down_dlatrn_2.patch", "apscan_dlatrn_2", MISMATCH,
+              "MPGN W -1 nm"),
+    lvs_fault("lvs_l_up_scelem_after_1", CASES / "lvs_l_up_scelem_after_1.patch", "apscan_scelem_after_1", MISMATCH,
+              "MNI0 L +1 nm"),
+    lvs_fault("lvs_l_down_clkmux2_2", CASES / "lvs_l_down_clkmux2_2.patch", "apscan_clkmux2_2", MISMATCH,
+              "MPMB0 L -1 nm"),
+    lvs_fault("lvs_l_up_lssd_2", CASES / "lvs_l_up_lssd_2.patch", "apscan_lssd_2", MISMATCH, "MNAN L +1 nm"),
+]
+BY_ID = {f.id: f for f in FAULTS}
+
+
+def test_fault_ids_are_unique():
+    assert len(BY_ID) == len(FAULTS)
+
+
+@pytest.mark.parametrize("fault", list(BY_ID))
+def test_planted_fault_is_caught(tmp_path, fault):
+    f = BY_ID[fault]
+    copy = planted.plant(f, tmp_path / "copy")
+    caught, out = planted.check(f, copy)
+    assert caught, f"{f.id} ({f.what}) was not caught by its check:\n{out[-4000:]}"
+
+
+# --- the planting itself fails loudly ---------------------------------------------------------
+def test_a_patch_without_the_header_is_refused(tmp_path):
+    bad = tmp_path / "bad.patch"
+    bad.write_text("\n".join((CASES / "lvs_ports_celem_1.patch").read_text().splitlines()[2:]) + "\n")
+    with pytest.raises(planted.PlantError, match="first line"):
+        planted.plant(Fault("x", bad, BY_ID["lvs_ports_celem_1"].check), tmp_path / "copy")
+
+
+def test_a_patch_that_does_not_apply_is_refused(tmp_path):
+    bad = tmp_path / "bad.patch"
+    bad.write_text((CASES / "lvs_ports_celem_1.patch").read_text().replace("{name=Z dir=out}", "{name=Y dir=out}"))
+    with pytest.raises(planted.PlantError, match="does not apply"):
+        planted.plant(Fault("x", bad, BY_ID["lvs_ports_celem_1"].check), tmp_path / "copy")
+
+
+def test_a_missing_patch_is_refused(tmp_path):
+    with pytest.raises(planted.PlantError, match="no patch"):
+        planted.plant(Fault("x", tmp_path / "none.patch", BY_ID["lvs_ports_celem_1"].check), tmp_path / "copy")
+
+
+def test_a_check_that_fails_for_another_reason_is_not_a_catch(tmp_path):
+    """The port-swap copy with the wrong expectation (a W mismatch) is not caught; nor is a
+    clean copy, whose LVS passes."""
+    f = BY_ID["lvs_ports_celem_1"]
+    copy = planted.plant(f, tmp_path / "copy")
+    wrong = Fault("x", f.patch, Steps("apscan_celem_1", LVS, rf"LVS apscan_celem_1: {MISMATCH}"))
+    assert not planted.check(wrong, copy)[0]
+    clean = planted.source_copy(tmp_path / "clean")
+    assert not planted.check(f, clean)[0]

@@ -144,8 +144,13 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
 - **DRC**: the kit's `run_drc.py`, main and extra decks, `--no_density` (density is a
   chip-level fill rule) and nothing else switched off; violations counted from the `.lyrdb`.
 - **LVS**: the kit's `run_lvs.py` against the CDL from xschem; the verdict is read from the
-  `.lvsdb` cross-reference (the script exits 0 on a mismatch). Tap and fill have no
-  devices, which the kit's LVS drops; they are compared in the abutment harness.
+  `.lvsdb` cross-reference (the script exits 0 on a mismatch). The kit's compare pairs pins
+  by name, so our LVS step also requires the schematic's `.SUBCKT` line to list the cell's
+  declared ports in order (its `SliceSpec.pins`, then VDD VSS): a netlist that places the
+  cell by position would otherwise wire two swapped ports crossed. The kit's deck sets no
+  tolerance on MOS W and L; a schematic 1 pm off the drawn W fails (measured), and the planted
+  copies move one W or L by 1 nm, the layout's grid. Tap and fill have no devices, which the
+  kit's LVS drops; they are compared in the abutment harness.
 - **Abutment**: the cell beside itself, the tap and the fills, mirrored in X and Y, two
   rows, through the same DRC and LVS.
 - **One DRC run for many layouts**: a run of the kit's decks costs about half a minute
@@ -164,3 +169,9 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   point per state.
 - **The checks can fail**: `tests/test_mutations.py` breaks the generator on purpose (a
   rule value, a wire, a pSD band, a keeper size) and each check must catch it.
+  `tests/test_planted.py` applies each patch of a fixed list (`tests/cases/faults/`, and the
+  issues' own in `tests/fixtures/faults/`; each patch's first line says it is a deliberate test
+  bug) to a copy of the sources (`tests/planted.py`: the tracked files, `git apply`) and runs
+  the check that owns the fault there, which must fail for that fault's reason: today LVS on
+  two ports swapped in six cells' `.SUBCKT` lines and on one device's W or L 1 nm off in six.
+  A patch that no longer applies fails the test.
