@@ -80,9 +80,9 @@ def work() -> Path:
 
 
 # modules of the longest single groups (minutes each on one worker: the block's flow, the kit
-# abutment batches, the via-stack sheet): collected first, so that the workers start on
+# abutment batches, the via-stack sheet, the planted copies that search a placement again): collected first, so that the workers start on
 # them and the many short groups fill in around them, not the other way round
-LONG_FIRST = ("test_block", "test_abutment", "test_via_stack")
+LONG_FIRST = ("test_block", "test_abutment", "test_via_stack", "test_planted")
 
 
 def pytest_collection_modifyitems(items):

@@ -114,7 +114,7 @@ def plant(fault: Fault, dst: Path) -> Path:
     if not files:
         raise PlantError(f"{fault.patch.name}: no 'diff --git' section")
     source_copy(dst)
-    proc = _git(["apply", str(fault.patch)], dst)
+    proc = _git(["apply", str(fault.patch.resolve())], dst)
     if proc.returncode != 0:
         raise PlantError(f"{fault.patch.name} does not apply to this checkout: {proc.stderr.strip()}")
     changed = _git(["diff", "--name-only"], dst).stdout.split()  # the working tree against the index

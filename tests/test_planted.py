@@ -7,16 +7,29 @@ line says it is a deliberate test bug.
 """
 from __future__ import annotations
 
+import re
+
 import pytest
 
 import planted
 from planted import CASES, FIXTURES, Fault, Steps
 
 LVS = ("gds", "cdl", "lvs")  # LVS alone: the cell drawn and netlisted as the copy has them, then LVS
+DRC = ("gds", "drc")  # the kit's DRC alone
+# the function test on the extracted netlist (an unmatched layout is never simulated), at tt27
+FUNCTION = ("gds", "cdl", "lvs", "pex", "sim")
 
 
 def lvs_fault(fid: str, patch, cell: str, expect: str, what: str) -> Fault:
     return Fault(fid, patch, Steps(cell, LVS, rf"LVS {cell}: .*{expect}"), what)
+
+
+def drc_fault(fid: str, patch, cell: str, rule: str, what: str) -> Fault:
+    return Fault(fid, patch, Steps(cell, DRC, rf"DRC {cell}: .*{re.escape(rule)} x"), what)
+
+
+def function_fault(fid: str, patch, cell: str, check: str, what: str) -> Fault:
+    return Fault(fid, patch, Steps(cell, FUNCTION, rf"SIM {cell} tt27 {check}: step", corners=("tt27",)), what)
 
 
 PORTS = "ports in the schematic's .SUBCKT line"
@@ -42,6 +55,22 @@ FAULTS = [
     lvs_fault("lvs_l_down_clkmux2_2", CASES / "lvs_l_down_clkmux2_2.patch", "apscan_clkmux2_2", MISMATCH,
               "MPMB0 L -1 nm"),
     lvs_fault("lvs_l_up_lssd_2", CASES / "lvs_l_up_lssd_2.patch", "apscan_lssd_2", MISMATCH, "MNAN L +1 nm"),
+    # the brief's damaged copies, each caught by the check that owns it: a spacing 5 nm below
+    # its rule by the kit's DRC, the only contact of a node removed by LVS, two inputs of an
+    # asymmetric cell swapped, SC[0]/SC[2] swapped and A/SI exchanged by the function test
+    # on the extracted netlist (layout and schematic damaged alike, so that LVS matches)
+    drc_fault("drc_cnt_space", CASES / "drc_cnt_space.patch", "apscan_celem_1", "Cnt.b",
+              "contact spacing 0.175 um (Cnt.b 0.18)"),
+    drc_fault("drc_bridge_gap", CASES / "drc_bridge_gap.patch", "apscan_celem_1", "Gat.d",
+              "ntap Activ 0.065 um from a poly bridge (Gat.d 0.07)"),
+    lvs_fault("lvs_contact_removed", CASES / "lvs_contact_removed.patch", "apscan_celem_1", MISMATCH,
+              "the keeper NMOS drain's only contact left out"),
+    function_fault("function_inputs_swapped_dlatrn_1", CASES / "function_inputs_swapped_dlatrn_1.patch",
+                   "apscan_dlatrn_1", "function", "D and G exchanged inside the latch"),
+    function_fault("function_sc_bits_swapped", FIXTURES / "sc_bits_swapped.patch", "apscan_scelem_after_1",
+                   "table2", "SC[0] and SC[2] swapped: 001 acts as 100"),
+    function_fault("function_a_si_swapped", CASES / "function_a_si_swapped.patch", "apscan_scelem_after_1",
+                   "function", "A and SI exchanged"),
 ]
 BY_ID = {f.id: f for f in FAULTS}
 

@@ -172,6 +172,9 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   `tests/test_planted.py` applies each patch of a fixed list (`tests/cases/faults/`, and the
   issues' own in `tests/fixtures/faults/`; each patch's first line says it is a deliberate test
   bug) to a copy of the sources (`tests/planted.py`: the tracked files, `git apply`) and runs
-  the check that owns the fault there, which must fail for that fault's reason: today LVS on
-  two ports swapped in six cells' `.SUBCKT` lines and on one device's W or L 1 nm off in six.
-  A patch that no longer applies fails the test.
+  the check that owns the fault there, which must fail for that fault's reason: LVS on two
+  ports swapped in six cells' `.SUBCKT` lines, on one device's W or L 1 nm off in six and on
+  the only contact of a node removed; the kit's DRC on a spacing 5 nm below its rule (Cnt.b,
+  Gat.d); the function test on the extracted netlist on a latch's D and G swapped, on the scan
+  C-element's SC[0] and SC[2] swapped and on its A and SI exchanged (layout and schematic
+  damaged alike, so LVS matches). A patch that no longer applies fails the test.
