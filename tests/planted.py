@@ -3,8 +3,8 @@ fault run in that copy, which must fail there for the fault's own reason.
 
 A fault is a patch file whose first line starts with "Deliberate test bug" (the patches we
 wrote are in tests/cases/faults/, those taken from the issues in tests/fixtures/faults/).
-The product carries no switch for any of them: the copy is every file git tracks (as it
-is in the working tree), made a git checkout of its own (spec.fingerprint reads
+The product carries no switch for any of them: the copy is every file git tracks or would
+track (as it is in the working tree), made a git checkout of its own (spec.fingerprint reads
 `git ls-files`), and the patch goes in with `git apply` (so `git diff` in the copy shows it). A patch that does not apply, a
 missing patch or one without the header stops the test: a fault that cannot be planted is
 never counted as caught.
@@ -87,9 +87,10 @@ def _git(args: list[str], cwd: Path) -> subprocess.CompletedProcess:
 
 
 def source_copy(dst: Path) -> Path:
-    """Every file git tracks in this checkout, as it is in the working tree, copied to dst,
+    """Every file git tracks or would track in this checkout (as spec.fingerprint counts them:
+    ignored files, build/ among them, left out), as it is in the working tree, copied to dst,
     which becomes a git checkout with those files in its index."""
-    listed = _git(["ls-files", "-z", "--cached"], REPO)
+    listed = _git(["ls-files", "-z", "--cached", "--others", "--exclude-standard"], REPO)
     if listed.returncode != 0:
         raise PlantError(f"git ls-files failed in {REPO}: {listed.stderr.strip()}")
     if dst.exists():

@@ -12,7 +12,7 @@ import re
 import pytest
 
 import planted
-from planted import CASES, FIXTURES, Fault, Steps
+from planted import CASES, FIXTURES, Fault, Pytest, Steps
 
 LVS = ("gds", "cdl", "lvs")  # LVS alone: the cell drawn and netlisted as the copy has them, then LVS
 DRC = ("gds", "drc")  # the kit's DRC alone
@@ -71,6 +71,14 @@ FAULTS = [
                    "table2", "SC[0] and SC[2] swapped: 001 acts as 100"),
     function_fault("function_a_si_swapped", CASES / "function_a_si_swapped.patch", "apscan_scelem_after_1",
                    "function", "A and SI exchanged"),
+    # a gate weakened: the test that pins it (tests/test_gates*.py) must fail in the copy
+    Fault("gate_hold_min_for_max", FIXTURES / "hold_min_for_max.patch",
+          Pytest(("tests/test_gates.py::test_hold_verdict_takes_the_worst_node[x,xb,Z]",)),
+          "the hold verdict takes the best node"),
+    Fault("gate_logic_levels_loosened", FIXTURES / "logic_levels_loosened.patch",
+          Pytest(("tests/test_gates.py::test_logic_levels_just_inside_and_past[1.2]",
+                  "tests/test_gates.py::test_function_test_fails_a_level_just_past[0.7999-True]")),
+          "the logic levels at 50 % VDD"),
 ]
 BY_ID = {f.id: f for f in FAULTS}
 
