@@ -197,7 +197,7 @@ def density(gds: Path, run_dir: Path) -> dict:
     """The kit's density deck alone on the merged GDS: every layer's density as measured and
     the deck's markers, reported, never counted as passed or excused."""
     drc._run_drc_py(gds, TOP, run_dir, ["--density_only"])
-    markers = drc.count_violations(run_dir) if list(run_dir.glob("*.lyrdb")) else {}
+    markers = drc.count_violations(run_dir)  # no report: an error, never "no marker"
     return {"layers": densities(run_dir), "markers": markers}
 
 
@@ -773,7 +773,7 @@ def main(argv: list[str] | None = None) -> int:
                     bad += bool(sims[c][what]["failures"])
         if a.report:
             print(report(a.out))
-    except (BlockError, orfs.OrfsError, blockspec.SpecError, BenchError, drc.DrcError) as err:
+    except (BlockError, orfs.OrfsError, blockspec.SpecError, blockspec.StaError, BenchError, drc.DrcError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
     return 1 if bad else 0

@@ -400,9 +400,11 @@ def sta(spec: dict, corner: str, mode: str, netlist_v: Path, spef: Path | None, 
     endpoints, design-rule violations, loops, unconstrained endpoints and, when a SPEF is
     read, the nets it leaves unannotated. loops_found: the structural loops check_setup
     lists (it lists them whatever is disabled); loops_unbroken: those the spec's breaks leave
-    (arcs OpenSTA had to cut itself). met: no violating endpoint, no design-rule violation,
-    no loop left, every net annotated; unconstrained endpoints are reported, not judged (a
-    mode leaves the checks of the clocks it holds unconstrained: functional, LSSD I vs SA)."""
+    (arcs OpenSTA had to cut itself). met: no violating endpoint and no worst slack below 0,
+    no design-rule violation, no loop left, every net annotated (a SPEF read without
+    report_parasitic_annotation's two counts is an error); unconstrained endpoints are
+    reported, not judged (a mode leaves the checks of the clocks it holds unconstrained:
+    functional, LSSD I vs SA)."""
     script = sta_script(spec, corner, mode, netlist_v, spef and Path(spef).resolve(), out_dir)
     print(f"[sta] {corner} {mode}", flush=True)
     log = script.with_suffix(".log")
@@ -430,13 +432,17 @@ def sta(spec: dict, corner: str, mode: str, netlist_v: Path, spef: Path | None, 
            "unannotated_nets": None, "partially_annotated_nets": None,
            "warnings": sorted(set(re.findall(r"^Warning: .*", text, re.M))), "script": str(script), "log": str(log)}
     if spef is not None:
+        counts = (r"Found \d+ unannotated drivers\.", r"Found \d+ partially unannotated drivers")
+        if not all(re.search(c, sec.get("annotation", "")) for c in counts):
+            raise StaError(f"sta at {corner} {mode} read {spef} but reported no annotation counts (see {log})")
         dangling = set(re.findall(r"^APSCAN dangling (\S+)$", text, re.M))
         listed = unannotated(sec["annotation"])
         res["dangling_drivers"] = sorted(dangling)
         res["unannotated_list"] = [p for p in listed if p not in dangling]
         res["unannotated_nets"] = len(res["unannotated_list"])
         res["partially_annotated_nets"] = _count(r"Found (\d+) partially unannotated drivers", sec["annotation"])
-    res["met"] = not (setup or hold or res["max_slew_violations"] or res["max_cap_violations"]
+    negative = any(v is not None and v < 0 for v in (res["setup_wns_ns"], res["hold_wns_ns"]))
+    res["met"] = not (setup or hold or negative or res["max_slew_violations"] or res["max_cap_violations"]
                       or res["max_fanout_violations"] or own_cuts or res["unannotated_nets"]
                       or res["partially_annotated_nets"])
     return res

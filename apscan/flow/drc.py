@@ -32,6 +32,19 @@ class DrcError(RuntimeError):
     pass
 
 
+def report_items(report: Path) -> list[ET.Element]:
+    """The markers (<item>) of one .lyrdb. A file that is not a whole report database (cut
+    short, or without its <items> section) is an error, never a report without markers."""
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as err:
+        raise DrcError(f"{report}: not a report database ({err})") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise DrcError(f"{report}: no <items> section, not a whole report database")
+    return list(items.iter("item"))
+
+
 def count_violations(run_dir: Path) -> dict[str, int]:
     """Rule name -> number of markers, over every .lyrdb in the run folder."""
     counts: dict[str, int] = {}
@@ -39,8 +52,7 @@ def count_violations(run_dir: Path) -> dict[str, int]:
     if not reports:
         raise DrcError(f"DRC wrote no .lyrdb in {run_dir}")
     for report in reports:
-        root = ET.parse(report).getroot()
-        for item in root.iter("item"):
+        for item in report_items(report):
             cat = (item.findtext("category") or "?").strip("'")
             counts[cat] = counts.get(cat, 0) + 1
     return counts
@@ -154,6 +166,7 @@ def sheet_markers(run_dir: Path, gds: Path, names: list[str]) -> dict[str, list[
     if not reports:
         raise DrcError(f"DRC wrote no .lyrdb in {run_dir}")
     for path in reports:
+        report_items(path)  # a report cut short or without its items: an error, not zero markers
         db = rdb.ReportDatabase("")
         db.load(str(path))
         for item in db.each_item():

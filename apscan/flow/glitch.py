@@ -87,8 +87,10 @@ def analyse(t: list[float], v: list[float], vdd: float, t_s: float, old: float, 
     w_min = min((w for w, _ in widths), default=None)
     limit = min(PERIODS) / 2 - MARGIN
     r = runts(t, v, vdd)
-    return {"runts": r, "min_high_ns": 1e9 * min((w for w, h in widths if h), default=float("nan")),
-            "min_low_ns": 1e9 * min((w for w, h in widths if not h), default=float("nan")),
+    # a run without a high (low) pulse has 0 as its shortest one, as the block's clock check
+    # reports it, so the sweep's least over the runs is the same in any order
+    return {"runts": r, "min_high_ns": 1e9 * min((w for w, h in widths if h), default=0.0),
+            "min_low_ns": 1e9 * min((w for w, h in widths if not h), default=0.0),
             "old_clock": follows(before[-3:], old), "new_clock": follows(after, new),
             "ok": not r and w_min is not None and w_min >= limit and follows(before[-3:], old)
             and follows(after, new)}

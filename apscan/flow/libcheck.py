@@ -108,11 +108,13 @@ def lef_vs_liberty(lef: Path, libs: list[Path]) -> list[str]:
         return [f"{lef} missing"]
     macros, bad = lef_pins(lef), []
     for lib in libs:
-        for name in _cells_in(lib.read_text()):
+        names = _cells_in(lib.read_text())
+        for name in names:
             g = read_cell(lib, name)
             pins = _pins(g) | {p.args[0] for p in g.sub("pg_pin")}
             if macros.get(name) != pins:
                 bad.append(f"{lib.name} {name}: pins {sorted(pins)}, LEF {sorted(macros.get(name, []))}")
+        bad += [f"{lib.name}: LEF macro {m} has no cell" for m in sorted(set(macros) - set(names))]
     return bad
 
 

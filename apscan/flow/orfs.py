@@ -146,6 +146,8 @@ def final_rails(odb: Path, out: Path) -> tuple[int, list[str], list[str]]:
     n = [int(x.split()[1]) for x in lines if x.startswith("SLICES ")]
     if proc.returncode != 0 or not n:
         raise OrfsError(f"the rails check did not run (see {out}/rails.log)")
+    if n[0] == 0:  # a rails check that saw no slice has checked nothing
+        raise OrfsError(f"the rails check found no instance on {T.SITE} (see {out}/rails.log)")
     return n[0], [x[4:] for x in lines if x.startswith("BAD ")], [x[5:] for x in lines if x.startswith("SCAN ")]
 
 

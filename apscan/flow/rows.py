@@ -97,7 +97,10 @@ def run(out: Path = OUT, lef: Path = leflib.OUT, force: str = "", abut: str = ""
                      log=out / "openroad.log")
     if proc.returncode != 0 or not res.exists() or "slices_checked" not in res.read_text():
         raise RowsError(f"OpenROAD stopped (exit {proc.returncode}): see {out / 'openroad.log'}")
-    return parse(res.read_text())
+    r = parse(res.read_text())
+    if r.slices == 0:  # a rails check that saw no slice has checked nothing
+        raise RowsError(f"the rails check found no instance on {T.SITE} (see {out / 'openroad.log'})")
+    return r
 
 
 def main(argv: list[str] | None = None) -> int:

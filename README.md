@@ -178,3 +178,12 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   Gat.d); the function test on the extracted netlist on a latch's D and G swapped, on the scan
   C-element's SC[0] and SC[2] swapped and on its A and SI exchanged (layout and schematic
   damaged alike, so LVS matches). A patch that no longer applies fails the test.
+- **Every gate just inside and just past**: `tests/test_gates*.py` feed each numeric gate of
+  the flow (logic levels, hold's 10 % VDD, the glitch sweep's limits, DRC marker counts, LVS
+  verdicts, abutment and via-stack verdicts, the block's STA slack, density and clock checks,
+  the spot check's 5 %, the bench proof's 15 %, the spec's limits, the characterizer's settled
+  levels and setup/hold criteria) made-up numbers just inside and just past its limit on each
+  side, give every judged or reported worst value unequal inputs in both orders (so a min for
+  a max fails), and remove or garble its input (which must fail, never count as zero). No tool
+  runs there except ngspice on made-up waveforms for the setup/hold criteria. Eight weakened
+  copies of such gates are among the planted faults.
