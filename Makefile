@@ -10,6 +10,8 @@
 #   make orfs            the mixed block through OpenROAD-flow-scripts with views/orfs/apscan.mk
 #   make lib             Liberty at five corners from ngspice (views/lib, ~32 min on 8 cores)
 #   make datasheets      docs/datasheets/<cell>.md and .png from views/lib and the build
+#   make check-views     the committed CDL, LEF and Verilog against the ones this build makes
+#   make check-lib       the committed Liberty re-made from this build and compared (~1 h on 8 cores)
 #   make glitch          the clock mux glitch sweep (reports/clkmux_glitch.md, long)
 #   make abut-all        every slice beside every kit cell and every slice, kit DRC (reports/abutment.md)
 #   make block           the demonstrator block through ORFS, signed off, timed, simulated (docs/block.md)
@@ -61,7 +63,7 @@ TOOLS := klayout ngspice xschem magic netgen openroad sta yosys iverilog vvp git
 SRC := $(shell find apscan -name '*.py') $(wildcard xschem/*.sch xschem/*.sym)
 
 .PHONY: all venv check-tools cells cell-steps cell cell-one corners hold scanpath test slow unmet release reports glitch \
-  views gds orfs lib datasheets clean
+  views gds orfs lib datasheets check-views check-lib clean
 # the Liberty (make lib) is committed and regenerated on purpose only: it takes half an hour
 all: venv check-tools
 	$(MAKE) cells views gds datasheets reports
@@ -149,6 +151,17 @@ lib: venv
 
 datasheets: venv
 	$(PY) -m apscan.flow.datasheet
+
+# the committed views re-made from this build and compared: the CDL, LEF and Verilog (what CI's
+# tests/test_views.py and test_models.py do), and the Liberty at every corner (about an hour on
+# eight cores, not in CI, which checks the Liberty's stamps instead: build/check-lib)
+check-views: venv
+	$(MAKE) --no-print-directory $(foreach c,$(CELLS),$(B)/$(c)/gds.ok $(B)/$(c)/cdl.ok)
+	$(PY) -m apscan.flow.views --check
+
+check-lib: venv
+	$(MAKE) --no-print-directory $(foreach c,$(CELLS),$(B)/$(c)/pex.ok)
+	$(PY) -m apscan.flow.regen -j $(JOBS) --corners $(CHAR_CORNERS)
 
 # --- reports ---------------------------------------------------------------------------
 # cells.md, scan_celement.md (report), bench_proof.md (kitref), latch_clock.md (latchrep:

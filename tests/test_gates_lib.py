@@ -650,7 +650,7 @@ def test_datasheet_takes_the_table_point_not_its_transpose(tmp_path):
 
 def test_datasheet_page_numbers_per_corner(monkeypatch):
     """Leakage in nW (the Liberty's pW x 1e-3) and a delay in ps, each under its own corner."""
-    monkeypatch.setattr(datasheet, "devices", lambda name: 8)
+    monkeypatch.setattr(datasheet, "devices", lambda name, build=None: 8)
     text = datasheet.page(SPOT_CELL)
     leak = [1e-3 * float(datasheet.lib_cell(c, SPOT_CELL).attrs["cell_leakage_power"]) for c in char.CORNERS]
     assert len(set(leak)) == len(leak)
@@ -676,7 +676,7 @@ def test_datasheet_png_limit_at_and_just_past(monkeypatch, tmp_path, size, ok):
         def getvalue(self):
             return b"\0" * size
     gds = write(tmp_path, "x.gds", "")
-    monkeypatch.setattr(datasheet, "paths", lambda name: {"gds": gds})
+    monkeypatch.setattr(datasheet, "paths", lambda name, build=None: {"gds": gds})
     monkeypatch.setattr(render, "render", lambda *a, **k: None)
     monkeypatch.setattr(matplotlib.image, "imread", lambda path: [[[0.0, 0.0, 0.0]]])
     monkeypatch.setattr(datasheet, "io", SimpleNamespace(BytesIO=Sized))
@@ -696,7 +696,7 @@ def test_datasheet_without_its_inputs_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(datasheet.libwrite, "path", lambda corner: LIB_TT)
     with pytest.raises(datasheet.DatasheetError, match="no cell apscan_none"):
         datasheet.lib_cell("tt27", "apscan_none")
-    monkeypatch.setattr(datasheet, "paths", lambda name: {"cdl": tmp_path / "none.cdl", "gds": tmp_path / "n.gds"})
+    monkeypatch.setattr(datasheet, "paths", lambda name, build=None: {"cdl": tmp_path / "none.cdl", "gds": tmp_path / "n.gds"})
     with pytest.raises(datasheet.DatasheetError, match="none.cdl missing"):
         datasheet.devices(SPOT_CELL)
     with pytest.raises(datasheet.DatasheetError, match="n.gds missing"):

@@ -11,13 +11,17 @@ Each check also runs once on a corrupted copy and must fail there.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
+from pathlib import Path
 
 import pytest
+import yaml
 
+from apscan import kit
 from apscan.cells import CELLS
-from apscan.flow import char, libcheck, libwrite
+from apscan.flow import arcs, char, concheck, libcheck, libwrite, stamp
 
 LIBS = libcheck.lib_files()
 TIMED = [c for c in CELLS if CELLS[c].function is not None]
@@ -137,3 +141,265 @@ def test_corner_names_follow_the_kit():
         "tt_1p20V_27C", "ss_1p08V_125C", "ss_1p08V_150C", "ff_1p32V_m40C", "ss_1p08V_m40C"]
     assert all(p.name.startswith("apscan_") for p in LIBS.values())
     assert shutil.which("sta") and shutil.which("openroad")
+
+
+# --- setup and hold against a simulation of their own (apscan.flow.concheck) ----------------
+CON_CELLS = [c for c in TIMED if CELLS[c].lib.constraints]
+CON_POINTS = ((0, 0), (3, 3))  # the table's corners: fastest and slowest slews of both pins
+ROWS = Path(__file__).parent / "fixtures" / "icg_setup_rows.yaml"
+
+
+@pytest.mark.parametrize("name", CON_CELLS)
+def test_constraint_holds_at_its_value(libs, extracted, tmp_path, name):
+    """Every setup and hold (recovery and removal) of the cell at tt27 and ss125, at the
+    table's fastest and slowest slews: 10 ps past the Liberty's value the cell does what its
+    function says for that order of the edges (no pulse where the output holds, a full pulse
+    where it changes)."""
+    bad = []
+    for p in concheck.points([name], kit.CI_CORNERS, CON_POINTS):
+        r = concheck.check(p, LIBS[p.corner], extracted(name), tmp_path)
+        if not r["ok"]:
+            bad.append(f"{p.label()}: {r['value']:.4f} ns: {'; '.join(r['why'])}")
+    assert not bad, "\n".join(bad)
+
+
+def _row_point(row) -> concheck.Point:
+    """A case row (cell, corner, pin, edge, slews) as the Liberty point it names."""
+    cons = CELLS[row["cell"]].lib.constraints
+    edge = {c: "rise" if c.steps[-1][c.pin] == 0 else "fall" for c in cons}
+    ci = [k for k, c in enumerate(cons) if c.pin == row["pin"] and edge[c] == row["edge"]]
+    assert len(ci) == 1, row
+    return concheck.Point(row["cell"], row["corner"], ci[0], "setup", char.CON_SLEWS.index(row["slew_e"]),
+                          char.CON_SLEWS.index(row["slew_clk"]))
+
+
+@pytest.mark.parametrize("name", sorted({r["cell"] for r in yaml.safe_load(ROWS.read_text())["rows"]}))
+def test_clock_gate_setup_rows(libs, extracted, tmp_path, name):
+    """The rows of the clock gate's setup case (tests/fixtures/icg_setup_rows.yaml), each with
+    the setup read from the Liberty under check, not from the case: 10 ps past it, a falling
+    enable leaves no GCLK pulse, a rising one gives a full pulse."""
+    rows = [r for r in yaml.safe_load(ROWS.read_text())["rows"] if r["cell"] == name]
+    bad = []
+    for row in rows:
+        p = _row_point(row)
+        r = concheck.check(p, LIBS[p.corner], extracted(name), tmp_path)
+        assert r["levels"][1] == (0 if row["want"] == "no pulse" else 1), (row, r["levels"])
+        if not r["ok"]:
+            bad.append(f"{p.label()}: setup {r['value']:.4f} ns (case file: {row['setup']}): {r['why']}")
+    assert not bad, "\n".join(bad)
+
+
+def test_constraint_check_fails_one_value_just_past(libs, extracted, tmp_path):
+    """A copy of tt27's Liberty with one value made too small (the clock gate's falling-E setup
+    and the D latch's D-rise hold, each 80 ps less): those two points fail, their neighbours
+    at the same corner still pass."""
+    text = LIBS["tt27"].read_text()
+    setup = concheck.Point("apscan_icgte_1", "tt27", 1, "setup")
+    hold = concheck.Point("apscan_dlatrn_1", "tt27", 0, "hold")
+    for p in (setup, hold):
+        v = concheck.liberty_value(LIBS["tt27"], p)
+        text = _with_value(text, p, v - 0.080)
+    bad_lib = tmp_path / "bad.lib"
+    bad_lib.write_text(text)
+    for p, fails in ((setup, True), (hold, True), (concheck.Point("apscan_icgte_1", "tt27", 0, "setup"), False),
+                     (concheck.Point("apscan_dlatrn_1", "tt27", 0, "setup"), False)):
+        r = concheck.check(p, bad_lib, extracted(p.cell), tmp_path / p.cell)
+        assert r["ok"] != fails, (p.label(), r["value"], r["why"])
+
+
+def _with_value(text: str, p: concheck.Point, value: float) -> str:
+    """The Liberty text with point p's table value replaced."""
+    start = text.index(f"cell ({p.cell})")
+    pin = text.index(f"pin ({p.con.pin})", start)
+    t = pin
+    while True:
+        t = text.index(f'related_pin : "{p.con.related}";', t + 1)
+        if text[t:text.index("}", t)].count(f"timing_type : {p.kind};"):
+            break
+    table = text.index(f"{p.edge}_constraint", t)
+    row = text.index('"', text.index("values", table))
+    for _ in range(p.i):
+        row = text.index('"', text.index('"', row + 1) + 1)
+    end = text.index('"', row + 1)
+    vals = text[row + 1:end].split(", ")
+    vals[p.j] = f"{value:.6g}"
+    return text[:row + 1] + ", ".join(vals) + text[end:]
+
+
+@pytest.mark.parametrize("vdd", (1.2, 1.08))
+def test_constraint_verdict_just_inside_and_past(vdd):
+    """concheck.verdict: a held 0 may reach 10 % VDD, not past it; a held 1 may droop to 90 %;
+    an entered level must be reached within 10 % and ended there; the start must be settled."""
+    band, eps = concheck.LEVEL * vdd, 1e-4
+    ok_start = (0.0, 0.0, 0.0)
+    held0 = lambda hi: concheck.verdict([0, 0], ok_start, (0.0, hi, 0.0), (0.0, hi, 0.0), [], vdd)  # noqa: E731
+    assert held0(band - eps) == [] and held0(band + eps) != []
+    held1 = lambda lo: concheck.verdict([1, 1], (vdd,) * 3, (lo, vdd, vdd), (lo, vdd, vdd), [], vdd)  # noqa: E731
+    assert held1(vdd - band + eps) == [] and held1(vdd - band - eps) != []
+    rise = lambda hi, end: concheck.verdict([0, 1], ok_start, (0.0, 0.0, 0.0), (0.0, hi, end), [], vdd)  # noqa: E731
+    assert rise(vdd - band + eps, vdd) == [] and rise(vdd - band - eps, vdd) != []
+    assert rise(vdd, vdd - band + eps) == [] and rise(vdd, vdd - band - eps) != []
+    fall = lambda lo: concheck.verdict([1, 0], (vdd,) * 3, (vdd, vdd, vdd), (lo, vdd, lo), [], vdd)  # noqa: E731
+    assert fall(band - eps) == [] and fall(band + eps) != []
+    # the stretch that decides: held from the first edge, entered from the second
+    assert concheck.verdict([0, 0], ok_start, (0.0, vdd, 0.0), (0.0, 0.0, 0.0), [], vdd) != []
+    assert concheck.verdict([0, 1], ok_start, (0.0, 0.0, 0.0), (0.0, vdd, vdd), [], vdd) == []
+    # an observe step that should hold and pulses; the start not settled; a stretch missing
+    assert concheck.verdict([1, 0, 0], (vdd,) * 3, (0, vdd, 0), (0, vdd, 0), [(0.0, band + eps, 0.0)], vdd) != []
+    assert concheck.verdict([0, 0], (0.0, band + eps, band + eps), (0, 0, 0), (0, 0, 0), [], vdd) != []
+    assert concheck.verdict([1, 0, 0], (vdd,) * 3, (0, vdd, 0), (0, vdd, 0), [], vdd) != []
+
+
+def test_constraint_check_refuses_a_missing_table(libs, tmp_path):
+    p = concheck.Point("apscan_icgte_1", "tt27", 1, "setup")
+    text = LIBS["tt27"].read_text()
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace("timing_type : setup_rising;", "timing_type : setup_falling;"))
+    with pytest.raises(concheck.ConCheckError, match="0 timing groups"):
+        concheck.liberty_value(bad, p)
+
+
+# --- every one-input change that moves an output has its arc (apscan.flow.arcs) ----------------
+EVENTS = Path(__file__).parent / "fixtures" / "scelem_arc_events.yaml"
+
+
+def test_arcs_follow_the_function_in_the_spec():
+    """Each cell's LibSpec: an arc for every output-moving one-input change its function
+    allows, and no arc edge that none fires (the scan C-elements: 88 changes each)."""
+    assert [f for c in TIMED for f in arcs.findings(c)] == []
+    assert {c: len(arcs.events(c)) for c in ("apscan_scelem_after_1", "apscan_scelem_before_1")} == {
+        "apscan_scelem_after_1": 88, "apscan_scelem_before_1": 88}
+
+
+@pytest.mark.parametrize("corner", char.CORNERS)
+def test_arcs_follow_the_function(libs, corner):
+    """The same against every corner's Liberty file: what a timer reads."""
+    assert [f for c in TIMED for f in arcs.findings(c, LIBS[corner])] == []
+
+
+@pytest.mark.parametrize("corner", char.CORNERS)
+def test_scan_arc_case_rows(libs, corner):
+    """The rows of the scan C-elements' arc case (tests/fixtures/scelem_arc_events.yaml): the
+    change is one of the function's, and the Liberty has an arc that covers it."""
+    case = yaml.safe_load(EVENTS.read_text())
+    for name in case["cells"]:
+        found = arcs.liberty_arcs(LIBS[corner], name)
+        for row in case["rows"]:
+            code = dict(zip(("SC[2]", "SC[1]", "SC[0]"), (int(b) for b in row["sc"].split("->")[0])))
+            side = {"A": row["A"], "B": row["B"], "SI": row["SI"], **code}
+            pin_edge = "rise" if side[row["pin"]] == 0 else "fall"
+            z0, z1 = (int(v) for v in row["Z"].split("->"))
+            ev = arcs.Event(row["pin"], pin_edge, "Z", "rise" if z1 else "fall",
+                            tuple((p, v) for p, v in side.items() if p != row["pin"]))
+            evs = [e for e in arcs.events(name) if (e.pin, e.pin_edge, e.out_edge) == (ev.pin, ev.pin_edge, ev.out_edge)
+                   and dict(e.side) == dict(ev.side)]
+            assert evs, f"{name}: the case row {row} is no change of the function"
+            assert any(arcs.covers(a, ev) for a in found), f"{LIBS[corner].name} {name}: no arc for {row}"
+
+
+def test_arc_check_fails_on_a_missing_and_on_a_dead_arc(libs, tmp_path):
+    """tt27's Liberty with the arc of the load entered from hold 001 at SI = 1 taken out:
+    exactly those changes are reported; with the function arc's when made 'SC[2] & !SC[2]'
+    (an arc no change can fire) it is reported as unfired, and its changes as missing."""
+    text = LIBS["tt27"].read_text()
+    cell = text.index("cell (apscan_scelem_after_1)")
+    gone = text.index('when : "!SC[2] & SC[0] & SI";', cell)
+    start = text.rindex("timing () {", cell, gone)
+    end = text.index("\n      }\n", gone) + len("\n      }\n")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:start] + text[end:])
+    found = arcs.findings("apscan_scelem_after_1", bad)
+    assert found and all("SC[1] rise -> Z rise" in f and "SI=1" in f for f in found), found
+    dead = text[:cell] + text[cell:].replace('when : "!SC[2] & !SC[1] & !SC[0]";', 'when : "SC[2] & !SC[2]";', 1)
+    bad.write_text(dead)
+    found = arcs.findings("apscan_scelem_after_1", bad)
+    assert any("is fired by no change" in f for f in found) and any("no arc for A" in f for f in found), found
+
+
+@pytest.mark.parametrize("expr,levels,want", [
+    ("!SC[2] & SC[0] & SI", {"SC[2]": 0, "SC[0]": 1, "SI": 1}, True),
+    ("!SC[2] & SC[0] & SI", {"SC[2]": 0, "SC[0]": 1, "SI": 0}, False),
+    ("!SC[1] & !SC[0] & (A & !B | !A & B)", {"SC[1]": 0, "SC[0]": 0, "A": 1, "B": 0}, True),
+    ("!SC[1] & !SC[0] & (A & !B | !A & B)", {"SC[1]": 0, "SC[0]": 0, "A": 1, "B": 1}, False),
+    ("A' + B * C", {"A": 1, "B": 1, "C": 1}, True), ("A' + B * C", {"A": 1, "B": 0, "C": 1}, False),
+    ("A ^ B", {"A": 1, "B": 1}, False), ("A B", {"A": 1, "B": 0}, False)])
+def test_liberty_boolean(expr, levels, want):
+    assert arcs.evaluate(expr, levels) is want
+
+
+@pytest.mark.parametrize("expr", ["A &", "(A | B", "A | X", "A $ B"])
+def test_liberty_boolean_refuses_garbage(expr):
+    with pytest.raises(arcs.ArcError):
+        arcs.evaluate(expr, {"A": 1, "B": 0})
+
+
+def test_sta_sees_the_scan_load_entry(libs, tmp_path):
+    """OpenSTA on one scan C-element with SC[2] = 0 and SC[0] = 1: a path from SC[1] to Z (the
+    load entered from the hold code 001)."""
+    (tmp_path / "one.v").write_text("module one (A, B, SI, SC, Z);\n  input A, B, SI;\n  input [2:0] SC;\n"
+                                    "  output Z;\n  apscan_scelem_after_1 s0 (.A(A), .B(B), .SI(SI), .SC(SC), .Z(Z));\n"
+                                    "endmodule\n")
+    script = "\n".join([f"read_liberty {LIBS['tt27']}", "read_verilog one.v", "link_design one",
+                        "set_case_analysis 0 [get_ports {SC[2]}]", "set_case_analysis 1 [get_ports {SC[0]}]",
+                        "report_checks -from [get_ports {SC[1]}] -to [get_ports Z] -unconstrained -digits 4",
+                        'puts "sta done"', "exit", ""])
+    out = libcheck._run(["sta", "-no_init", "-no_splash", "-exit"], script, tmp_path)
+    assert "sta done" in out and "No paths found" not in out, out
+    assert re.search(r"data arrival time", out), out
+
+
+# --- the committed Liberty is the one make lib wrote from this build (apscan.flow.stamp) --------
+def cell_text(text: str, name: str) -> str:
+    start = text.index(f"\n  cell ({name}) {{")
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end if end > 0 else len(text)]
+
+
+@pytest.mark.parametrize("corner", char.CORNERS)
+def test_liberty_text_is_what_make_lib_wrote(libs, corner):
+    """The digest on top of the file is the hash of the rest: no number changed since."""
+    assert stamp.digest_finding(LIBS[corner].read_text(), LIBS[corner].name) is None
+
+
+@pytest.mark.parametrize("name", TIMED)
+def test_liberty_made_from_this_build(libs, extracted, name):
+    """Every corner's cell was characterized from this build's extracted netlist, this spec and
+    function, this characterizer, the kit's models and ngspice as they are here."""
+    want = char.made_from(name, extracted(name))
+    for corner, lib in LIBS.items():
+        got = stamp.read_made_from(cell_text(lib.read_text(), name))
+        assert got == want, f"{lib.name} {name}: made from {got}, this build is {want}: make lib"
+
+
+def test_liberty_area_is_this_builds(libs, build):
+    for corner, lib in LIBS.items():
+        text = lib.read_text()
+        for name in CELLS:
+            got = float(re.search(r"area : ([0-9.]+);", cell_text(text, name)).group(1))
+            assert got == pytest.approx(round(char.gds_area(name, build), 4), abs=1e-9), (lib.name, name)
+
+
+def test_stamp_checks_fail_on_one_digit_and_on_another_netlist(libs, extracted, tmp_path):
+    """A copy with one table value's last digit changed fails the digest; a copy without the
+    digest line too; a netlist with one capacitor 1 % larger hashes differently."""
+    text = LIBS["tt27"].read_text()
+    m = re.search(r'values \( \\\n\s*"([-0-9.e]+)', text)
+    v = m.group(1)
+    changed = text[:m.start(1)] + v[:-1] + str((int(v[-1]) + 1) % 10) + text[m.end(1):]
+    assert stamp.digest_finding(changed, "x") is not None
+    assert stamp.digest_finding(text.split("\n", 1)[1], "x") is not None
+    net = extracted("apscan_celem_1")
+    cap = re.search(r"^(C\S+ \S+ \S+ )([0-9.eE+-]+)(\S*)$", net.read_text(), re.M)
+    other = tmp_path / "other.spice"
+    t = net.read_text()
+    other.write_text(t[:cap.start(2)] + f"{float(cap.group(2)) * 1.01:g}" + t[cap.end(2):])
+    assert stamp.netlist_hash(other) != stamp.netlist_hash(net)
+    assert stamp.read_made_from(stamp.made_from_line({"netlist": "a", "spec": "b"})) == {"netlist": "a", "spec": "b"}
+
+
+@pytest.mark.slow
+def test_liberty_regenerates_equal(tmp_path):
+    """Every cell at every corner characterized again from this build (about an hour on eight
+    cores): the files equal the committed ones line by line (make check-lib does the same)."""
+    from apscan.flow import regen
+    assert regen.compare(regen.remake(char.CORNERS, os.cpu_count() or 2, tmp_path)) == []

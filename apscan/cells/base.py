@@ -41,7 +41,9 @@ class TimingArc:
     rise edge; kind `passive` has no output edge at all (input capacitance and
     input-pin energy of a pin that is no arc's related pin; no timing group).
     Outputs the cell's expect leaves unknown (a flop not yet clocked) only mark
-    state-setting steps.
+    state-setting steps. `edges`: the output edges of an arc that has one only (a change the
+    function allows one way round, e.g. ("rise",) for loading SI = 1 from a hold code); by
+    default the kind's (clear: fall, preset: rise, passive: none, others: both).
     """
 
     related: str
@@ -50,6 +52,13 @@ class TimingArc:
     sense: str = "positive_unate"  # positive_unate, negative_unate, non_unate
     kind: str = "combinational"  # Liberty timing_type: combinational, rising_edge, setup_rising, ...
     when: str | None = None
+    edges: tuple[str, ...] | None = None
+
+    def out_edges(self) -> tuple[str, ...]:
+        """The output edges the arc has a table for, sorted."""
+        if self.edges is not None:
+            return tuple(sorted(self.edges))
+        return {"clear": ("fall",), "preset": ("rise",), "passive": ()}.get(self.kind, ("fall", "rise"))
 
 
 @dataclass(frozen=True)

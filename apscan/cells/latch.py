@@ -95,7 +95,9 @@ def lssd_settle(steps: list[dict[str, int]]) -> list[dict[str, int]]:
     out = []
     for st in steps:
         if st["C"] and st["A"]:
-            raise ValueError(f"C and A both 1 in {st}: not allowed")
+            raise ValueError(f"C and A both 1 in {st}: not allowed (docs/lssd.md, rule 1)")
+        if st["B"] and (st["C"] or st["A"]):
+            raise ValueError(f"B with C or A in {st}: not allowed (docs/lssd.md, rule 2)")
         if st["C"]:
             l1 = st["D"]
         if st["A"]:
@@ -279,11 +281,11 @@ def lssd_lib(drive: int) -> LibSpec:
               l1("D", "01000 11000 01000 00000 10000 00000"),
               l1("A", "00010 00000 00010 00000 00100 00110 00100 00000 00010", **clk),
               l1("I", "00010 00110 00010 00000 00100 00000"),
-              TimingArc("B", _lssd_t("01001 00001 00000 00001 00000 10000 11000 10000 10001 10000 "
+              TimingArc("B", _lssd_t("01000 00000 00001 00000 00001 00000 10000 11000 10000 10001 10000 "
                                      "00000 01000 00000 00001 00000"), out="L2", **clk)),
         pulses=(PulseWidth("C", _lssd_t("01000 00000 10000"), out="L1"),
                 PulseWidth("A", _lssd_t("00010 00000 00100"), out="L1"),
-                PulseWidth("B", _lssd_t("01001 00001 00000 10000 11000 10000"), out="L2")),
+                PulseWidth("B", _lssd_t("01000 00000 00001 00000 10000 11000 10000"), out="L2")),
         constraints=tuple(cons),
         leakage=tuple(lssd_leakage_steps()),
         verilog=("\twire int_fwire_IQ1, int_fwire_IQ2;\n\n"
@@ -320,7 +322,8 @@ def _dl_t(seq: str) -> tuple[dict[str, int], ...]:
 
 
 def dlatrn_lib(drive: int) -> LibSpec:
-    """D -> Q transparent, G -> Q opening edge, RN -> Q clear; D against G's fall (setup,
+    """D -> Q transparent, G -> Q opening edge, RN -> Q clear and, released while the latch
+    is open on D = 1, RN -> Q rising; D against G's fall (setup,
     hold), RN's release against G's fall (recovery, removal); pulses: G high, RN low."""
     cons = [Constraint("D", "G", "setup_falling", _dl_t(s), out="Q") for s in ("011", "011 111")]
     cons.append(Constraint("RN", "G", "recovery_falling", _dl_t("110"), out="Q"))
@@ -331,7 +334,9 @@ def dlatrn_lib(drive: int) -> LibSpec:
         arcs=(TimingArc("D", _dl_t("011 111 011 001 101 001"), out="Q"),
               TimingArc("G", _dl_t("011 001 011 001 101 111 101 001 011"), out="Q",
                         sense="non_unate", kind="rising_edge"),
-              TimingArc("RN", _dl_t("111 101 100 101 100 101"), out="Q", kind="clear")),
+              TimingArc("RN", _dl_t("111 101 100 101 100 101"), out="Q", kind="clear"),
+              # the reset released while the latch is open on D = 1: Q follows D
+              TimingArc("RN", _dl_t("010 110 111"), out="Q", when="D & G", edges=("rise",))),
         pulses=(PulseWidth("G", _dl_t("011 001 101"), out="Q"),
                 PulseWidth("RN", _dl_t("111 101"), out="Q")),
         constraints=tuple(cons),

@@ -195,12 +195,19 @@ def _checks() -> dict[str, Function]:
 
 # --- Liberty and Verilog (apscan.flow.char, apscan.flow.verilog) --------------------------
 # Statetable: Table 2 gives (a, b) from SC, A, B, SI; Z = C-element of (a, b).
-# Arcs (all positive unate), each the code change that moves Z:
+# Arcs: one per pin, code change and sense, so that every one-input change that moves Z
+# (88 of them from the paper's Tables 1 and 2; apscan.flow.arcs derives them and
+# tests/test_liberty.py checks the Liberty against them both ways) has an arc whose `when`
+# holds for the other inputs:
 #   A->Z, B->Z   function (SC = 000): rise with the other input 1, fall with it 0
 #   SI->Z        load (SC = 011)
-#   SC[1]->Z     set 101 -> 111, reset 110 -> 100  (Algorithm 1's set/reset steps)
-#   SC[0]->Z     set 110 -> 111, reset 101 -> 100
-#   SC[2]->Z     011 -> 111 sets, 111 -> 011 resets, at SI = 0 (leaving / entering load)
+#   SC[1]->Z     set 101 -> 111, reset 110 -> 100 (when SC[2]; Algorithm 1's set/reset steps);
+#                load entered from the hold 001 (001 -> 011: Z takes SI, rise at SI = 1, fall at 0);
+#                functional mode entered from the hold 010 with A = B (010 -> 000: Z takes A)
+#   SC[0]->Z     the same from the other side: 110 -> 111, 101 -> 100; 010 -> 011; 001 -> 000
+#   SC[2]->Z     011 -> 111 sets, 111 -> 011 resets, at SI = 0 (leaving / entering load);
+#                000 -> 100 resets from functional mode (A = B = 1, and A != B with Z = 1),
+#                100 -> 000 at A = B = 1 sets again
 # Each arc also toggles its pin once where Z holds (passive energy). Minimum pulse
 # widths: A, B as in apscan_celem_1, and the set / reset pulses of SC[1] and SC[0]
 # from a hold code (101 -> 111 -> 101 etc.).
@@ -268,7 +275,30 @@ def scelem_lib(variant: str) -> LibSpec:
               TimingArc("SC[0]", _seq("000/00/0", "100/00/0", "101/00/0", "100/00/0", "110/00/0", "111/00/0",
                                       "101/00/0", "100/00/0"), when="SC[2]"),
               TimingArc("SC[2]", _seq("000/00/0", "001/00/0", "101/00/0", "001/00/0", "011/00/0", "111/00/0",
-                                      "011/00/0"), when="SC[1] & SC[0] & !SI")),
+                                      "011/00/0"), when="SC[1] & SC[0] & !SI"),
+              # load entered from a hold code: Z takes SI
+              TimingArc("SC[1]", _seq("000/00/1", "001/00/1", "011/00/1"), when="!SC[2] & SC[0] & SI",
+                        edges=("rise",)),
+              TimingArc("SC[1]", _seq("000/11/0", "001/11/0", "011/11/0"), when="!SC[2] & SC[0] & !SI",
+                        sense="negative_unate", edges=("fall",)),
+              TimingArc("SC[0]", _seq("000/00/1", "010/00/1", "011/00/1"), when="!SC[2] & SC[1] & SI",
+                        edges=("rise",)),
+              TimingArc("SC[0]", _seq("000/11/0", "010/11/0", "011/11/0"), when="!SC[2] & SC[1] & !SI",
+                        sense="negative_unate", edges=("fall",)),
+              # functional mode entered from a hold code with A = B: Z takes A
+              TimingArc("SC[1]", _seq("000/11/0", "010/11/0", "010/00/0", "000/00/0"),
+                        when="!SC[2] & !SC[0] & !A & !B", edges=("fall",)),
+              TimingArc("SC[1]", _seq("000/00/0", "010/00/0", "010/11/0", "000/11/0"),
+                        when="!SC[2] & !SC[0] & A & B", sense="negative_unate", edges=("rise",)),
+              TimingArc("SC[0]", _seq("000/11/0", "001/11/0", "001/00/0", "000/00/0"),
+                        when="!SC[2] & !SC[1] & !A & !B", edges=("fall",)),
+              TimingArc("SC[0]", _seq("000/00/0", "001/00/0", "001/11/0", "000/11/0"),
+                        when="!SC[2] & !SC[1] & A & B", sense="negative_unate", edges=("rise",)),
+              # set 0 (100) entered from functional mode and left back to it
+              TimingArc("SC[2]", _seq("000/00/0", "000/11/0", "100/11/0", "000/11/0"),
+                        when="!SC[1] & !SC[0] & A & B", sense="negative_unate"),
+              TimingArc("SC[2]", _seq("000/11/0", "000/10/0", "100/10/0", "000/10/0"),
+                        when="!SC[1] & !SC[0] & (A & !B | !A & B)", sense="negative_unate", edges=("fall",))),
         pulses=(PulseWidth("A", _seq("000/00/0", "000/01/0")), PulseWidth("A", _seq("000/11/0", "000/10/0")),
                 PulseWidth("B", _seq("000/00/0", "000/10/0")), PulseWidth("B", _seq("000/11/0", "000/01/0")),
                 PulseWidth("SC[1]", _seq("000/00/0", "100/00/0", "101/00/0")),

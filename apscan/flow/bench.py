@@ -196,7 +196,7 @@ def read_raw(path: Path) -> dict[str, list[float]]:
 
 
 def node_state(raw: dict[str, list[float]], t: float, inst: str = "xdut") -> dict[str, float]:
-    """Every internal node of instance `inst` at time t (linear interpolation)."""
+    """Every internal node of instance `inst` at the sample nearest to time t."""
     times = raw["time"]
     j = min(range(len(times)), key=lambda i: abs(times[i] - t))
     prefix = f"v({inst}."

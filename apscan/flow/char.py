@@ -36,6 +36,7 @@ writes build/char/<corner>/<cell>.json and views/lib/apscan_<corner name>.lib.
 from __future__ import annotations
 
 import argparse
+import functools
 import json
 import os
 import re
@@ -46,9 +47,10 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+from .. import kit, tools
 from ..cells import CELLS
 from ..cells import cell as get_cell
+from . import arcs, stamp
 from .bench import RAW_FORMAT, BenchError, ngspice, node_state, rail_nodes, read_raw, subckt_ports
 from .cell import BUILD, paths
 
@@ -65,6 +67,10 @@ WARM_T = 0.5  # ns of the DC start before the first edge
 SETTLE_T = 6.0  # ns after a measured edge (and after the last step); every step end is checked settled
 SETTLED = 0.02  # an output must end every step within 2 % of VDD of its rail
 TSTEP = 0.2e-9  # s, the largest time step; trtol/reltol below refine the edges
+# s, the largest time step of a run that judges an output's extreme (a constraint's glitch or
+# droop, a pulse's height): with TSTEP's 0.2 ns the solver stepped over a droop that 20 ps
+# steps show (an LSSD hold at 2.5 ns slews read 0.98 V where the droop reaches 0.94 V)
+EXTREME_TSTEP = 20e-12
 OPTIONS = ".option klu trtol=1 reltol=1e-4"
 QUIET = 0.5  # ns window before an edge / before a step end for the static current
 TOL_ABS, TOL_REL = 0.002, 0.0025  # ns; bisection stop: TOL_ABS + TOL_REL x the ramps
@@ -106,9 +112,6 @@ class Event:
     out_edge: str | None  # None: the output stays (passive)
 
 
-NEEDS = {"clear": ["fall"], "preset": ["rise"], "passive": []}  # output edges per arc kind
-
-
 def events(cell: str, arc) -> list[Event]:
     """The related pin's lone edges in the arc's vectors where the output is known before
     and after; the output edges must be those of the arc's kind (one rise and one fall)."""
@@ -122,9 +125,9 @@ def events(cell: str, arc) -> list[Event]:
         found.append(Event(k, arc.related, "rise" if steps[k][arc.related] else "fall",
                            None if o0 == o1 else ("rise" if o1 else "fall")))
     edges = sorted(e.out_edge for e in found if e.out_edge)
-    if edges != NEEDS.get(arc.kind, ["fall", "rise"]):
-        raise CharError(f"{cell} arc {arc.related}->{arc.out} ({arc.kind}): output edges {edges}, "
-                        f"need {NEEDS.get(arc.kind, ['fall', 'rise'])}")
+    need = list(arc.out_edges())
+    if edges != need:
+        raise CharError(f"{cell} arc {arc.related}->{arc.out} ({arc.kind}): output edges {edges}, need {need}")
     if arc.kind == "passive" and not found:
         raise CharError(f"{cell} passive arc {arc.related}: no lone edge of {arc.related}")
     return found
@@ -428,12 +431,12 @@ def between(a: str, b: str, margin: float) -> tuple[str, str]:
     return f"min({a}, {b}) - {margin:.4e}", f"max({a}, {b}) + {margin:.4e}"
 
 
-def con_guess(i: int, j: int, rc: list[float], rr: list[float]) -> tuple[str, str] | None:
-    """A narrow bracket for table point (constrained i, related j) from the points before
-    it (row by row): the plane through three neighbours, or the span between a neighbour
-    and the straight line through two; a step from one neighbour gets 0.4 x the ramp
-    change either way. None for the first point (the full range)."""
-    r = lambda a, b: f"$res_c{a}_{b}"  # noqa: E731
+def con_guess(tag: str, i: int, j: int, rc: list[float], rr: list[float]) -> tuple[str, str] | None:
+    """A narrow bracket for table point (constrained i, related j) of search `tag` from the
+    points before it (row by row): the plane through three neighbours, or the span between
+    a neighbour and the straight line through two; a step from one neighbour gets 0.4 x the
+    ramp change either way. None for the first point (the full range)."""
+    r = lambda a, b: f"$res_{tag}{a}_{b}"  # noqa: E731
     t = tol(rc[i] + rr[j]) * 1e-9
     if i == 0 and j == 0:
         return None
@@ -451,33 +454,161 @@ def con_guess(i: int, j: int, rc: list[float], rr: list[float]) -> tuple[str, st
     return lo, hi
 
 
+# The criteria a constraint's search applies to every run (our specification's, spec row
+# check.clock_gate_constraints): the output follows the trajectory the cell's function gives
+# for that order of the two edges, every transition no more than PUSH_OUT later than in a run
+# with the edges far apart, and nowhere more than GLITCH of VDD off the level it should hold.
+PUSH_OUT = 0.10  # a transition's 50 % and 90 % points at most 10 % later than the reference's
+GLITCH = 0.10  # x VDD: how far the output may stray from a level it holds (no pulse, no droop)
+
+
+@dataclass(frozen=True)
+class Phase:
+    """One stretch of a constraint run: the edge that starts it (`start`, `pin`, `related`
+    or `obs<k>`, an observe step) and the level the output settles to after that edge."""
+    edge: str
+    level: int
+
+
+def trajectory(cell: str, con, first: str) -> list[Phase]:
+    """The output's levels when `first` ('pin' or 'related') moves first, then the other, then
+    the observe steps; every level must be known."""
+    steps, obs = list(con.steps), list(con.observe)
+    s0 = steps[-1]
+    pin, rel = {con.pin: 1 - s0[con.pin]}, {con.related: 1 - s0[con.related]}
+    one = {**s0, **(pin if first == "pin" else rel)}
+    outs = expect(cell, steps + [one, {**s0, **pin, **rel}] + obs)[len(steps) - 1:]
+    edges = ["start", first, "related" if first == "pin" else "pin"] + [f"obs{k}" for k in range(len(obs))]
+    levels = [o.get(con.out) for o in outs]
+    if None in levels:
+        raise CharError(f"{cell} constraint {con.pin}/{con.related}: {con.out} unknown in the {first}-first run "
+                        f"({levels})")
+    return [Phase(e, v) for e, v in zip(edges, levels)]
+
+
+def transitions(phases: list[Phase]) -> list[int]:
+    """Indices of the phases whose edge moves the output."""
+    return [k for k in range(1, len(phases)) if phases[k].level != phases[k - 1].level]
+
+
+@dataclass(frozen=True)
+class ConTimes:
+    """The times (s) of one table point's run: the DC start ends at t0, the related edge's
+    50 % point is tc, the pin's edge is `offset` from it (before it in a setup search, after it
+    in a hold search: tc -+ x), the observe steps start at `to`, the run ends at t_end."""
+    t0: float
+    tc: float
+    to: float
+    t_end: float
+    h: float  # the search range is [-h, h]
+    obs: tuple[float, ...]  # each observe step's 50 % point
+
+    def at(self, edge: str, pin_t: str) -> str:
+        """An edge's 50 % point as an ngspice expression (pin_t: the pin's)."""
+        if edge == "start":
+            return f"{self.t0:.6e}"
+        if edge == "related":
+            return f"{self.tc:.6e}"
+        if edge == "pin":
+            return pin_t
+        return f"{self.obs[int(edge[3:])]:.6e}"
+
+
+def criterion_lines(phases: list[Phase], times: ConTimes, pin_t: str, ref: dict[int, tuple[float, float]],
+                    out: str, vdd: float, tag: str) -> list[str]:
+    """ngspice control lines that leave `ok_<tag>` 1 when the run follows `phases`: each
+    transition k past 50 % of the swing by its edge + (1 + PUSH_OUT) x the reference's 50 %
+    delay ref[k][0], and from its edge + (1 + PUSH_OUT) x the reference's 90 % delay ref[k][1]
+    until the next transition's edge (or the end) within GLITCH x VDD of its level; before the
+    first transition the start level held the same way. A window the edges leave empty or
+    turned round fails the run."""
+    half, band = vdd / 2, GLITCH * vdd
+    ok, last = f"ok_{tag}", f"{times.t_end - 1e-12:.6e}"
+    lines = [f"let {ok} = 1"]
+    trans = transitions(phases)
+    # stretches where a level is held: (its phase, from), each until the next transition's edge
+    stays = [(0, times.at("start", pin_t))]
+    for n, k in enumerate(trans):
+        d50, d90 = ref[k]
+        edge = times.at(phases[k].edge, pin_t)
+        lines += [f"let dl_{tag}{n} = min({edge} + {(1 + PUSH_OUT) * d50:.6e}, {last})",
+                  f"meas tran vd_{tag}{n} find v({out}) at=$&dl_{tag}{n}",
+                  f"if vd_{tag}{n} {'<' if phases[k].level else '>'} {half:g}", f"  let {ok} = 0", "end"]
+        stays.append((k, f"{edge} + {(1 + PUSH_OUT) * d90:.6e}"))
+    ends = [times.at(phases[k].edge, pin_t) for k in trans] + [last]
+    for n, ((k, begin), end) in enumerate(zip(stays, ends)):
+        kind, cmp, bound = ("min", "<", vdd - band) if phases[k].level else ("max", ">", band)
+        lines += [f"let wa_{tag}{n} = {begin}", f"let wb_{tag}{n} = min({end}, {last})",
+                  f"if wb_{tag}{n} > wa_{tag}{n} + 1e-12",
+                  f"  meas tran vw_{tag}{n} {kind} v({out}) from=$&wa_{tag}{n} to=$&wb_{tag}{n}",
+                  f"  if vw_{tag}{n} {cmp} {bound:g}", f"    let {ok} = 0", "  end",
+                  "else", f"  let {ok} = 0", "end"]
+    return lines
+
+
+def _ref_lines(phases: list[Phase], times: ConTimes, pin_t: str, out: str, vdd: float, tag: str) -> list[str]:
+    """Measures of the reference run: each transition's 50 % and 90 % (10 % falling) points
+    after its edge, printed as r50_<tag>_<k> / r90_<tag>_<k>."""
+    lines = []
+    for k in transitions(phases):
+        edge = times.at(phases[k].edge, pin_t)
+        rise = phases[k].level == 1
+        d = "rise" if rise else "fall"
+        lines += [f"let te = {edge}",
+                  f"meas tran t50_{tag}_{k} when v({out})={vdd / 2:g} {d}=1 td=$&te",
+                  f"meas tran t90_{tag}_{k} when v({out})={(0.9 if rise else 0.1) * vdd:g} {d}=1 td=$&te",
+                  f"let r50_{tag}_{k} = t50_{tag}_{k} - te", f"let r90_{tag}_{k} = t90_{tag}_{k} - te",
+                  f"print r50_{tag}_{k}", f"print r90_{tag}_{k}"]
+    return lines
+
+
+def _pin_update(pin: str, tc: float, rc: float, v0: float, v1: float, tail: str, sign: str,
+                x: str = "xm") -> list[str]:
+    """The constrained pin's source: its ramp centred on tc -+ x (before the closing edge in a
+    setup search, after it in a hold search), then the observe steps' edges (tail)."""
+    return [f"let ta = {tc - rc / 2:.6e} {sign} {x}", f"let tb = {tc + rc / 2:.6e} {sign} {x}",
+            f"alter @v{pin}[pwl] = [ 0 {v0:g} $&ta {v0:g} $&tb {v1:g} {tail} ]"]
+
+
+SEARCHES = {"s": "pin", "h": "related"}  # the setup (recovery) search: pin first; the hold (removal): related first
+
+
 def run_constraint(cell: str, corner: str, ci: int, netlist: str, workdir: str) -> dict:
     """The CONSTRAINT_4x4 tables ([constrained slew][related slew], ns) of one constraint and
-    its pair, in one ngspice run from the state the spec's steps leave (warm_nodes). The
-    bisection moves `pin`'s edge x before the closing edge: the setup is the smallest x
-    that gives the `pin`-first level, the hold is -x at the largest x that does not,
-    which must end cleanly at the `related`-first level. Each point after the first
+    its pair, from the state the spec's steps leave (warm_nodes). Per table point two
+    searches: the setup (recovery) is the smallest lead of `pin`'s edge before the closing
+    edge for which the run follows the pin-first trajectory, the hold (removal) the smallest
+    lag after it for which it follows the related-first one (criterion_lines: each transition
+    at most PUSH_OUT later than with the edges far apart, no level left by more than GLITCH x
+    VDD). A first ngspice run takes each search's reference at the far end of its range (the
+    pin 1 ns plus the ramps away), the second runs the bisections; each point after the first
     searches a bracket guessed from its neighbours first (con_guess)."""
     con = get_cell(cell).lib.constraints[ci]
     _, vdd, _ = kit.corner(corner)
-    steps, obs, want, other = constraint_seq(cell, con)
+    steps, obs, _, _ = constraint_seq(cell, con)
+    phases = {t: trajectory(cell, con, first) for t, first in SEARCHES.items()}
     s0 = steps[-1]
     name = f"{cell}_{corner}_c{ci}"
+    where = f"{cell} {corner} {con.pin}/{con.related} {con.kind} ({workdir}/{name}.log)"
     nodes = warm_nodes(cell, corner, steps, con.out, Path(netlist), Path(workdir), name + "_warm")
-    lines = header(cell, Path(netlist), corner, {con.out: LOADS[0]}, nodes=nodes)
-    lines += [f"V{net(p)} {net(p)} 0 PWL(0 {s0[p] * vdd:g})" for p in s0]
+    deck = header(cell, Path(netlist), corner, {con.out: LOADS[0]}, nodes=nodes)
+    deck += [f"V{net(p)} {net(p)} 0 PWL(0 {s0[p] * vdd:g})" for p in s0]
     step_t = (ramp(SETUP_SLEW) + SETUP_T) * 1e-9
     t0 = WARM_T * 1e-9
-    lines += [".control", "set noaskquit", f"tran {TSTEP:g} {t0:.6e}",
-              f"meas tran vpre find v({net(con.out)}) at={t0 - 0.05e-9:.6e}", "destroy all"]
+    out = net(con.out)
     rcs = rrs = [ramp(x) for x in CON_SLEWS]  # ns
+    n = len(CON_SLEWS)
+    points = []
     for j, rr_ns in enumerate(rrs):
         for i, rc_ns in enumerate(rcs):
             rc, rr = rc_ns * 1e-9, rr_ns * 1e-9
-            h = 1e-9 + (rc + rr) / 2  # the full search range is [-h, h]
+            h = 1e-9 + (rc + rr) / 2
             tc = t0 + 0.3e-9 + h + rc / 2 + rr / 2  # the closing edge's 50 % point
             to = tc + h + rc / 2 + rr / 2 + 1e-9  # the observe steps
             t_end = to + len(obs) * step_t + (0 if obs else SETUP_T * 1e-9)
+            times = ConTimes(t0, tc, to, t_end, h,
+                             tuple(to + k * step_t + ramp(SETUP_SLEW) * 0.5e-9 for k in range(len(obs))))
+            fixed = []
             for p in s0:  # every source but the constrained pin's: fixed for this point
                 if p == con.pin:
                     continue
@@ -490,7 +621,7 @@ def run_constraint(cell: str, corner: str, ci: int, netlist: str, workdir: str) 
                         pts += [(to + k * step_t, level * vdd),
                                 (to + k * step_t + ramp(SETUP_SLEW) * 1e-9, st[p] * vdd)]
                         level = st[p]
-                lines.append(f"alter @v{net(p)}[pwl] = [ {_pts(pts)} ]")
+                fixed.append(f"alter @v{net(p)}[pwl] = [ {_pts(pts)} ]")
             v0, v1 = s0[con.pin] * vdd, (1 - s0[con.pin]) * vdd
             tail, level = [], 1 - s0[con.pin]
             for k, st in enumerate(obs):
@@ -498,26 +629,47 @@ def run_constraint(cell: str, corner: str, ci: int, netlist: str, workdir: str) 
                     tail += [(to + k * step_t, level * vdd),
                              (to + k * step_t + ramp(SETUP_SLEW) * 1e-9, st[con.pin] * vdd)]
                     level = st[con.pin]
-            update = [f"let ta = {tc - rc / 2:.6e} - xm", f"let tb = {tc + rc / 2:.6e} - xm",
-                      f"alter @v{net(con.pin)}[pwl] = [ 0 {v0:g} $&ta {v0:g} $&tb {v1:g} {_pts(tail)} ]"]
-            meas = f"meas tran vz find v({net(con.out)}) at={t_end - 0.05e-9:.6e}"
-            lines += search_lines(f"c{i}_{j}", (-h, h), con_guess(i, j, rcs, rrs), tol(rc_ns + rr_ns) * 1e-9,
-                                  update, f"tran {TSTEP:g} {t_end:.6e}", meas, at_level(want, vdd),
-                                  clean=at_level(other, vdd))
-    lines += [".endc", ".end"]
-    where = f"{cell} {corner} {con.pin}/{con.related} {con.kind} ({workdir}/{name}.log)"
-    stdout = ngspice("\n".join(lines) + "\n", Path(workdir), name)
+            update = functools.partial(_pin_update, net(con.pin), tc, rc, v0, v1, _pts(tail))
+            points.append((i, j, rc_ns, rr_ns, times, fixed, update))
+    # 1. the references: each search's trajectory with the pin at the far end of its range
+    ref_deck = deck + [".control", "set noaskquit", f"tran {TSTEP:g} {t0:.6e}",
+                       f"meas tran vpre find v({out}) at={t0 - 0.05e-9:.6e}", "destroy all"]
+    for i, j, _, _, times, fixed, update in points:
+        for t, sign in (("s", "-"), ("h", "+")):
+            pin_t = f"({times.tc:.6e} {sign} {times.h:.6e})"
+            ref_deck += fixed + update(sign, f"{times.h:.6e}") + [f"tran {EXTREME_TSTEP:g} {times.t_end:.6e}"]
+            ref_deck += _ref_lines(phases[t], times, pin_t, out, vdd, f"{t}{i}_{j}") + ["destroy all"]
+    ref_deck += [".endc", ".end"]
+    got = values(ngspice("\n".join(ref_deck) + "\n", Path(workdir), name + "_ref"))
     start = expect(cell, steps)[-1][con.out]
-    pre_v = values(stdout).get("vpre")
+    pre_v = got.get("vpre")
     if pre_v is None or abs(pre_v - start * vdd) > SETTLED * vdd:
         raise CharError(f"{where}: {con.out}={pre_v} at the start, want {start}")
-    got = bisect_results(stdout, where)
-    n = len(CON_SLEWS)
-    bad = [k for k, (_, _, clean) in got.items() if not clean]
-    if bad:
-        raise CharError(f"{where}: the run below the setup did not end cleanly at {other} ({bad})")
-    return {con.kind: [[got[f"c{i}_{j}"][1] * 1e9 for j in range(n)] for i in range(n)],
-            paired(con.kind): [[-got[f"c{i}_{j}"][0] * 1e9 for j in range(n)] for i in range(n)]}
+    refs = {}
+    for i, j, *_ in points:
+        for t in SEARCHES:
+            for k in transitions(phases[t]):
+                pair = tuple(got.get(f"r{q}_{t}{i}_{j}_{k}") for q in (50, 90))
+                if None in pair or min(pair) <= 0 or pair[1] < pair[0]:
+                    raise CharError(f"{where}: the reference run of the {SEARCHES[t]}-first trajectory at point "
+                                    f"({i}, {j}) did not show {con.out} moving after the {phases[t][k].edge} edge "
+                                    f"(50 % / 90 % delays {pair}; {workdir}/{name}_ref.log)")
+                refs[(t, i, j, k)] = pair
+    # 2. the searches: setup and hold at every point
+    lines = deck + [".control", "set noaskquit"]
+    for i, j, rc_ns, rr_ns, times, fixed, update in points:
+        lines += fixed
+        for t, sign in (("s", "-"), ("h", "+")):
+            pin_t = f"({times.tc:.6e} {sign} xm)"
+            ref = {k: refs[(t, i, j, k)] for k in transitions(phases[t])}
+            crit = criterion_lines(phases[t], times, pin_t, ref, out, vdd, t)
+            lines += search_lines(f"{t}{i}_{j}", (-times.h, times.h), con_guess(t, i, j, rcs, rrs),
+                                  tol(rc_ns + rr_ns) * 1e-9, update(sign), f"tran {EXTREME_TSTEP:g} {times.t_end:.6e}",
+                                  "\n  ".join(crit), f"ok_{t} > 0.5")
+    lines += [".endc", ".end"]
+    found = bisect_results(ngspice("\n".join(lines) + "\n", Path(workdir), name), where)
+    return {con.kind: [[found[f"s{i}_{j}"][1] * 1e9 for j in range(n)] for i in range(n)],
+            paired(con.kind): [[found[f"h{i}_{j}"][1] * 1e9 for j in range(n)] for i in range(n)]}
 
 
 def at_level(bit: int, vdd: float) -> str:
@@ -584,7 +736,7 @@ def run_pulse(cell: str, corner: str, pi: int, netlist: str, workdir: str) -> li
             f = (rp_ns - rps[si - 1]) / (rps[si - 1] - rps[si - 2])
             guess = between(f"$res_w{si - 1}", f"$res_w{si - 1} + {f:.6g} * ($res_w{si - 1} - $res_w{si - 2})",
                             0.02e-9 + 2 * t)
-        lines += search_lines(f"w{si}", (0.0, wmax), guess, t, update, f"tran {TSTEP:g} {t_end:.6e}", meas,
+        lines += search_lines(f"w{si}", (0.0, wmax), guess, t, update, f"tran {EXTREME_TSTEP:g} {t_end:.6e}", meas,
                               at_level(want, vdd))
     lines += [".endc", ".end"]
     stdout = ngspice("\n".join(lines) + "\n", Path(workdir), name)
@@ -681,10 +833,20 @@ def gds_area(cell: str, build: Path = BUILD) -> float:
 
 
 def check_spec(cell: str) -> None:
-    """Fail early on a bad spec: every arc's events, every constraint's end level."""
+    """Fail early on a bad spec: every arc's events (each measured output edge one that the
+    arc, as the Liberty will state it, covers: its when, sense and kind), every constraint's
+    end level."""
     lib = get_cell(cell).lib
     for arc in lib.arcs:
-        events(cell, arc)
+        evs = events(cell, arc)
+        if arc.kind == "passive":
+            continue
+        stated = arcs.stated(arc)
+        for e in (e for e in evs if e.out_edge):
+            side = tuple((p, v) for p, v in arc.steps[e.step].items() if p != arc.related)
+            if not arcs.covers(stated, arcs.Event(arc.related, e.in_edge, arc.out, e.out_edge, side)):
+                raise CharError(f"{cell} arc {stated.text()}: its vectors measure {e.in_edge} -> {e.out_edge} at "
+                                f"step {e.step} with {dict(side)}, which the arc as stated does not cover")
     for con in lib.constraints:
         constraint_seq(cell, con)
     if not leakage_states(cell)[0]:
@@ -784,13 +946,55 @@ def assemble(cell: str, corner: str, results: dict, build: Path) -> dict:
             "constraints": cons, "leakage": leak}
 
 
+# --- what a characterization is made from (apscan.flow.stamp) --------------------------------
+KIT_MODELS = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_stat.lib")
+
+
+def code_hash() -> str:
+    """The characterizer as it decides the numbers: the code of this module, of the ngspice
+    runner and of the Liberty writer (their syntax trees: comments and docstrings left out),
+    the kit's .spiceinit and MOS models (and what we add to them), ngspice's version."""
+    here = Path(__file__).parent
+    models = kit.kit_path("libs.tech", "ngspice", "models")
+    osdi = kit.kit_path("libs.tech", "ngspice", "osdi", "psp103.osdi")
+    version = tools.run(["ngspice", "-v"]).stdout
+    line = next((ln.strip("* ").strip() for ln in version.splitlines() if "ngspice-" in ln), None)
+    if line is None:
+        raise CharError(f"ngspice -v printed no version: {version[:200]!r}")
+    code = "".join(stamp.code_text(here / f) for f in ("char.py", "bench.py", "libwrite.py"))
+    kit_files = [models / m for m in KIT_MODELS] + [kit.spiceinit(), osdi]
+    return stamp.text_hash(code + stamp.files_hash(kit_files) + kit.SPICEINIT_EXTRA + line)
+
+
+def spec_hash(cell: str) -> str:
+    """The cell's LibSpec and its function as the characterizer reads them: the spec's text and
+    the expected outputs of every vector sequence it simulates (arcs, pulses, both orders of
+    every constraint's edges, leakage states)."""
+    c = get_cell(cell)
+    lib = c.lib
+    seqs = [list(a.steps) for a in lib.arcs] + [list(lib.leakage)]
+    for p in lib.pulses:
+        st = list(p.steps)
+        seqs.append(st + [{**st[-1], p.pin: 1 - st[-1][p.pin]}, st[-1]])
+    probe = [repr(expect(cell, s)) for s in seqs]
+    probe += [repr(trajectory(cell, con, first)) for con in lib.constraints for first in SEARCHES.values()]
+    return stamp.text_hash(repr(lib) + repr((c.function.inputs, c.function.outputs)) + "".join(probe))
+
+
+def made_from(cell: str, netlist: Path) -> dict[str, str]:
+    """The hashes of what the cell's characterization is made from."""
+    return {"netlist": stamp.netlist_hash(netlist), "spec": spec_hash(cell), "characterizer": code_hash()}
+
+
 def characterize(cells, corners, workers: int = 8, build: Path = BUILD, out: Path = OUT,
                  log=print) -> dict[tuple[str, str], dict]:
-    """Every job of every (cell, corner) in a process pool; JSON per (cell, corner)."""
+    """Every job of every (cell, corner) in a process pool; JSON per (cell, corner), with
+    what it was made from (made_from, taken before the first job)."""
     todo = [c for c in cells if get_cell(c).lib and get_cell(c).function]
     for c in todo:
         if not paths(c, build)["pex"].exists():
             raise CharError(f"{c}: no extracted netlist {paths(c, build)['pex']} (run the pex step)")
+    inputs = {c: made_from(c, paths(c, build)["pex"]) for c in todo}
     jobs = [j for corner in corners for c in todo for j in jobs_for(c, corner, build, out)]
     # long jobs first: bigger netlists, then constraints, arcs, pulses
     order = {"con": 0, "arc": 1, "pulse": 2, "leak": 3}
@@ -817,7 +1021,8 @@ def characterize(cells, corners, workers: int = 8, build: Path = BUILD, out: Pat
         raise CharError(f"{len(errors)} job(s) failed:\n  " + "\n  ".join(errors))
     done = {}
     for (cell, corner), res in results.items():
-        data = assemble(cell, corner, res, build) | {"cpu_seconds": round(secs[(cell, corner)], 1)}
+        data = assemble(cell, corner, res, build) | {"cpu_seconds": round(secs[(cell, corner)], 1),
+                                                      "made_from": inputs[cell]}
         path = out / corner / f"{cell}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_suffix(".part")

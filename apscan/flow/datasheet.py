@@ -20,8 +20,8 @@ from .. import kit, tools
 from ..cells import CELLS
 from ..cells import cell as get_cell
 from . import cdl, char, libwrite
-from .cell import paths
-from .liberty import Group, LibertyError, _floats, read_cell
+from .cell import BUILD, paths
+from .liberty import Group, LibertyError, read_cell, rows
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "docs" / "datasheets"
@@ -49,26 +49,28 @@ def pins(g: Group) -> list[Group]:
     return g.sub("pin") + [p for b in g.sub("bus") for p in b.sub("pin")]
 
 
-def table(g: Group) -> list[list[float]]:
-    """values of a table group as rows over index_1."""
-    flat = _floats(g.attrs["values"])
-    n2 = len(_floats(g.attrs["index_2"])) if "index_2" in g.attrs else len(flat)
-    return [flat[k:k + n2] for k in range(0, len(flat), n2)]
+table = rows  # values of a table group as rows over index_1
 
 
 def arc_values(g: Group) -> dict[str, dict[str, float]]:
-    """'A->Z' -> {quantity: value} at the NLDM point, for one corner's cell group."""
+    """'A->Z' (with ' when <cond>' for a conditional arc: a pin may have several to one output)
+    -> {quantity: value} at the NLDM point, for one corner's cell group."""
     out: dict[str, dict[str, float]] = {}
     for pin in g.sub("pin"):
-        power = {p.attrs.get("related_pin"): p for p in pin.sub("internal_power")}
+        power = {(p.attrs.get("related_pin"), p.attrs.get("when")): p for p in pin.sub("internal_power")}
         for t in pin.sub("timing"):
-            key = f"{t.attrs['related_pin']}->{pin.args[0]}"
+            if not (t.sub("cell_rise") or t.sub("cell_fall")):
+                continue  # a constraint or pulse width: check_values
+            when = t.attrs.get("when")
+            key = f"{t.attrs['related_pin']}->{pin.args[0]}" + (f" when {when}" if when else "")
+            if key in out:
+                raise DatasheetError(f"{g.args[0]}: two timing groups {key}")
             row = out.setdefault(key, {})
             for kind, label in (("cell_rise", "delay rise (ps)"), ("cell_fall", "delay fall (ps)"),
                                 ("rise_transition", "slew rise (ps)"), ("fall_transition", "slew fall (ps)")):
                 if t.sub(kind):
                     row[label] = 1e3 * table(t.sub(kind)[0])[SI][LI]
-            pw = power.get(t.attrs["related_pin"])
+            pw = power.get((t.attrs["related_pin"], when))
             for kind, label in (("rise_power", "energy rise (fJ)"), ("fall_power", "energy fall (fJ)")):
                 if pw is not None and pw.sub(kind):
                     row[label] = 1e3 * table(pw.sub(kind)[0])[SI][LI]
@@ -94,8 +96,8 @@ def check_values(g: Group) -> dict[str, float]:
     return out
 
 
-def devices(name: str) -> int:
-    src = paths(name)["cdl"]
+def devices(name: str, build: Path = BUILD) -> int:
+    src = paths(name, build)["cdl"]
     if not src.exists():
         raise DatasheetError(f"{src} missing: build {name} first (make cell CELL={name})")
     return len(cdl.devices(src))
@@ -206,12 +208,12 @@ def symbol(name: str, svg: Path) -> Path:
     return svg
 
 
-def page(name: str) -> str:
+def page(name: str, build: Path = BUILD) -> str:
     c = get_cell(name)
     per = {corner: lib_cell(corner, name) for corner in char.CORNERS}
     g = per["tt27"]
     width = c.spec().width
-    n_dev = devices(name)
+    n_dev = devices(name, build)
     lines = [f"# {name}", "", c.lib.description[:1].upper() + c.lib.description[1:] + ".", "",
              f"![{name}]({name}.png)", "", f'<img src="{name}_sym.svg" width="240" alt="{name} symbol">', "",
              f"Schematic and symbol: [xschem/{name}.sch](../../xschem/{name}.sch), "

@@ -17,7 +17,7 @@ from ..cells import cell as get_cell
 from . import char, libwrite
 from . import lef as leflib
 from .bench import Arc, Bench
-from .liberty import Group, _floats, read_cell
+from .liberty import Group, read_cell, rows
 
 REPO = Path(__file__).resolve().parents[2]
 LEF = leflib.OUT
@@ -168,9 +168,7 @@ def sta_time(lib: Path, work: Path) -> tuple[str, list[str]]:
 
 
 def _grid(timing: Group, kind: str) -> list[list[float]]:
-    g = timing.sub(kind)[0]
-    flat, n2 = _floats(g.attrs["values"]), len(_floats(g.attrs["index_2"]))
-    return [flat[k:k + n2] for k in range(0, len(flat), n2)]
+    return rows(timing.sub(kind)[0])
 
 
 # --- spot check: fresh ngspice runs of three table points per cell -------------------------

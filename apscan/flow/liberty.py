@@ -94,6 +94,13 @@ def _floats(value: str | list[str]) -> list[float]:
     return [float(x) for item in items for x in item.split(",") if x.strip()]
 
 
+def rows(g: Group) -> list[list[float]]:
+    """A table group's values as rows over index_1 (one row for a table with one index)."""
+    flat = _floats(g.attrs["values"])
+    n2 = len(_floats(g.attrs["index_2"])) if "index_2" in g.attrs else len(flat)
+    return [flat[k:k + n2] for k in range(0, len(flat), n2)]
+
+
 @dataclass
 class Table:
     index_1: list[float]  # input transition, ns

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import cell as get_cell
-from . import char
+from . import char, stamp
 
 REPO = Path(__file__).resolve().parents[2]
 LIB_DIR = REPO / "views" / "lib"
@@ -193,7 +193,11 @@ def cell_group(name: str, corner: str, char_dir: Path = char.OUT) -> list[str]:
     data = char.load(name, corner, char_dir)
     if data is None:
         raise char.CharError(f"{name} {corner}: not characterized ({char_dir / corner / name}.json)")
+    if set(data.get("made_from", {})) != {"netlist", "spec", "characterizer"}:
+        raise char.CharError(f"{name} {corner}: {char_dir / corner / name}.json does not say what it was made "
+                             "from: characterize again (make lib)")
     leak = data["leakage"]
+    lines.append(ind + stamp.made_from_line(data["made_from"]))
     lines += [f"{ind}area : {data['area']:.4f};"]
     lines += [f"{ind}{k} : {v};" for k, v in lib.cell_attrs.items()]
     lines.append(f"{ind}cell_leakage_power : {sum(s['power'] for s in leak) / len(leak) * 1e12:.6g};")
@@ -239,6 +243,6 @@ def write(corner: str, cells: list[str], out_dir: Path = LIB_DIR, char_dir: Path
     out = path(corner, out_dir)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".part")
-    tmp.write_text(text(corner, cells, char_dir))
+    tmp.write_text(stamp.with_digest(text(corner, cells, char_dir)))
     tmp.replace(out)
     return out

@@ -66,9 +66,12 @@ More targets: `make cell CELL=apscan_celem_1` (one cell through every step),
 `make corners` (function tests at all five corners: tt27, ss125, ss150, ffm40,
 ssm40; CI runs tt27 and ss125), `make scanpath` (four scan slices abutted, all
 corners), `make hold` (1 ms hot hold at ss125/ss150 and 100-sample Monte Carlo),
-`make views` (views/cdl, views/lef, views/verilog with its Icarus testbench), `make lib`
-(Liberty at the five corners from ngspice on the extracted netlists, views/lib; about half
-an hour on 8 cores, `JOBS=` sets the workers), `make datasheets` (docs/datasheets),
+`make views` (views/cdl, views/lef, views/verilog with its Icarus testbench; the Verilog's
+specify numbers come from views/lib, so after `make lib`), `make lib` (Liberty at the five
+corners from ngspice on the extracted netlists, views/lib; LIBTIME on 7 cores, `JOBS=` sets
+the workers), `make check-views` (the committed CDL, LEF and Verilog against the ones this
+build makes), `make check-lib` (the Liberty made again into build/check-lib and compared
+with views/lib line by line: as long as `make lib`), `make datasheets` (docs/datasheets),
 `make reports`, `make glitch` (the clock mux's S sweep over every phase of two unrelated clocks,
 both cells at tt27 and ss125, reports/clkmux_glitch.md; long), `make block` (the demonstrator: every cell among kit
 cells through ORFS, signed off, timed at tt27 and ss125, simulated; build/block, reports/block.md),
@@ -124,7 +127,7 @@ Step by step, and for plain OpenROAD: [docs/using.md](docs/using.md).
 | `apscan/template.py` | the slice template, every number (explained in [docs/template.md](docs/template.md)) |
 | `apscan/layout/` | slice drawing (`slice.py`), the in-slice router (`route.py`), GDS writer (`build.py`) |
 | `apscan/cells/` | one module per cell family: columns, sizes (argued), function vectors |
-| `apscan/flow/` | the flow steps: `cdl` (xschem), `drc`, `lvs`, `pex`, `function`, `abut`, `report`, `kitref`; `rows` (slices placed and powered among kit cells in plain OpenROAD), `orfs` (a design through ORFS), `block` (the demonstrator through ORFS, sign-off, simulation), `blockspec` (its SDC and STA from block/spec.yaml) |
+| `apscan/flow/` | the flow steps: `cdl` (xschem), `drc`, `lvs`, `pex`, `function`, `abut`, `report`, `kitref`; `char`, `libwrite` (the Liberty), `arcs` (arcs derived from a cell's function), `concheck` (setup/hold on a bench of its own), `stamp` and `regen` (what a committed Liberty was made from; making it again), `verilog`, `views`, `datasheet`; `rows` (slices placed and powered among kit cells in plain OpenROAD), `orfs` (a design through ORFS), `block` (the demonstrator through ORFS, sign-off, simulation), `blockspec` (its SDC and STA from block/spec.yaml) |
 | `xschem/` | the hand-drawn schematics and symbols; CDL is netlisted from them |
 | `reports/` | `cells.md` (numbers beside the kit's), `scan_celement.md`, `hold.md`, `bench_proof.md` (bench vs kit Liberty), `clkmux_glitch.md` (the S sweep), `latch_clock.md` (latch and clock cells beside the kit's), `block.md` |
 | `views/` | `cdl/apscan.cdl`, `lef/apscan.lef`, `verilog/apscan.v` (+ `tb_apscan.v`), `lib/apscan_<corner>.lib`: how they are made in [docs/views.md](docs/views.md); `orfs/` the ORFS include and its Tcl hooks ([docs/using.md](docs/using.md)) |
@@ -135,7 +138,7 @@ Step by step, and for plain OpenROAD: [docs/using.md](docs/using.md).
 | `apscan/spec.py` | `make unmet` and `make release`: the rows this build does not meet |
 | `apscan/tools.py`, `apscan/cli.py` | every external tool run (environment, missing tool, the one hung guard); one-line errors |
 | `scripts/python312`, `scripts/cores` | find Python 3.12 for the venv; the cores make may use (nproc capped by a cgroup CPU quota) |
-| `tests/` | pytest: template, every cell through DRC/LVS/abutment/extracted function, mutations, views, Liberty, block, row cells in OpenROAD and ORFS (`test_orfs.py`), goals, spec, set-up; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `tests/` | pytest: template, every cell through DRC/LVS/abutment/extracted function, mutations, planted faults (`test_planted.py`, patches on a copy), every gate just past its limit (`test_gates*.py`), views, Liberty, block, row cells in OpenROAD and ORFS (`test_orfs.py`), goals, spec, set-up; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
 Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice`,
 `drc/`, `lvs/`, `pex/`, `sim/`, `abut/`); `build/` is never committed.
@@ -160,6 +163,22 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   top through its cell's references and handed to the part it lies in (a planted fault
   lands on its own part: `tests/test_mutations.py`). `make cell` still runs each step on
   its own.
+- **Committed views are this build's**: CI makes the CDL, LEF and Verilog again from its own
+  build and compares them line by line with views/ (and every datasheet page with the one
+  the committed Liberty makes). It does **not** make the Liberty again: the five corners take
+  about an hour on eight cores, more than CI's hour on two. Instead every Liberty file
+  carries stamps written by `make lib` (docs/views.md): a digest of its text, which a number
+  edited after `make lib` wrote it breaks, and per cell the hashes of the extracted netlist, the spec and
+  function, the characterizer's code, the kit's models and ngspice's version it was made
+  from, which CI recomputes from its own build. That the same inputs give the same numbers
+  again is shown by `make check-lib` (and `make slow`), not by CI.
+- **Liberty against the cell**: the arcs of every cell follow from its function alone (every
+  one-input change that moves an output has an arc whose `when` holds, and every arc table
+  answers such a change: 88 changes and 16 arcs per scan C-element), on the LibSpec and on
+  every corner's file; every setup and hold (recovery and removal) is simulated again on a
+  bench of its own 10 ps past its Liberty value at tt27 and ss125 (no pulse where the output
+  holds, a full pulse where it changes), at the tables' fastest and slowest slews; the
+  Verilog's specify numbers are compared with the Liberty's.
 - **Extraction and simulation**: klayout-pex 2.5D RC, then ngspice with the kit's
   `.spiceinit` and `cornerMOSlv.lib` (plus one thread per run and the KLU solver, which
   the kit's `.spiceinit` offers commented out: an extracted slice couples most of its nets,

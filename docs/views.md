@@ -1,7 +1,22 @@
 # Views: CDL, LEF, Verilog, Liberty, datasheets
 
 Every view is written from the same build as the GDS (build/cells), so it cannot
-describe another cell. The small text views are committed under `views/`.
+describe another cell. The small text views are committed under `views/`, and CI checks
+that they are the ones this build makes:
+
+- CDL, LEF and Verilog: CI makes them again from its own build and compares every line
+  (tests/test_views.py::test_views_regenerate_equal_*, tests/test_models.py::
+  test_verilog_views_are_current; `make check-views` does the same on the main build).
+- Liberty: re-making it (five corners) takes about an hour on eight cores, more than CI has,
+  so CI does not. Each file carries stamps (apscan/flow/stamp.py): a digest line on top, the
+  hash of the rest of the file, and per cell a `made from` line, the hashes of the extracted
+  netlist the characterizer simulated, of the cell's spec and function as it read them, and of
+  the characterizer itself (its code, the kit's .spiceinit and MOS models, ngspice's version).
+  CI checks the digest (a number edited after `make lib` wrote it fails) and each cell's `made from` against
+  its own extraction and sources (a layout, schematic, spec or characterizer change without
+  `make lib` fails), and compares each cell's area with its GDS. That re-making gives the same
+  numbers is not checked in CI: `make check-lib` (and the slow test
+  test_liberty_regenerates_equal) re-makes all five files and compares them line by line.
 
 | view | made by | from |
 |---|---|---|
@@ -23,8 +38,14 @@ UDP made from the same Table 2 rows as its Liberty statetable (gates in front of
 a C-element UDP would pass through 00 or 11 for a delta cycle when one SC bit
 moves both a and b). The specify paths are the Liberty timing arcs (same
 related pin, the Liberty `when` as `if`); `$width`, `$setuphold` and `$recrem`
-stand for the min_pulse_width, setup/hold and recovery/removal groups (all zero:
-the numbers are in the Liberty). The testbench drives every model through its
+stand for the min_pulse_width, setup/hold and recovery/removal groups. Every number in
+them is read from the committed tt27 Liberty (the file's header says which): a path's
+(rise, fall) are its cell_rise and cell_fall at 0.0966 ns input transition and 0.0234 pF
+load (an arc with one table gives that value to both), a check's limits the constraint or
+pulse-width table at its first point (0.0186 ns on both pins); so `make views` must follow
+`make lib`, and tests/test_models.py compares every specify number with the Liberty's and
+runs one path's delay in Icarus (`-gspecify`; Icarus skips the timing checks and says so).
+The testbench drives every model through its
 cell's vectors (`Function.steps` and the named checks: the scan C-elements through
 the paper's Table 2 and Algorithm 1) and compares every output the cell's expect
 function knows; `make views` runs it in Icarus and stops if it fails.
@@ -46,15 +67,35 @@ fails instead of giving a number.
   current and the load's C V^2 / 2 taken out; input-pin energy from edges that leave
   the output still; leakage from a DC point per state (pg_pin VDD), nodeset to the
   state a transient left.
-- Setup and hold (recovery and removal for RN) from one bisection on the offset of
-  the data and the closing clock edge: setup is the smallest offset that captures
-  the new value, hold the negative of the largest one that does not, and that run
-  must end cleanly at the old value (so the pair brackets the boundary to the
-  bisection's 2 ps + 0.25 % of the ramps; setup + hold is about zero: a pass/fail
-  criterion, not a push-out one).
+- Setup and hold (recovery and removal for RN): two bisections on the offset of the data
+  and the closing clock edge per table point. The setup is the smallest lead of the data
+  edge for which the run follows the data-first trajectory the cell's function gives
+  (the new value taken), the hold the smallest lag for which it follows the clock-first
+  one (the old value kept). A run follows a trajectory when every output transition in it
+  is at most 10 % later than in a reference run with the edges far apart (at its 50 % and
+  at its 90 % point), and the output never strays more than 10 % of VDD from a level it
+  should hold: no GCLK pulse or runt from a clock gate whose enable fell, no droop of a
+  latch output. Only the final level was judged before, which let a clock gate pass a whole
+  GCLK pulse 10 ps past its falling-enable setup (the run that captured the new value ended
+  low after the pulse). The search stops at 2 ps + 0.25 % of the ramps on the passing side.
+  `apscan.flow.concheck` checks the values with a bench of its own: 10 ps past the
+  Liberty's setup or hold the cell does what its function says for that order (no pulse
+  where the output holds, a full pulse where it changes), at tt27 and ss125 for every
+  constraint at the tables' fastest and slowest slews, in CI.
 - Minimum pulse width by bisection: the narrowest pulse that leaves the output
   switched (latches, C-elements) or passes through to it past 80 % / 20 % (clock
   gate, clock mux).
+- Arcs: for every change of one input that moves an output, from every state the cell's
+  function can reach, the Liberty has an arc from that pin whose `when` holds for the other
+  inputs, with the table of that output edge; and every arc's every table is the answer to
+  some such change (apscan/flow/arcs.py derives the changes from the function alone;
+  tests/test_liberty.py checks every LibSpec and every corner's file both ways). A scan
+  C-element has 88 such changes and 16 arcs: besides functional mode (A, B), load (SI) and
+  the set/reset codes, the load entered from a hold code (SC[1] 001 -> 011, SC[0] 010 ->
+  011: Z takes SI), functional mode entered from a hold code with A = B, and the set-0
+  code entered from and left to functional mode (SC[2] 000 <-> 100). The D latch has an
+  arc for its reset released while it is open on D = 1. The LSSD pair's function refuses
+  B with C or A (docs/lssd.md, rule 2), so no arc describes that flow-through.
 - Cell models: the C-elements as statetables (the scan C-element's from the paper's
   Table 2), the D latch as a `latch` group with clear, the LSSD pair as a statetable
   with two internal nodes, the clock gate as `clock_gating_integrated_cell :

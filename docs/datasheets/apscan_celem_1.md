@@ -55,9 +55,9 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
 | min pulse A high (ps) | 69.42 | 101.2 | 101.2 | 49.59 | 113.1 |
-| min pulse A low (ps) | 132.9 | 192.4 | 182.5 | 83.3 | 253.9 |
+| min pulse A low (ps) | 134.9 | 194.4 | 184.5 | 83.3 | 259.8 |
 | min pulse B high (ps) | 75.37 | 111.1 | 111.1 | 55.54 | 121 |
-| min pulse B low (ps) | 136.9 | 198.3 | 188.4 | 85.29 | 255.9 |
+| min pulse B low (ps) | 136.9 | 200.3 | 190.4 | 85.29 | 261.8 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|

@@ -17,7 +17,7 @@ Schematic and symbol: [xschem/apscan_clkmux2_2.sch](../../xschem/apscan_clkmux2_
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 6.87 | clock |
+| CLK0 | input | 6.85 | clock |
 | CLK1 | input | 8.41 | clock |
 | S | input | 11.11 |  |
 | VDD | power | | rail at y = 3.78 um |
@@ -73,7 +73,7 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 | min pulse CLK0 high (ps) | 121 | 194.4 | 196.4 | 87.27 | 192.4 |
 | min pulse CLK0 low (ps) | 121 | 186.4 | 182.5 | 79.34 | 194.4 |
 | min pulse CLK1 high (ps) | 97.19 | 154.7 | 154.7 | 69.42 | 158.7 |
-| min pulse CLK1 low (ps) | 99.17 | 150.7 | 146.8 | 65.45 | 156.7 |
+| min pulse CLK1 low (ps) | 99.17 | 150.7 | 148.8 | 65.45 | 154.7 |
 | setup_falling S rise / CLK0 (ps) | 4.027 | 14.1 | 18.12 | 8.055 | 6.041 |
 | hold_falling S rise / CLK0 (ps) | -2.014 | -12.08 | -16.11 | -6.041 | -4.027 |
 | setup_falling S fall / CLK1 (ps) | 92.63 | 159.1 | 165.1 | 64.44 | 149 |

@@ -19,7 +19,7 @@ Schematic and symbol: [xschem/apscan_dlatrn_1.sch](../../xschem/apscan_dlatrn_1.
 | Q | output |  | function IQ |
 | D | input | 3.23 |  |
 | G | input | 6.08 | clock |
-| RN | input | 3.25 |  |
+| RN | input | 3.47 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -55,17 +55,20 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 | RN->Q delay fall (ps) | 227.1 | 340.9 | 340.8 | 160.4 | 338.5 |
 | RN->Q slew fall (ps) | 135.6 | 222.3 | 226.2 | 92.45 | 209 |
 | RN->Q energy fall (fJ) | 19.86 | 16.08 | 16.15 | 24.38 | 15.81 |
+| RN->Q when D & G delay rise (ps) | 239.7 | 364.3 | 362.6 | 164.9 | 364.6 |
+| RN->Q when D & G slew rise (ps) | 171.6 | 266.4 | 265.5 | 111 | 250.3 |
+| RN->Q when D & G energy rise (fJ) | 12.21 | 9.778 | 9.798 | 15.07 | 9.739 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / G (ps) | 124.8 | 195.3 | 193.3 | 82.56 | 197.3 |
-| setup_falling D fall / G (ps) | 145 | 227.5 | 227.5 | 100.7 | 223.5 |
-| hold_falling D rise / G (ps) | -122.8 | -193.3 | -191.3 | -80.55 | -195.3 |
-| hold_falling D fall / G (ps) | -143 | -225.5 | -225.5 | -98.67 | -221.5 |
-| min pulse G high (ps) | 113.1 | 176.5 | 176.5 | 73.39 | 180.5 |
-| recovery_falling RN rise / G (ps) | -44.3 | -74.51 | -74.51 | -26.18 | -74.51 |
+| setup_falling D rise / G (ps) | 138.9 | 221.5 | 217.5 | 90.62 | 227.5 |
+| setup_falling D fall / G (ps) | 153 | 243.7 | 243.7 | 106.7 | 243.7 |
+| hold_falling D rise / G (ps) | -122.8 | -191.3 | -191.3 | -80.55 | -195.3 |
+| hold_falling D fall / G (ps) | -143 | -223.5 | -225.5 | -98.67 | -221.5 |
+| min pulse G high (ps) | 113.1 | 178.5 | 176.5 | 73.39 | 180.5 |
+| recovery_falling RN rise / G (ps) | -14.1 | -24.16 | -24.16 | -8.055 | -22.15 |
 | removal_falling RN rise / G (ps) | 46.31 | 76.52 | 76.52 | 28.19 | 76.52 |
 | min pulse RN low (ps) | 119 | 186.4 | 184.5 | 79.34 | 186.4 |
 

@@ -19,7 +19,7 @@ Schematic and symbol: [xschem/apscan_dlatrn_2.sch](../../xschem/apscan_dlatrn_2.
 | Q | output |  | function IQ |
 | D | input | 3.14 |  |
 | G | input | 5.89 | clock |
-| RN | input | 2.91 |  |
+| RN | input | 3.09 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -55,18 +55,21 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 | RN->Q delay fall (ps) | 198.6 | 291.2 | 289.4 | 141.6 | 293.8 |
 | RN->Q slew fall (ps) | 83.88 | 135 | 136.7 | 56.86 | 127.3 |
 | RN->Q energy fall (fJ) | 23.97 | 19.37 | 19.46 | 29.49 | 19.12 |
+| RN->Q when D & G delay rise (ps) | 202.4 | 306 | 305.2 | 142.6 | 309.6 |
+| RN->Q when D & G slew rise (ps) | 98.26 | 152 | 152.8 | 65.13 | 142.5 |
+| RN->Q when D & G energy rise (fJ) | 16.29 | 12.98 | 13.01 | 20.23 | 12.97 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / G (ps) | 120.8 | 187.3 | 187.3 | 80.55 | 187.3 |
-| setup_falling D fall / G (ps) | 145 | 227.5 | 227.5 | 100.7 | 219.5 |
-| hold_falling D rise / G (ps) | -118.8 | -185.3 | -185.3 | -78.53 | -185.3 |
-| hold_falling D fall / G (ps) | -143 | -225.5 | -225.5 | -98.67 | -217.5 |
+| setup_falling D rise / G (ps) | 134.9 | 211.4 | 209.4 | 88.6 | 213.4 |
+| setup_falling D fall / G (ps) | 157.1 | 245.7 | 245.7 | 108.7 | 245.7 |
+| hold_falling D rise / G (ps) | -118.8 | -185.3 | -183.2 | -78.53 | -185.3 |
+| hold_falling D fall / G (ps) | -143 | -223.5 | -223.5 | -98.67 | -217.5 |
 | min pulse G high (ps) | 115 | 182.5 | 180.5 | 77.35 | 182.5 |
-| recovery_falling RN rise / G (ps) | -38.26 | -66.45 | -66.45 | -22.15 | -68.46 |
-| removal_falling RN rise / G (ps) | 40.27 | 68.46 | 68.46 | 24.16 | 70.48 |
+| recovery_falling RN rise / G (ps) | -14.1 | -24.16 | -22.15 | -6.041 | -24.16 |
+| removal_falling RN rise / G (ps) | 40.27 | 70.48 | 68.46 | 24.16 | 72.49 |
 | min pulse RN low (ps) | 138.8 | 214.2 | 212.2 | 91.24 | 218.2 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |

@@ -56,16 +56,16 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| min pulse CLK high (ps) | 63.47 | 101.2 | 103.1 | 45.62 | 101.2 |
+| min pulse CLK high (ps) | 63.47 | 101.2 | 101.2 | 45.62 | 101.2 |
 | min pulse CLK low (ps) | 63.47 | 95.2 | 95.2 | 43.63 | 97.19 |
-| setup_rising E rise / CLK (ps) | 108.7 | 179.2 | 183.2 | 76.52 | 173.2 |
-| setup_rising E fall / CLK (ps) | 76.52 | 114.8 | 108.7 | 46.31 | 120.8 |
-| hold_rising E rise / CLK (ps) | -106.7 | -177.2 | -181.2 | -74.51 | -171.2 |
-| hold_rising E fall / CLK (ps) | -74.51 | -112.8 | -106.7 | -44.3 | -118.8 |
-| setup_rising TE rise / CLK (ps) | 94.64 | 157.1 | 159.1 | 64.44 | 153 |
-| setup_rising TE fall / CLK (ps) | 70.48 | 104.7 | 98.67 | 42.29 | 110.8 |
+| setup_rising E rise / CLK (ps) | 199.4 | 322.2 | 324.2 | 134.9 | 318.2 |
+| setup_rising E fall / CLK (ps) | 143 | 221.5 | 217.5 | 92.63 | 223.5 |
+| hold_rising E rise / CLK (ps) | -106.7 | -177.2 | -181.2 | -72.49 | -171.2 |
+| hold_rising E fall / CLK (ps) | -74.51 | -112.8 | -106.7 | -44.3 | -120.8 |
+| setup_rising TE rise / CLK (ps) | 185.3 | 300 | 302.1 | 124.8 | 298 |
+| setup_rising TE fall / CLK (ps) | 136.9 | 211.4 | 207.4 | 86.59 | 213.4 |
 | hold_rising TE rise / CLK (ps) | -92.63 | -155.1 | -157.1 | -62.42 | -151 |
-| hold_rising TE fall / CLK (ps) | -68.46 | -102.7 | -96.66 | -40.27 | -108.7 |
+| hold_rising TE fall / CLK (ps) | -68.46 | -102.7 | -98.67 | -40.27 | -108.7 |
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|

@@ -58,12 +58,12 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 |---|---|---|---|---|---|
 | min pulse CLK high (ps) | 81.32 | 128.9 | 128.9 | 59.5 | 130.9 |
 | min pulse CLK low (ps) | 83.3 | 123 | 121 | 57.52 | 126.9 |
-| setup_rising E rise / CLK (ps) | 112.8 | 185.3 | 187.3 | 78.53 | 179.2 |
-| setup_rising E fall / CLK (ps) | 86.59 | 128.9 | 122.8 | 52.36 | 136.9 |
+| setup_rising E rise / CLK (ps) | 209.4 | 338.3 | 340.3 | 141 | 332.3 |
+| setup_rising E fall / CLK (ps) | 141 | 217.5 | 213.4 | 88.6 | 221.5 |
 | hold_rising E rise / CLK (ps) | -110.8 | -183.2 | -185.3 | -76.52 | -177.2 |
 | hold_rising E fall / CLK (ps) | -84.57 | -126.9 | -120.8 | -50.34 | -134.9 |
-| setup_rising TE rise / CLK (ps) | 98.67 | 163.1 | 165.1 | 68.46 | 159.1 |
-| setup_rising TE fall / CLK (ps) | 78.53 | 118.8 | 114.8 | 48.33 | 126.9 |
+| setup_rising TE rise / CLK (ps) | 195.3 | 316.1 | 316.1 | 130.9 | 312.1 |
+| setup_rising TE fall / CLK (ps) | 134.9 | 209.4 | 205.4 | 84.57 | 211.4 |
 | hold_rising TE rise / CLK (ps) | -96.66 | -161.1 | -163.1 | -66.45 | -157.1 |
 | hold_rising TE fall / CLK (ps) | -76.52 | -116.8 | -112.8 | -46.31 | -124.8 |
 

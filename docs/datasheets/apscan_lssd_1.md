@@ -22,7 +22,7 @@ Schematic and symbol: [xschem/apscan_lssd_1.sch](../../xschem/apscan_lssd_1.sch)
 | C | input | 6.67 | clock |
 | I | input | 3.60 |  |
 | A | input | 6.34 | clock |
-| B | input | 6.06 | clock |
+| B | input | 6.08 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -88,15 +88,15 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / C (ps) | 120.8 | 189.3 | 191.3 | 86.59 | 191.3 |
-| setup_falling D fall / C (ps) | 120.8 | 187.3 | 185.3 | 80.55 | 211.4 |
-| hold_falling D rise / C (ps) | -118.8 | -187.3 | -189.3 | -84.57 | -189.3 |
-| hold_falling D fall / C (ps) | -118.8 | -185.3 | -183.2 | -78.53 | -209.4 |
+| setup_falling D rise / C (ps) | 134.9 | 215.5 | 219.5 | 94.64 | 215.5 |
+| setup_falling D fall / C (ps) | 149 | 231.6 | 229.6 | 94.64 | 269.8 |
+| hold_falling D rise / C (ps) | -90.62 | -143 | -143 | -62.42 | -149 |
+| hold_falling D fall / C (ps) | -90.62 | -143 | -136.9 | -58.4 | -167.1 |
 | min pulse C high (ps) | 101.2 | 162.6 | 164.6 | 73.39 | 158.7 |
-| setup_falling I rise / A (ps) | 126.9 | 199.4 | 203.4 | 90.62 | 197.3 |
-| setup_falling I fall / A (ps) | 136.9 | 215.5 | 211.4 | 86.59 | 219.5 |
-| hold_falling I rise / A (ps) | -124.8 | -197.3 | -201.4 | -88.6 | -195.3 |
-| hold_falling I fall / A (ps) | -134.9 | -213.4 | -209.4 | -84.57 | -217.5 |
+| setup_falling I rise / A (ps) | 145 | 229.6 | 231.6 | 102.7 | 229.6 |
+| setup_falling I fall / A (ps) | 159.1 | 255.7 | 249.7 | 100.7 | 265.8 |
+| hold_falling I rise / A (ps) | -96.66 | -155.1 | -155.1 | -68.46 | -159.1 |
+| hold_falling I fall / A (ps) | -98.67 | -155.1 | -153 | -62.42 | -169.1 |
 | min pulse A high (ps) | 107.1 | 172.6 | 174.5 | 77.35 | 170.6 |
 | min pulse B high (ps) | 85.29 | 132.9 | 132.9 | 61.49 | 130.9 |
 

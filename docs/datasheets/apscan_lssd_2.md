@@ -22,7 +22,7 @@ Schematic and symbol: [xschem/apscan_lssd_2.sch](../../xschem/apscan_lssd_2.sch)
 | C | input | 6.69 | clock |
 | I | input | 3.62 |  |
 | A | input | 6.34 | clock |
-| B | input | 6.00 | clock |
+| B | input | 6.03 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -88,15 +88,15 @@ Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold:
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| setup_falling D rise / C (ps) | 136.9 | 213.4 | 215.5 | 98.67 | 217.5 |
-| setup_falling D fall / C (ps) | 138.9 | 217.5 | 213.4 | 92.63 | 241.6 |
-| hold_falling D rise / C (ps) | -134.9 | -211.4 | -213.4 | -96.66 | -215.5 |
-| hold_falling D fall / C (ps) | -136.9 | -215.5 | -211.4 | -90.62 | -239.6 |
+| setup_falling D rise / C (ps) | 138.9 | 219.5 | 221.5 | 100.7 | 221.5 |
+| setup_falling D fall / C (ps) | 155.1 | 245.7 | 239.6 | 102.7 | 273.9 |
+| hold_falling D rise / C (ps) | -92.63 | -147 | -147 | -66.45 | -155.1 |
+| hold_falling D fall / C (ps) | -96.66 | -151 | -147 | -64.44 | -175.2 |
 | min pulse C high (ps) | 117 | 186.4 | 188.4 | 83.3 | 184.5 |
-| setup_falling I rise / A (ps) | 141 | 223.5 | 225.5 | 100.7 | 219.5 |
-| setup_falling I fall / A (ps) | 157.1 | 245.7 | 241.6 | 100.7 | 251.7 |
-| hold_falling I rise / A (ps) | -138.9 | -221.5 | -223.5 | -98.67 | -217.5 |
-| hold_falling I fall / A (ps) | -155.1 | -243.7 | -239.6 | -98.67 | -249.7 |
+| setup_falling I rise / A (ps) | 147 | 235.6 | 237.6 | 104.7 | 235.6 |
+| setup_falling I fall / A (ps) | 167.1 | 263.8 | 257.8 | 108.7 | 275.9 |
+| hold_falling I rise / A (ps) | -100.7 | -159.1 | -159.1 | -72.49 | -165.1 |
+| hold_falling I fall / A (ps) | -104.7 | -165.1 | -161.1 | -66.45 | -175.2 |
 | min pulse A high (ps) | 123 | 194.4 | 196.4 | 87.27 | 192.4 |
 | min pulse B high (ps) | 101.2 | 156.7 | 158.7 | 73.39 | 156.7 |
 

@@ -12,4 +12,4 @@ Inputs the tests use that we wrote ourselves. Files taken from elsewhere go in
 | `apscan_celem_1_stub.spice` | test_setup.py | a netlist with the cell's ports only, for the bad-input tests that stop before any simulation |
 | `orfs_mixed/` (`mixed.v`, `config.mk`, `constraint.sdc`) | test_orfs.py, `make orfs` | a small user design: every slice with a function among kit cells; the rails check places it in plain OpenROAD (apscan/flow/rows.py), and its config.mk (one include of views/orfs/apscan.mk) runs it through the platform's ORFS flow (apscan/flow/orfs.py) |
 | `block_sdc/apscan_block_openroad.sdc` | test_blockspec.py | the block's flow SDC (written from block/spec.yaml by apscan.flow.blockspec) as OpenROAD's `write_sdc` gives it back; remade by `python -m apscan.flow.blockspec sdc` (build/blockspec/apscan_block_openroad.sdc) when the spec changes |
-| `faults/*.patch` | test_planted.py | planted faults we wrote, each a patch whose first line says it is a deliberate test bug, applied to a copy of the sources: `lvs_ports_*` (two ports swapped in a symbol's pin order), `lvs_w_*` / `lvs_l_*` (one device's W or L 1 nm off in a schematic), `lvs_contact_removed` (the only contact of the C-element's keeper NMOS drain left out), `drc_*` (a spacing 5 nm below its rule), `function_*` (two inputs swapped in the generator and the schematic alike) |
+| `faults/*.patch` | test_planted.py | planted faults we wrote, each a patch whose first line says it is a deliberate test bug, applied to a copy of the sources: `lvs_ports_*` (two ports swapped in a symbol's pin order), `lvs_w_*` / `lvs_l_*` (one device's W or L 1 nm off in a schematic), `lvs_contact_removed` (the only contact of the C-element's keeper NMOS drain left out), `drc_*` (a spacing 5 nm below its rule), `function_*` (two inputs swapped in the generator and the schematic alike), `gate_*` (a gate weakened: a min for a max, a limit loosened; caught by tests/test_gates*.py) |
