@@ -4,8 +4,14 @@ primitives and UDPs for the function, a specify block per module.
 - views/verilog/apscan.v: one module per cell. The function comes from the
   cell's LibSpec.verilog (the C-element is the UDP apscan_udp_celem, which holds
   state); the specify paths are the Liberty timing arcs (same related pin, same
-  `when` as the `if`), and $width checks stand for the Liberty min_pulse_width
-  groups. Tap and fill are empty modules, like the kit's sg13g2_fill_N.
+  `when` as the `if`), $setuphold / $recrem the Liberty constraints and $width the
+  min_pulse_width groups. Every number in the specify blocks is read from the committed
+  Liberty of DELAY_CORNER (views/lib): a path's (rise, fall) delays are its cell_rise and
+  cell_fall at input transition SLEWS[DELAY_SLEW] and output load LOADS[DELAY_LOAD] (an arc
+  with one table gives its value to both), a check's limits the rise_ or fall_constraint
+  (by the data pin's edge) at the tables' first point, CHECK_POINT. So the Verilog changes
+  whenever the Liberty does (tests/test_models.py compares every number with the
+  Liberty's). Tap and fill are empty modules, like the kit's sg13g2_fill_N.
 - views/verilog/tb_apscan.v: Icarus testbench that drives every model through its
   cell's vectors (Function.steps and the named checks: the scan C-elements through
   the paper's Table 2, scelem.table2_steps, and Algorithm 1, scelem.alg1_steps) and
@@ -23,11 +29,78 @@ from .. import tools
 from ..cells import CELLS
 from ..cells import cell as get_cell
 from ..cells import scelem
+from . import char, libwrite
+from .liberty import Group, LibertyError, read_cell, rows
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "views" / "verilog"
 BUS = re.compile(r"^(\w+)\[(\d+)\]$")
 SCAN_CELLS = [c.name for c in scelem.CELLS]
+DELAY_CORNER = "tt27"  # the Liberty the specify numbers come from
+DELAY_SLEW, DELAY_LOAD = 1, 1  # char.SLEWS[1] = 0.0966 ns (the function bench's), char.LOADS[1] = 0.0234 pF
+CHECK_POINT = (0, 0)  # constraint tables: both pins at char.CON_SLEWS[0]; pulse widths at MPW_SLEWS[0]
+
+
+class VerilogError(RuntimeError):
+    pass
+
+
+def _table(g: Group, kind: str, where: str) -> list[list[float]]:
+    """A Liberty table of group g as rows (index_1) of values (index_2)."""
+    t = g.sub(kind)
+    if len(t) != 1 or "values" not in t[0].attrs:
+        raise VerilogError(f"{where}: no {kind} table")
+    return rows(t[0])
+
+
+def _timing(cell: Group, pin: str, related: str, kind: str, when: str | None, where: str) -> Group:
+    pins = [p for p in cell.sub("pin") + [p for b in cell.sub("bus") for p in b.sub("pin")] if p.args[:1] == [pin]]
+    found = [t for p in pins for t in p.sub("timing") if t.attrs.get("related_pin") == related
+             and t.attrs.get("timing_type", "combinational") == kind and t.attrs.get("when") == when]
+    if len(found) != 1:
+        raise VerilogError(f"{where}: {len(found)} timing groups {related} -> {pin} ({kind}, when {when})")
+    return found[0]
+
+
+def _n(x: float) -> str:
+    return f"{x:.4f}"
+
+
+def specify_lines(name: str, lib: Path | None = None) -> list[str]:
+    """The specify block's paths and checks of a cell, every number from the Liberty `lib`
+    (default: the committed DELAY_CORNER file)."""
+    spec = get_cell(name).lib
+    lib = lib or libwrite.path(DELAY_CORNER)
+    try:
+        cell = read_cell(lib, name)
+    except (LibertyError, OSError) as err:
+        raise VerilogError(f"{lib}: {err}") from None
+    lines = []
+    for a in (a for a in spec.arcs if a.kind != "passive"):
+        where = f"{lib.name} {name} {a.related} -> {a.out}"
+        t = _timing(cell, a.out, a.related, a.kind, a.when, where)
+        d = {e: _table(t, f"cell_{e}", where)[DELAY_SLEW][DELAY_LOAD] for e in a.out_edges()}
+        rise, fall = d.get("rise", d.get("fall")), d.get("fall", d.get("rise"))
+        conn = "*>" if BUS.match(a.related) else "=>"  # a bit-select path: full connection (Icarus)
+        path = f"({a.related} {conn} {a.out}) = ({_n(rise)}, {_n(fall)});"
+        lines.append(f"\t\tif ({vexpr(a.when)}) {path}" if a.when else f"\t\t{path}")
+    for p in spec.pulses:
+        edge = "posedge" if p.steps[-1][p.pin] == 0 else "negedge"
+        where = f"{lib.name} {name} pulse {p.pin}"
+        t = _timing(cell, p.pin, p.pin, "min_pulse_width", None, where)
+        width = _table(t, "rise_constraint" if edge == "posedge" else "fall_constraint", where)[0][CHECK_POINT[0]]
+        lines.append(f"\t\t$width ({edge} {p.pin}, {_n(width)}, 0, notifier);")
+    for con in spec.constraints:  # setup and hold / recovery and removal, as the Liberty
+        clk = f"{'posedge' if con.kind.endswith('rising') else 'negedge'} {con.related}"
+        rising = con.steps[-1][con.pin] == 0
+        data = f"{'posedge' if rising else 'negedge'} {con.pin}"
+        table = "rise_constraint" if rising else "fall_constraint"
+        i, j = CHECK_POINT
+        limits = [_table(_timing(cell, con.pin, con.related, kind, None, f"{lib.name} {name} {con.pin}"), table,
+                         f"{lib.name} {name} {con.pin} {kind}")[i][j] for kind in (con.kind, char.paired(con.kind))]
+        check = "$setuphold" if con.kind.startswith("setup") else "$recrem"
+        lines.append(f"\t\t{check} ({clk}, {data}, {_n(limits[0])}, {_n(limits[1])}, notifier);")
+    return lines
 
 
 def _ports(pins: list[str]) -> list[tuple[str, int]]:
@@ -66,18 +139,7 @@ def module(name: str) -> str:
     if f:
         lines += ["\treg notifier;", "", "\t// Function", "", lib.verilog]
     lines += ["", "\t// Timing", "", "\tspecify"]
-    for a in (a for a in lib.arcs if a.kind != "passive"):
-        conn = "*>" if BUS.match(a.related) else "=>"  # a bit-select path: full connection (Icarus)
-        path = f"({a.related} {conn} {a.out}) = (0.0,0.0);"
-        lines.append(f"\t\tif ({vexpr(a.when)}) {path}" if a.when else f"\t\t{path}")
-    for p in lib.pulses:
-        edge = "posedge" if p.steps[-1][p.pin] == 0 else "negedge"
-        lines.append(f"\t\t$width ({edge} {p.pin}, 0.0, 0, notifier);")
-    for con in lib.constraints:  # setup and hold / recovery and removal, as the Liberty
-        clk = f"{'posedge' if con.kind.endswith('rising') else 'negedge'} {con.related}"
-        data = f"{'posedge' if con.steps[-1][con.pin] == 0 else 'negedge'} {con.pin}"
-        check = "$setuphold" if con.kind.startswith("setup") else "$recrem"
-        lines.append(f"\t\t{check} ({clk}, {data}, 0.0, 0.0, notifier);")
+    lines += specify_lines(name) if f else []
     lines += ["\tendspecify", "", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
@@ -96,7 +158,12 @@ def library(cells=None) -> str:
                 udps.append(u)
     head = ["// Apscan slices for IHP SG13G2: functional models with specify blocks.",
             "// Generated by apscan/flow/verilog.py from the cells' LibSpec; the specify paths",
-            "// are the Liberty timing arcs (views/lib). No power ports, as the kit's Verilog.", "",
+            "// are the Liberty timing arcs (views/lib). No power ports, as the kit's Verilog.",
+            f"// Specify numbers (ns) from views/lib/{libwrite.path(DELAY_CORNER).name}: path delays (rise, fall)",
+            f"// are cell_rise and cell_fall at input transition {char.SLEWS[DELAY_SLEW]} ns and load "
+            f"{char.LOADS[DELAY_LOAD]} pF; $setuphold / $recrem",
+            f"// limits the constraint tables at both slews {char.CON_SLEWS[CHECK_POINT[0]]} ns, $width the "
+            f"min_pulse_width at {char.MPW_SLEWS[CHECK_POINT[0]]} ns.", "",
             "`timescale 1ns/10ps", ""]
     return "\n".join(head) + "\n".join(udp_block(u) for u in udps) + "\n" + "\n".join(module(c) for c in cells)
 
@@ -178,11 +245,12 @@ def testbench(cells=None, period_ns: float = 10.0) -> str:
 
 
 def run_testbench(model: Path, tb: Path, work: Path) -> tuple[bool, str]:
-    """Compile with iverilog and run with vvp; (passed, output). Passed: tb_apscan says
+    """Compile with iverilog (-gspecify: the specify paths' delays apply; Icarus warns that
+    it skips the timing checks) and run with vvp; (passed, output). Passed: tb_apscan says
     PASS and no line says FAIL."""
     work.mkdir(parents=True, exist_ok=True)
     exe = work / "tb_apscan.vvp"
-    comp = tools.run(["iverilog", "-g2005", "-o", str(exe), "-s", "tb_apscan", str(model), str(tb)])
+    comp = tools.run(["iverilog", "-g2005", "-gspecify", "-o", str(exe), "-s", "tb_apscan", str(model), str(tb)])
     if comp.returncode != 0:
         return False, comp.stdout + comp.stderr
     sim = tools.run(["vvp", "-n", str(exe)])
