@@ -2,7 +2,7 @@
 fault run in that copy, which must fail there for the fault's own reason.
 
 A fault is a patch file whose first line starts with "Deliberate test bug" (the patches we
-wrote are in tests/cases/faults/, those taken from the issues in tests/fixtures/faults/).
+wrote are in tests/cases/faults/, those taken from the tracker's case folders in tests/fixtures/faults/).
 The product carries no switch for any of them: the copy is every file git tracks or would
 track (as it is in the working tree), made a git checkout of its own (spec.fingerprint reads
 `git ls-files`), and the patch goes in with `git apply` (so `git diff` in the copy shows it). A patch that does not apply, a

@@ -2,7 +2,7 @@
 the check that owns the fault must fail in that copy, for the fault's own reason.
 
 The list is fixed: every fault below runs in every CI run. The patches we wrote are in
-tests/cases/faults/, those taken from the issues in tests/fixtures/faults/; each patch's first
+tests/cases/faults/, those taken from the tracker's case folders in tests/fixtures/faults/; each patch's first
 line says it is a deliberate test bug.
 """
 from __future__ import annotations
@@ -55,10 +55,11 @@ FAULTS = [
     lvs_fault("lvs_l_down_clkmux2_2", CASES / "lvs_l_down_clkmux2_2.patch", "apscan_clkmux2_2", MISMATCH,
               "MPMB0 L -1 nm"),
     lvs_fault("lvs_l_up_lssd_2", CASES / "lvs_l_up_lssd_2.patch", "apscan_lssd_2", MISMATCH, "MNAN L +1 nm"),
-    # the brief's damaged copies, each caught by the check that owns it: a spacing 5 nm below
-    # its rule by the kit's DRC, the only contact of a node removed by LVS, two inputs of an
-    # asymmetric cell swapped, SC[0]/SC[2] swapped and A/SI exchanged by the function test
-    # on the extracted netlist (layout and schematic damaged alike, so that LVS matches)
+    # the damaged copies our specification names (spec rows fault.*), each caught by the check
+    # that owns it: a spacing 5 nm below its rule by the kit's DRC, the only contact of a node
+    # removed by LVS, two inputs of an asymmetric cell swapped, SC[0]/SC[2] swapped and A/SI
+    # exchanged by the function test on the extracted netlist (layout and schematic damaged
+    # alike, so that LVS matches)
     drc_fault("drc_cnt_space", CASES / "drc_cnt_space.patch", "apscan_celem_1", "Cnt.b",
               "contact spacing 0.175 um (Cnt.b 0.18)"),
     drc_fault("drc_bridge_gap", CASES / "drc_bridge_gap.patch", "apscan_celem_1", "Gat.d",
@@ -71,6 +72,13 @@ FAULTS = [
                    "table2", "SC[0] and SC[2] swapped: 001 acts as 100"),
     function_fault("function_a_si_swapped", CASES / "function_a_si_swapped.patch", "apscan_scelem_after_1",
                    "function", "A and SI exchanged"),
+    # a committed view damaged: the check that compares it with what the build makes must fail
+    Fault("view_lef_pin_moved", FIXTURES / "lef_pin_moved.patch",
+          Pytest(("tests/test_views.py::test_views_regenerate_equal_lef",)),
+          "apscan_celem_1's pin A port 0.84 um off its Metal2"),
+    Fault("view_liberty_delay_halved", FIXTURES / "liberty_delay_halved.patch",
+          Pytest(("tests/test_liberty.py::test_liberty_text_is_what_make_lib_wrote[tt27]",)),
+          "one cell_fall value of apscan_celem_1 at tt27 halved"),
     # a gate weakened: the test that pins it (tests/test_gates*.py) must fail in the copy
     Fault("gate_hold_min_for_max", FIXTURES / "hold_min_for_max.patch",
           Pytest(("tests/test_gates.py::test_hold_verdict_takes_the_worst_node[x,xb,Z]",)),

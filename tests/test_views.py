@@ -1,4 +1,6 @@
-"""Views agree with the cells: every LEF pin and obstruction is the GDS's."""
+"""Views agree with the cells: every LEF pin and obstruction is the GDS's, and the committed
+LEF and CDL are the ones this build makes (the Verilog: tests/test_models.py; the Liberty:
+tests/test_liberty.py)."""
 from __future__ import annotations
 
 import re
@@ -8,7 +10,7 @@ import pytest
 
 from apscan import kit
 from apscan.cells import CELLS
-from apscan.flow import lef
+from apscan.flow import lef, views
 from apscan.flow import cell as flow
 
 
@@ -49,3 +51,28 @@ def test_lef_pins_and_obs_are_the_gds(build, tmp_path, name):
     ports = set(re.search(rf"\.subckt {name} ([^\n]*)", flow.paths(name, build)["cdl"].read_text(),
                           re.I).group(1).split())
     assert set(m["pins"]) == ports
+
+
+# --- the committed views are the ones this build makes ----------------------------------------
+def test_views_regenerate_equal_lef(build, tmp_path):
+    """views/lef/apscan.lef is the LEF this build's GDS makes, every line of it."""
+    made = lef.write(tmp_path / "apscan.lef", build=build)
+    assert views.differences(lef.OUT, made) == []
+
+
+def test_views_regenerate_equal_cdl(build, tmp_path):
+    """views/cdl/apscan.cdl is the CDL this build's schematics make."""
+    made = views.write_cdl(tmp_path / "apscan.cdl", build=build)
+    assert views.differences(views.CDL, made) == []
+
+
+def test_view_differences_name_the_line(tmp_path):
+    a, b = tmp_path / "a", tmp_path / "b"
+    a.write_text("x\ny\nz\n")
+    b.write_text("x\ny\nz\n")
+    assert views.differences(a, b) == []
+    b.write_text("x\nY\nz\n")
+    assert "line 2" in views.differences(a, b)[0]
+    b.write_text("x\ny\n")
+    assert "line 3" in views.differences(a, b)[0]
+    assert "missing" in views.differences(tmp_path / "none", b)[0]

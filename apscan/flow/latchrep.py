@@ -385,7 +385,7 @@ ROLES = {
 }
 
 
-def write(results: dict, corners, secs: float) -> None:
+def write(results: dict, corners) -> None:
     head = ("| cell | corner | devices | area um2 | " + " | ".join(f"{k} ps" for k in COLS)
             + " | setup ps | hold ps | input cap fF (mean rise/fall) | leakage nA | energy fJ/cycle toggle / idle |")
     lines = ["# Latch and clock cells beside the kit", "",
@@ -414,9 +414,9 @@ def write(results: dict, corners, secs: float) -> None:
                 r = results.get((c.cell, k))
                 if r:
                     lines.append(row(c, r))
-    lines += ["", f"Measured in {secs:.0f} s. The clock mux's glitch sweep (S moved over every phase "
-              "of two unrelated clocks, `make glitch`) is reported in "
-              "[clkmux_glitch.md](clkmux_glitch.md)."]
+    # no wall time here: the report is the same file each time its inputs are (main prints the time)
+    lines += ["", "The clock mux's glitch sweep (S moved over every phase of two unrelated clocks, "
+              "`make glitch`) is reported in [clkmux_glitch.md](clkmux_glitch.md)."]
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
 
@@ -441,8 +441,9 @@ def main(argv: list[str] | None = None) -> int:
             results[key] = fut.result()
             print(f"[latchrep] [{n}/{len(futs)}] {key[0]} {key[1]} ({results[key]['seconds']:.0f} s)",
                   flush=True)
-    write(results, a.corners, time.time() - t)
+    write(results, a.corners)
     print(REPORT.read_text())
+    print(f"[latchrep] measured in {time.time() - t:.0f} s")
     return 1 if any(r["failures"] for r in results.values()) else 0
 
 

@@ -6,7 +6,10 @@ The Liberty (views/lib) comes from `make lib` (apscan.flow.char). The library's 
 every cell in one file for a user's flow (views/orfs/apscan.mk), is built, never committed:
 build/gds/apscan.gds (`make gds`, --gds).
 
-    python -m apscan.flow.views [--gds]
+    python -m apscan.flow.views [--gds | --check]
+
+--check makes the CDL, LEF and Verilog from this build (build/check-views/) and names every
+committed one that differs.
 """
 from __future__ import annotations
 
@@ -39,10 +42,10 @@ def write_gds(out: Path = GDS, build: Path = BUILD) -> Path:
     return out
 
 
-def write_cdl(out: Path = CDL) -> Path:
+def write_cdl(out: Path = CDL, build: Path = BUILD) -> Path:
     parts = ["* Apscan slices for IHP SG13G2: netlisted from xschem/ in lvs mode (apscan.flow.cdl)\n"]
     for name in CELLS:
-        src = paths(name)["cdl"]
+        src = paths(name, build)["cdl"]
         if not src.exists():
             raise FileNotFoundError(f"{src} missing: build {name} first (make cell CELL={name})")
         # xschem notes the schematic's absolute path: keep the view the same on every host
@@ -54,14 +57,44 @@ def write_cdl(out: Path = CDL) -> Path:
     return out
 
 
+def differences(committed: Path, made: Path) -> list[str]:
+    """Where a view made now differs from the committed one: its first differing lines."""
+    if not committed.exists():
+        return [f"{committed} missing"]
+    a, b = committed.read_text().splitlines(), made.read_text().splitlines()
+    if a == b:
+        return []
+    k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+    name = committed.relative_to(REPO) if committed.is_relative_to(REPO) else committed
+    return [f"{name} line {k + 1} (of {len(a)}; made now: {len(b)}): "
+            f"committed {a[k] if k < len(a) else '(end)'!r}, made now {b[k] if k < len(b) else '(end)'!r}"]
+
+
+def check(build: Path = BUILD, work: Path = REPO / "build" / "check-views") -> list[str]:
+    """The CDL, LEF and Verilog made from this build against the committed ones."""
+    work.mkdir(parents=True, exist_ok=True)
+    made = {CDL: write_cdl(work / CDL.name, build), lef.OUT: lef.write(work / lef.OUT.name, build=build)}
+    (work / "apscan.v").write_text(verilog.library())
+    made[verilog.OUT / "apscan.v"] = work / "apscan.v"
+    (work / "tb_apscan.v").write_text(verilog.testbench())
+    made[verilog.OUT / "tb_apscan.v"] = work / "tb_apscan.v"
+    return [d for committed, path in made.items() for d in differences(committed, path)]
+
+
 def main(argv: list[str]) -> int:
     try:
         if argv == ["--gds"]:
             print(write_gds())
             return 0
+        if argv == ["--check"]:
+            bad = check()
+            for b in bad:
+                print(b)
+            print(f"views: {'the committed CDL, LEF and Verilog are the ones this build makes' if not bad else 'DIFFER'}")
+            return 1 if bad else 0
         print(write_cdl())
         print(lef.write())
-    except (FileNotFoundError, ValueError) as err:
+    except (FileNotFoundError, ValueError, RuntimeError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     return verilog.main([])
