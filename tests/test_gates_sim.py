@@ -805,7 +805,7 @@ def test_latchrep_main_fails_on_one_failing_cell(monkeypatch, tmp_path, failing)
     monkeypatch.setattr(latchrep, "measure", lambda c, k: {"failures": ["step 1"] if c.cell in failing else [],
                                                            "seconds": 0.0})
     monkeypatch.setattr(latchrep, "REPORT", tmp_path / "latch_clock.md")
-    monkeypatch.setattr(latchrep, "write", lambda results, corners, secs: latchrep.REPORT.write_text("report\n"))
+    monkeypatch.setattr(latchrep, "write", lambda results, corners: latchrep.REPORT.write_text("report\n"))
     assert latchrep.main(["--corners", "tt27", "ss125", "--jobs", "1"]) == (1 if failing else 0)
 
 

@@ -166,8 +166,8 @@ def test_constraint_holds_at_its_value(libs, extracted, tmp_path, name):
 def _row_point(row) -> concheck.Point:
     """A case row (cell, corner, pin, edge, slews) as the Liberty point it names."""
     cons = CELLS[row["cell"]].lib.constraints
-    edge = {c: "rise" if c.steps[-1][c.pin] == 0 else "fall" for c in cons}
-    ci = [k for k, c in enumerate(cons) if c.pin == row["pin"] and edge[c] == row["edge"]]
+    edge = ["rise" if c.steps[-1][c.pin] == 0 else "fall" for c in cons]
+    ci = [k for k, c in enumerate(cons) if c.pin == row["pin"] and edge[k] == row["edge"]]
     assert len(ci) == 1, row
     return concheck.Point(row["cell"], row["corner"], ci[0], "setup", char.CON_SLEWS.index(row["slew_e"]),
                           char.CON_SLEWS.index(row["slew_clk"]))
@@ -311,6 +311,7 @@ def test_arc_check_fails_on_a_missing_and_on_a_dead_arc(libs, tmp_path):
     found = arcs.findings("apscan_scelem_after_1", bad)
     assert found and all("SC[1] rise -> Z rise" in f and "SI=1" in f for f in found), found
     dead = text[:cell] + text[cell:].replace('when : "!SC[2] & !SC[1] & !SC[0]";', 'when : "SC[2] & !SC[2]";', 1)
+    bad = tmp_path / "dead.lib"  # a file of its own: the Liberty reader keeps what it read by path
     bad.write_text(dead)
     found = arcs.findings("apscan_scelem_after_1", bad)
     assert any("is fired by no change" in f for f in found) and any("no arc for A" in f for f in found), found
@@ -362,10 +363,11 @@ def test_liberty_text_is_what_make_lib_wrote(libs, corner):
 
 
 @pytest.mark.parametrize("name", TIMED)
-def test_liberty_made_from_this_build(libs, extracted, name):
-    """Every corner's cell was characterized from this build's extracted netlist, this spec and
-    function, this characterizer, the kit's models and ngspice as they are here."""
-    want = char.made_from(name, extracted(name))
+def test_liberty_made_from_this_build(libs, build, name):
+    """Every corner's cell was characterized from this build's layout and schematic netlist
+    (what its extracted netlist is made from), this spec and function, this characterizer and
+    extraction, the kit's models and ngspice as they are here."""
+    want = char.made_from(name, build)
     for corner, lib in LIBS.items():
         got = stamp.read_made_from(cell_text(lib.read_text(), name))
         assert got == want, f"{lib.name} {name}: made from {got}, this build is {want}: make lib"
@@ -379,21 +381,32 @@ def test_liberty_area_is_this_builds(libs, build):
             assert got == pytest.approx(round(char.gds_area(name, build), 4), abs=1e-9), (lib.name, name)
 
 
-def test_stamp_checks_fail_on_one_digit_and_on_another_netlist(libs, extracted, tmp_path):
+def test_stamp_checks_fail_on_one_digit_and_on_another_layout(libs, build, tmp_path):
     """A copy with one table value's last digit changed fails the digest; a copy without the
-    digest line too; a netlist with one capacitor 1 % larger hashes differently."""
+    digest line too; a layout with one shape moved 5 nm, and a schematic netlist with one
+    device 1 nm wider, hash differently."""
     text = LIBS["tt27"].read_text()
     m = re.search(r'values \( \\\n\s*"([-0-9.e]+)', text)
     v = m.group(1)
     changed = text[:m.start(1)] + v[:-1] + str((int(v[-1]) + 1) % 10) + text[m.end(1):]
     assert stamp.digest_finding(changed, "x") is not None
     assert stamp.digest_finding(text.split("\n", 1)[1], "x") is not None
-    net = extracted("apscan_celem_1")
-    cap = re.search(r"^(C\S+ \S+ \S+ )([0-9.eE+-]+)(\S*)$", net.read_text(), re.M)
-    other = tmp_path / "other.spice"
-    t = net.read_text()
-    other.write_text(t[:cap.start(2)] + f"{float(cap.group(2)) * 1.01:g}" + t[cap.end(2):])
-    assert stamp.netlist_hash(other) != stamp.netlist_hash(net)
+    import klayout.db as kdb
+    gds = build / "apscan_celem_1" / "apscan_celem_1.gds"
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("apscan_celem_1")
+    li = layout.find_layer(*kit.LAYERS["Metal1"])
+    shape = next(iter(cell.shapes(li).each()))
+    shape.transform(kdb.Trans(0, 5))  # 5 nm up
+    moved = tmp_path / "moved.gds"
+    layout.write(str(moved))
+    assert stamp.layout_hash(moved, "apscan_celem_1") != stamp.layout_hash(gds, "apscan_celem_1")
+    cdl = build / "apscan_celem_1" / "apscan_celem_1.cdl"
+    other = tmp_path / "other.cdl"
+    other.write_text(cdl.read_text().replace("w=0.74u", "w=0.741u", 1))
+    assert other.read_text() != cdl.read_text()
+    assert stamp.netlist_hash(other) != stamp.netlist_hash(cdl)
     assert stamp.read_made_from(stamp.made_from_line({"netlist": "a", "spec": "b"})) == {"netlist": "a", "spec": "b"}
 
 
@@ -403,3 +416,40 @@ def test_liberty_regenerates_equal(tmp_path):
     cores): the files equal the committed ones line by line (make check-lib does the same)."""
     from apscan.flow import regen
     assert regen.compare(regen.remake(char.CORNERS, os.cpu_count() or 2, tmp_path)) == []
+
+
+def test_regen_compare_tolerances(tmp_path):
+    """regen.differences_within: each number within its quantity's tolerance passes, just past
+    it fails, on either side; a constraint within twice its bisection's stop; a changed word
+    or a missing line fails; the digest line is not compared."""
+    from apscan.flow import regen
+
+    def lib(rise: float, con: float, cap: float, words: str = "cell_rise") -> str:
+        return ("/* apscan digest 0123456789abcdef */\n"
+                f"        {words} (TIMING_DELAY_7x7ds1) {{\n          values ( \\\n"
+                f'            "0.5, {rise:.9f}" \\\n          );\n        }}\n'
+                "        rise_constraint (CONSTRAINT_4x4) {\n          values ( \\\n"
+                f'            "{con:.9f}, 0.1" \\\n          );\n        }}\n'
+                f"      fall_capacitance : {cap:.9f};\n")
+    base = tmp_path / "a.lib"
+    base.write_text(lib(1.0, 0.1, 0.005))
+    made = tmp_path / "b.lib"
+
+    def diff(**kw) -> list[str]:
+        args = {"rise": 1.0, "con": 0.1, "cap": 0.005} | kw
+        made.write_text(lib(**args).replace("0123456789abcdef", "fedcba9876543210"))
+        return regen.differences_within(base, made)
+    assert diff() == []
+    rel, absolute = regen.TOLERANCE["cell_rise"]
+    lim = rel * 1.0 + absolute
+    for sign in (1, -1):
+        assert diff(rise=1.0 + sign * 0.99 * lim) == []
+        assert diff(rise=1.0 + sign * 1.01 * lim) != []
+    con = 2 * char.tol(2 * char.ramp(char.CON_SLEWS[0]))
+    assert diff(con=0.1 + 0.99 * con) == [] and diff(con=0.1 - 1.01 * con) != []
+    rel, absolute = regen.TOLERANCE["fall_capacitance"]
+    cap = rel * 0.005 + absolute
+    assert diff(cap=0.005 + 0.99 * cap) == [] and diff(cap=0.005 - 1.01 * cap) != []
+    assert diff(words="cell_fall") != []
+    made.write_text(lib(1.0, 0.1, 0.005).rsplit("\n", 2)[0] + "\n")
+    assert "lines" in regen.differences_within(base, made)[0]

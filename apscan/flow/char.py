@@ -37,6 +37,7 @@ from __future__ import annotations
 
 import argparse
 import functools
+import importlib.metadata
 import json
 import os
 import re
@@ -952,8 +953,9 @@ KIT_MODELS = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_stat.lib"
 
 def code_hash() -> str:
     """The characterizer as it decides the numbers: the code of this module, of the ngspice
-    runner and of the Liberty writer (their syntax trees: comments and docstrings left out),
-    the kit's .spiceinit and MOS models (and what we add to them), ngspice's version."""
+    runner, of the Liberty writer and of the extraction step (their syntax trees: comments and
+    docstrings left out), klayout-pex's version, the kit's .spiceinit and MOS models (and what
+    we add to them), ngspice's version."""
     here = Path(__file__).parent
     models = kit.kit_path("libs.tech", "ngspice", "models")
     osdi = kit.kit_path("libs.tech", "ngspice", "osdi", "psp103.osdi")
@@ -961,9 +963,10 @@ def code_hash() -> str:
     line = next((ln.strip("* ").strip() for ln in version.splitlines() if "ngspice-" in ln), None)
     if line is None:
         raise CharError(f"ngspice -v printed no version: {version[:200]!r}")
-    code = "".join(stamp.code_text(here / f) for f in ("char.py", "bench.py", "libwrite.py"))
+    code = "".join(stamp.code_text(here / f) for f in ("char.py", "bench.py", "libwrite.py", "pex.py"))
     kit_files = [models / m for m in KIT_MODELS] + [kit.spiceinit(), osdi]
-    return stamp.text_hash(code + stamp.files_hash(kit_files) + kit.SPICEINIT_EXTRA + line)
+    kpex = importlib.metadata.version("klayout-pex")
+    return stamp.text_hash(code + stamp.files_hash(kit_files) + kit.SPICEINIT_EXTRA + line + kpex)
 
 
 def spec_hash(cell: str) -> str:
@@ -981,9 +984,13 @@ def spec_hash(cell: str) -> str:
     return stamp.text_hash(repr(lib) + repr((c.function.inputs, c.function.outputs)) + "".join(probe))
 
 
-def made_from(cell: str, netlist: Path) -> dict[str, str]:
-    """The hashes of what the cell's characterization is made from."""
-    return {"netlist": stamp.netlist_hash(netlist), "spec": spec_hash(cell), "characterizer": code_hash()}
+def made_from(cell: str, build: Path = BUILD) -> dict[str, str]:
+    """The hashes of what the cell's characterization is made from: its drawn layout and
+    schematic netlist in `build` (what its extracted netlist is made from), its spec and
+    function, the characterizer."""
+    p = paths(cell, build)
+    layout = stamp.text_hash(stamp.layout_hash(p["gds"], cell) + stamp.netlist_hash(p["cdl"]))
+    return {"layout": layout, "spec": spec_hash(cell), "characterizer": code_hash()}
 
 
 def characterize(cells, corners, workers: int = 8, build: Path = BUILD, out: Path = OUT,
@@ -994,7 +1001,7 @@ def characterize(cells, corners, workers: int = 8, build: Path = BUILD, out: Pat
     for c in todo:
         if not paths(c, build)["pex"].exists():
             raise CharError(f"{c}: no extracted netlist {paths(c, build)['pex']} (run the pex step)")
-    inputs = {c: made_from(c, paths(c, build)["pex"]) for c in todo}
+    inputs = {c: made_from(c, build) for c in todo}
     jobs = [j for corner in corners for c in todo for j in jobs_for(c, corner, build, out)]
     # long jobs first: bigger netlists, then constraints, arcs, pulses
     order = {"con": 0, "arc": 1, "pulse": 2, "leak": 3}

@@ -193,7 +193,7 @@ def cell_group(name: str, corner: str, char_dir: Path = char.OUT) -> list[str]:
     data = char.load(name, corner, char_dir)
     if data is None:
         raise char.CharError(f"{name} {corner}: not characterized ({char_dir / corner / name}.json)")
-    if set(data.get("made_from", {})) != {"netlist", "spec", "characterizer"}:
+    if set(data.get("made_from", {})) != {"layout", "spec", "characterizer"}:
         raise char.CharError(f"{name} {corner}: {char_dir / corner / name}.json does not say what it was made "
                              "from: characterize again (make lib)")
     leak = data["leakage"]

@@ -4,15 +4,19 @@ Re-making the Liberty (five corners, every arc, pulse and constraint simulated) 
 hour of eight cores; CI has one hour of two. So a view made by a slow step records what it was
 made from and what it says, and CI checks both against this build:
 
-- a `made from` line per cell: hashes of each input that decides its numbers (the extracted
-  netlist, the cell's spec and function as the step reads them, the step's own code and the
-  kit's models, the simulator's version), recorded by the step that simulated;
+- a `made from` line per cell: hashes of each input that decides its numbers (the cell's
+  drawn layout and its schematic netlist, from which its netlist is extracted; the cell's spec
+  and function as the step reads them; the step's own code, the extractor's settings and
+  version, the kit's models, the simulator's version), recorded by the step that simulated;
 - a digest line at the top of the file: the hash of all the rest of it, written last.
 
 A number edited after the step wrote it changes the digest; a layout, schematic, function or characterizer
-change without re-making the view changes a `made from` hash. What this does not show is that
-re-making the view from the same inputs gives the same numbers: `make check-lib` re-makes
-them and compares (apscan.flow.libcheck), outside CI.
+change without re-making the view changes a `made from` hash. The extracted netlist itself is
+not hashed: klayout-pex numbers nets in a different order from run to run and sums some
+capacitances in a different order (their fifth digit moves), so the same layout gives
+netlists that differ in text. What this does not show is that re-making the view from the
+same inputs gives the same numbers: `make check-lib` re-makes them and compares
+(apscan.flow.regen), outside CI.
 """
 from __future__ import annotations
 
@@ -30,9 +34,32 @@ def text_hash(text: str | bytes) -> str:
 
 
 def netlist_hash(path: Path) -> str:
-    """A SPICE netlist's hash without its comment lines (klayout-pex dates its output)."""
+    """A SPICE netlist's hash without its comment lines (xschem names its source path in one)."""
     lines = [ln for ln in Path(path).read_text().splitlines() if not ln.startswith("*")]
     return text_hash("\n".join(lines))
+
+
+def layout_hash(gds: Path, cell: str) -> str:
+    """A cell's drawn geometry: every shape of every layer, flattened, in a fixed order (the
+    GDS file itself carries the time it was written)."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    items = []
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            shape = it.shape()
+            if shape.is_text():
+                items.append(f"{info.layer}/{info.datatype} text {shape.text.transformed(it.trans())}")
+            elif not shape.is_edge() and shape.polygon is not None:
+                items.append(f"{info.layer}/{info.datatype} {shape.polygon.transformed(it.trans())}")
+            it.next()
+    return text_hash("\n".join(sorted(items)))
 
 
 def files_hash(paths: list[Path]) -> str:

@@ -68,7 +68,8 @@ ssm40; CI runs tt27 and ss125), `make scanpath` (four scan slices abutted, all
 corners), `make hold` (1 ms hot hold at ss125/ss150 and 100-sample Monte Carlo),
 `make views` (views/cdl, views/lef, views/verilog with its Icarus testbench; the Verilog's
 specify numbers come from views/lib, so after `make lib`), `make lib` (Liberty at the five
-corners from ngspice on the extracted netlists, views/lib; LIBTIME on 7 cores, `JOBS=` sets
+corners from ngspice on the extracted netlists, views/lib; 2932 s with `make lib JOBS=8` on
+the sources of the commit that wrote views/lib (`git log -1 views/lib`), `JOBS=` sets
 the workers), `make check-views` (the committed CDL, LEF and Verilog against the ones this
 build makes), `make check-lib` (the Liberty made again into build/check-lib and compared
 with views/lib line by line: as long as `make lib`), `make datasheets` (docs/datasheets),
@@ -168,10 +169,14 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   the committed Liberty makes). It does **not** make the Liberty again: the five corners take
   about an hour on eight cores, more than CI's hour on two. Instead every Liberty file
   carries stamps written by `make lib` (docs/views.md): a digest of its text, which a number
-  edited after `make lib` wrote it breaks, and per cell the hashes of the extracted netlist, the spec and
-  function, the characterizer's code, the kit's models and ngspice's version it was made
-  from, which CI recomputes from its own build. That the same inputs give the same numbers
-  again is shown by `make check-lib` (and `make slow`), not by CI.
+  edited after `make lib` wrote it breaks, and per cell the hashes of the layout and schematic
+  netlist, the spec and function, the characterizer's and extraction's code, klayout-pex's
+  version, the kit's models and ngspice's version it was made from, which CI recomputes from
+  its own build. A Liberty made again from the same layout is **not** equal to the digit:
+  klayout-pex's extraction differs from run to run (net order, some capacitances in the fifth
+  digit), and two `make lib` runs differed by up to 1.1e-4 in delays, 1.9 % in transitions,
+  1.3 % in pin capacitances and 10.6 % in their ranges (docs/views.md); `make check-lib` (and
+  `make slow`) compares a new one within such tolerances, not CI.
 - **Liberty against the cell**: the arcs of every cell follow from its function alone (every
   one-input change that moves an output has an arc whose `when` holds, and every arc table
   answers such a change: 88 changes and 16 arcs per scan C-element), on the LibSpec and on

@@ -9,14 +9,23 @@ that they are the ones this build makes:
   test_verilog_views_are_current; `make check-views` does the same on the main build).
 - Liberty: re-making it (five corners) takes about an hour on eight cores, more than CI has,
   so CI does not. Each file carries stamps (apscan/flow/stamp.py): a digest line on top, the
-  hash of the rest of the file, and per cell a `made from` line, the hashes of the extracted
-  netlist the characterizer simulated, of the cell's spec and function as it read them, and of
-  the characterizer itself (its code, the kit's .spiceinit and MOS models, ngspice's version).
-  CI checks the digest (a number edited after `make lib` wrote it fails) and each cell's `made from` against
-  its own extraction and sources (a layout, schematic, spec or characterizer change without
-  `make lib` fails), and compares each cell's area with its GDS. That re-making gives the same
-  numbers is not checked in CI: `make check-lib` (and the slow test
-  test_liberty_regenerates_equal) re-makes all five files and compares them line by line.
+  hash of the rest of the file, and per cell a `made from` line, the hashes of the cell's
+  drawn layout and schematic netlist (what its extracted netlist is made from), of its spec
+  and function as the characterizer read them, and of the characterizer itself (its code and
+  the extraction step's, klayout-pex's version, the kit's .spiceinit and MOS models, ngspice's
+  version). CI checks the digest (a number edited after `make lib` wrote it fails), each cell's
+  `made from` against its own build and sources (a layout, schematic, spec or characterizer
+  change without `make lib` fails), and each cell's area against its GDS.
+- The extracted netlist is not hashed, and a Liberty made again is not equal to the digit:
+  klayout-pex numbers nets in another order from run to run, even on one GDS, and sums some
+  capacitances in another order (seen with four extractions of apscan_icgte_1 at once: three
+  different netlists). Two `make lib` runs of the same layout (4122 s on 7 cores and 2932 s
+  on 8) gave delays within 1.1e-4 of each other, transitions within 1.9 % (0.8 ps of a 42 ps
+  one), internal energies within 4 % (the smallest), leakage within 3e-5, pin capacitances
+  within 1.3 % and their ranges within 10.6 %; the constraints and pulse widths came out
+  equal. `make check-lib` (and the slow test test_liberty_regenerates_equal) makes all five
+  files again and compares them word for word and number by number within tolerances above
+  that spread (apscan/flow/regen.py); CI does not.
 
 | view | made by | from |
 |---|---|---|

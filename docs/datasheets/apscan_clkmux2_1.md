@@ -17,7 +17,7 @@ Schematic and symbol: [xschem/apscan_clkmux2_1.sch](../../xschem/apscan_clkmux2_
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 8.49 | clock |
+| CLK0 | input | 8.51 | clock |
 | CLK1 | input | 10.89 | clock |
 | S | input | 7.62 |  |
 | VDD | power | | rail at y = 3.78 um |

@@ -17,7 +17,7 @@ Schematic and symbol: [xschem/apscan_clkmux2_2.sch](../../xschem/apscan_clkmux2_
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 6.85 | clock |
+| CLK0 | input | 6.87 | clock |
 | CLK1 | input | 8.41 | clock |
 | S | input | 11.11 |  |
 | VDD | power | | rail at y = 3.78 um |

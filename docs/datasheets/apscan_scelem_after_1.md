@@ -18,7 +18,7 @@ Schematic and symbol: [xschem/apscan_scelem_after_1.sch](../../xschem/apscan_sce
 |---|---|---|---|
 | Z | output |  | state_function IQ, also scan out (SO), right edge |
 | A | input | 4.42 |  |
-| B | input | 5.04 |  |
+| B | input | 5.01 |  |
 | SI | input | 5.37 | scan in, left edge |
 | SC[2] | input | 9.37 |  |
 | SC[1] | input | 9.62 |  |

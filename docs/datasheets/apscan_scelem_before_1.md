@@ -17,7 +17,7 @@ Schematic and symbol: [xschem/apscan_scelem_before_1.sch](../../xschem/apscan_sc
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Z | output |  | state_function IQ, also scan out (SO), right edge |
-| A | input | 4.90 |  |
+| A | input | 4.89 |  |
 | B | input | 4.32 |  |
 | SI | input | 5.15 | scan in, left edge |
 | SC[2] | input | 9.71 |  |
