@@ -50,15 +50,14 @@ it at the end of every run. `make release` refuses while it holds a row.
 `make` runs the cells' steps `JOBS` at a time (default: every core) and prints each
 step's cell and verdict as it ends; from a clean clone it took 38 min on 6 cores (most
 of it the setup/hold bisections of reports/latch_clock.md; measured in stop 7). `.ci/run`
-from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) took 43 min (2554 s),
-venv included: 463 tests, among them the demonstrator block's whole ORFS run, sign-off, STA
-and both simulations after layout (about 15 min of one core), the abutment CI subset (two
-batches of about 7 min of DRC each) and the via-stack sheet (about 6 min); 2348 s in a run
-before it without the block's clock-mux simulation (measured at the close of issue 12, other
-work on the machine's other cores both times). It was 70 min before: the kit's DRC once per
-cell, per abutment harness and per via-stack harness (half a minute of fixed cost each,
-now two sheets), ngspice's default solver, and the clock muxes' function bench run twice.
-On 6 cores the same run took 17 min. `.ci/run` records its own time (`apscan.spec ci-time`):
+from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1 bash .ci/run` on 80c2251,
+nothing else running) spent 1217 s in `make test` (20 min): 1331 tests, among them the
+demonstrator block's whole ORFS run, sign-off, STA and both simulations after layout, the
+abutment CI subset, the via-stack sheet, 36 planted faults on copies of the sources (two of
+them search a scan C-element's placement again, about 4 min each) and the setup/hold check
+on its own bench. On all 8 cores the same commit took 422 s. At the close of issue 12 a
+2-core run had taken 2554 s with other work on the machine's other cores. `.ci/run` records
+its own time (`apscan.spec ci-time`):
 row check.ci_budget is met by a 2-core run within 3600 s, and not measured on more cores.
 make's workers are `scripts/cores` (nproc, capped by a cgroup CPU quota).
 
