@@ -735,7 +735,7 @@ def test_committed_capacitance_ranges_hold_their_values(corner):
     path = libcheck.lib_files()[corner]
     n = 0
     for name in libcheck._cells_in(path.read_text()):
-        for p in datasheet.pins(liberty.read_cell(path, name)):
+        for p in liberty.pins(liberty.read_cell(path, name)):
             for edge in ("rise", "fall"):
                 if f"{edge}_capacitance_range" in p.attrs:
                     lo, hi = map(float, p.attrs[f"{edge}_capacitance_range"])

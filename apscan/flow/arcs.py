@@ -31,7 +31,7 @@ from pathlib import Path
 
 from ..cells import CELLS
 from ..cells import cell as get_cell
-from .liberty import LibertyError, read_cell
+from .liberty import LibertyError, pins, read_cell
 
 DEPTH = 3  # one-input changes ahead that tell two states apart
 MAX_STEPS = 24  # the longest input history the walk follows
@@ -223,7 +223,7 @@ def liberty_arcs(lib: Path, name: str) -> list[LibArc]:
     except LibertyError as err:
         raise ArcError(f"{lib.name}: {err}") from None
     found = []
-    for pin in g.sub("pin") + [p for b in g.sub("bus") for p in b.sub("pin")]:
+    for pin in pins(g):
         for t in pin.sub("timing"):
             kind = t.attrs.get("timing_type", "combinational")
             if kind not in DELAY_TYPES:

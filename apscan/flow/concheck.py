@@ -35,7 +35,7 @@ from . import char, libwrite
 from .bench import BenchError, ngspice, subckt_ports
 from .cell import BUILD, paths
 from .function import LOAD
-from .liberty import LibertyError, _floats, read_cell
+from .liberty import Cell, LibertyError, read_cell, rows
 
 MARGIN = 0.010  # ns past the Liberty's value
 LEVEL = 0.10  # x VDD: a held level stays within it, an entered level is reached within it
@@ -87,19 +87,18 @@ def liberty_value(lib: Path, p: Point) -> float:
         g = read_cell(lib, p.cell)
     except LibertyError as err:
         raise ConCheckError(f"{lib.name}: {err}") from None
-    pins = [q for q in g.sub("pin") + [q for b in g.sub("bus") for q in b.sub("pin")] if q.args[:1] == [c.pin]]
-    timings = [t for q in pins for t in q.sub("timing")
-               if t.attrs.get("related_pin") == c.related and t.attrs.get("timing_type") == p.kind]
-    if len(timings) != 1:
-        raise ConCheckError(f"{lib.name} {p.label()}: {len(timings)} timing groups")
-    tables = timings[0].sub(f"{p.edge}_constraint")
+    try:
+        timing = Cell(g).timing(c.pin, c.related, timing_type=p.kind)
+    except LibertyError as err:
+        raise ConCheckError(f"{lib.name} {p.label()}: {err}") from None
+    tables = timing.sub(f"{p.edge}_constraint")
     if len(tables) != 1 or "values" not in tables[0].attrs:
         raise ConCheckError(f"{lib.name} {p.label()}: no {p.edge}_constraint table")
-    flat = _floats(tables[0].attrs["values"])
+    grid = rows(tables[0])
     n = len(char.CON_SLEWS)
-    if len(flat) != n * n:
-        raise ConCheckError(f"{lib.name} {p.label()}: {len(flat)} values, want {n * n}")
-    return flat[p.i * n + p.j]
+    if [len(r) for r in grid] != [n] * n:
+        raise ConCheckError(f"{lib.name} {p.label()}: a {[len(r) for r in grid]} table, want {n} x {n}")
+    return grid[p.i][p.j]
 
 
 def expected(p: Point) -> list[int]:

@@ -21,7 +21,7 @@ from ..cells import CELLS
 from ..cells import cell as get_cell
 from . import cdl, char, libwrite
 from .cell import BUILD, paths
-from .liberty import Group, LibertyError, read_cell, rows
+from .liberty import Group, LibertyError, pins, read_cell, rows
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "docs" / "datasheets"
@@ -44,14 +44,6 @@ def lib_cell(corner: str, name: str) -> Group:
         raise DatasheetError(str(err)) from None
 
 
-def pins(g: Group) -> list[Group]:
-    """Pin groups, those inside bus groups included."""
-    return g.sub("pin") + [p for b in g.sub("bus") for p in b.sub("pin")]
-
-
-table = rows  # values of a table group as rows over index_1
-
-
 def arc_values(g: Group) -> dict[str, dict[str, float]]:
     """'A->Z' (with ' when <cond>' for a conditional arc: a pin may have several to one output)
     -> {quantity: value} at the NLDM point, for one corner's cell group."""
@@ -69,11 +61,11 @@ def arc_values(g: Group) -> dict[str, dict[str, float]]:
             for kind, label in (("cell_rise", "delay rise (ps)"), ("cell_fall", "delay fall (ps)"),
                                 ("rise_transition", "slew rise (ps)"), ("fall_transition", "slew fall (ps)")):
                 if t.sub(kind):
-                    row[label] = 1e3 * table(t.sub(kind)[0])[SI][LI]
+                    row[label] = 1e3 * rows(t.sub(kind)[0])[SI][LI]
             pw = power.get((t.attrs["related_pin"], when))
             for kind, label in (("rise_power", "energy rise (fJ)"), ("fall_power", "energy fall (fJ)")):
                 if pw is not None and pw.sub(kind):
-                    row[label] = 1e3 * table(pw.sub(kind)[0])[SI][LI]
+                    row[label] = 1e3 * rows(pw.sub(kind)[0])[SI][LI]
     return out
 
 
@@ -87,12 +79,12 @@ def check_values(g: Group) -> dict[str, float]:
                 tg = t.sub(f"{edge}_constraint")
                 if not tg:
                     continue
-                rows = table(tg[0])
+                grid = rows(tg[0])
                 if kind == "min_pulse_width":
                     level = "high" if edge == "rise" else "low"
-                    out[f"min pulse {pin.args[0]} {level} (ps)"] = 1e3 * rows[0][CI]
+                    out[f"min pulse {pin.args[0]} {level} (ps)"] = 1e3 * grid[0][CI]
                 else:
-                    out[f"{kind} {pin.args[0]} {edge} / {t.attrs['related_pin']} (ps)"] = 1e3 * rows[CI][CI]
+                    out[f"{kind} {pin.args[0]} {edge} / {t.attrs['related_pin']} (ps)"] = 1e3 * grid[CI][CI]
     return out
 
 
@@ -169,7 +161,7 @@ def plot(name: str, png: Path) -> Path:
             for t in pin.sub("timing"):
                 for kind, style in (("cell_rise", "-"), ("cell_fall", "--")):
                     if t.sub(kind):
-                        ax.plot(char.LOADS, [1e3 * v for v in table(t.sub(kind)[0])[SI]], style, marker=".",
+                        ax.plot(char.LOADS, [1e3 * v for v in rows(t.sub(kind)[0])[SI]], style, marker=".",
                                 label=f"{t.attrs['related_pin']}->{pin.args[0]} {kind[5:]}")
         ax.set_xlabel("load (pF)", fontsize=8)
         ax.set_ylabel(f"delay (ps), input slew {char.SLEWS[SI]} ns", fontsize=8)

@@ -17,7 +17,7 @@ from ..cells import cell as get_cell
 from . import char, libwrite
 from . import lef as leflib
 from .bench import Arc, Bench
-from .liberty import Group, read_cell, rows
+from .liberty import Group, pins, read_cell, rows
 
 REPO = Path(__file__).resolve().parents[2]
 LEF = leflib.OUT
@@ -34,8 +34,7 @@ def _cells_in(text: str) -> list[str]:
 
 
 def _pins(g: Group) -> set[str]:
-    return {p.args[0] for p in g.sub("pin") + [p for b in g.sub("bus") for p in b.sub("pin")]
-            if p.attrs.get("direction") != "internal"}
+    return {p.args[0] for p in pins(g) if p.attrs.get("direction") != "internal"}
 
 
 def completeness(lib: Path) -> list[str]:
@@ -50,14 +49,14 @@ def completeness(lib: Path) -> list[str]:
     for name in (c for c in CELLS if c in found):
         g = read_cell(lib, name)
         c = get_cell(name)
-        pins = set(c.spec().pins)
-        if _pins(g) != pins:
-            bad.append(f"{lib.name} {name}: pins {sorted(_pins(g))}, layout has {sorted(pins)}")
+        drawn = set(c.spec().pins)
+        if _pins(g) != drawn:
+            bad.append(f"{lib.name} {name}: pins {sorted(_pins(g))}, layout has {sorted(drawn)}")
             continue
         if c.function is None:
             continue
         timings = [(t.attrs.get("related_pin"), t.attrs.get("timing_type", "combinational"), p.args[0])
-                   for p in g.sub("pin") + [p for b in g.sub("bus") for p in b.sub("pin")] for t in p.sub("timing")]
+                   for p in pins(g) for t in p.sub("timing")]
         want = [(a.related, a.kind, a.out) for a in c.lib.arcs if a.kind != "passive"]
         want += [(k.related, kind, k.pin) for k in c.lib.constraints for kind in (k.kind, char.paired(k.kind))]
         want += [(p.pin, "min_pulse_width", p.pin) for p in c.lib.pulses]

@@ -94,6 +94,11 @@ def _floats(value: str | list[str]) -> list[float]:
     return [float(x) for item in items for x in item.split(",") if x.strip()]
 
 
+def pins(g: Group) -> list[Group]:
+    """A cell group's pin groups, those inside bus groups included."""
+    return g.sub("pin") + [p for b in g.sub("bus") for p in b.sub("pin")]
+
+
 def rows(g: Group) -> list[list[float]]:
     """A table group's values as rows over index_1 (one row for a table with one index)."""
     flat = _floats(g.attrs["values"])
@@ -132,24 +137,26 @@ class Cell:
         return float(self.group.attrs["cell_leakage_power"])
 
     def pin(self, name: str) -> Group:
-        pins = self.group.sub("pin", name)
-        if not pins:
+        found = [p for p in pins(self.group) if p.args[:1] == [name]]
+        if not found:
             raise LibertyError(f"{self.group.args[0]}: no pin {name}")
-        return pins[0]
+        return found[0]
 
     def capacitance(self, pin: str) -> float:
         return float(self.pin(pin).attrs["capacitance"])
 
     def timing(self, pin: str, related_pin: str, timing_sense: str | None = None,
-               when: str | None = None) -> Group:
-        """The one timing group of output `pin` matching the filters given."""
+               when: str | None = None, timing_type: str | None = None) -> Group:
+        """The one timing group of `pin` matching the filters given (timing_type: the group's,
+        combinational where it states none)."""
         found = [t for t in self.pin(pin).sub("timing")
                  if t.attrs.get("related_pin") == related_pin
                  and (timing_sense is None or t.attrs.get("timing_sense") == timing_sense)
-                 and (when is None or t.attrs.get("when", "").replace(" ", "") == when.replace(" ", ""))]
+                 and (when is None or t.attrs.get("when", "").replace(" ", "") == when.replace(" ", ""))
+                 and (timing_type is None or t.attrs.get("timing_type", "combinational") == timing_type)]
         if len(found) != 1:
             raise LibertyError(f"{self.group.args[0]} {related_pin}->{pin} sense={timing_sense} "
-                               f"when={when}: {len(found)} timing groups match, need exactly 1")
+                               f"when={when} type={timing_type}: {len(found)} timing groups match, need exactly 1")
         return found[0]
 
     def table(self, kind: str, pin: str, related_pin: str, timing_sense: str | None = None,

@@ -30,7 +30,7 @@ from ..cells import CELLS
 from ..cells import cell as get_cell
 from ..cells import scelem
 from . import char, libwrite
-from .liberty import Group, LibertyError, read_cell, rows
+from .liberty import Cell, Group, LibertyError, read_cell, rows
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "views" / "verilog"
@@ -54,12 +54,10 @@ def _table(g: Group, kind: str, where: str) -> list[list[float]]:
 
 
 def _timing(cell: Group, pin: str, related: str, kind: str, when: str | None, where: str) -> Group:
-    pins = [p for p in cell.sub("pin") + [p for b in cell.sub("bus") for p in b.sub("pin")] if p.args[:1] == [pin]]
-    found = [t for p in pins for t in p.sub("timing") if t.attrs.get("related_pin") == related
-             and t.attrs.get("timing_type", "combinational") == kind and t.attrs.get("when") == when]
-    if len(found) != 1:
-        raise VerilogError(f"{where}: {len(found)} timing groups {related} -> {pin} ({kind}, when {when})")
-    return found[0]
+    try:
+        return Cell(cell).timing(pin, related, when=when, timing_type=kind)
+    except LibertyError as err:
+        raise VerilogError(f"{where}: {err}") from None
 
 
 def _n(x: float) -> str:
