@@ -34,12 +34,11 @@ What it pins, by module (apscan/flow/):
   no rise where the gate is off, runts.
 - blockspec: sta()'s verdict (violating endpoints, worst slacks below 0, design-rule counts,
   loops left, unannotated and partially annotated nets, OpenSTA's no-path slack), its log
-  incomplete an error; the spec comparison's tolerance (1e-6) each way on values
-  tests/test_blockspec.py leaves out; one SPEF per RC corner.
+  incomplete an error. The spec comparison's tolerance and one SPEF per RC corner are in
+  tests/test_blockspec.py, beside the block spec's other tests.
 """
 from __future__ import annotations
 
-import copy
 import json
 from pathlib import Path
 from types import SimpleNamespace
@@ -1338,83 +1337,3 @@ def test_sta_without_spef_judges_no_annotation(monkeypatch, tmp_path):
     log = STA_LOG.format(**STA_CLEAN).replace(COUNTS, "")
     r = fake_sta(monkeypatch, tmp_path, log, spef=False)
     assert r["met"] and r["unannotated_nets"] is None
-
-
-# ================================================================================================
-# blockspec: the spec comparison's tolerance (tests/test_blockspec.py has 0.01 past)
-# ================================================================================================
-CASE_SDC = Path(__file__).parent / "cases" / "block_sdc" / "apscan_block_openroad.sdc"
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return blockspec.load()
-
-
-@pytest.fixture(scope="module")
-def ports_():
-    return blockspec.ports()
-
-
-@pytest.mark.parametrize("old,value,key", [
-    ("set_clock_uncertainty -setup 0.2500 CLK", 0.25, "uncertainty CLK setup"),
-    ("set_clock_uncertainty -hold 0.1000 SA", 0.1, "uncertainty SA hold"),
-    ("set_output_delay 4.0000 -clock [get_clocks {CLK}] -add_delay [get_ports {SO}]", 4.0, "output delay SO CLK"),
-    ("set_load -pin_load 0.0100 [get_ports {SO}]", 0.01, "load SO"),
-    ("set_max_capacitance 0.1500", 0.15, "max_capacitance"),
-    ("set_max_fanout 8.0000", 8.0, "max_fanout"),
-    ("-waveform {12.0000 17.0000} [get_ports {SB}]", 17.0, "clock SB_F waveform")],
-    ids=["uncertainty-setup", "uncertainty-hold", "output-delay", "load", "max_capacitance", "max_fanout", "waveform"])
-@pytest.mark.parametrize("delta,caught", [(9e-7, False), (-9e-7, False), (1.1e-6, True), (-1.1e-6, True)],
-                         ids=["above-inside", "below-inside", "above-past", "below-past"])
-def test_sdc_value_within_the_tolerance(spec, ports_, old, value, key, delta, caught):
-    text = CASE_SDC.read_text()
-    assert text.count(old) == 1, old
-    written = f"{value:.4f}"
-    assert written in old
-    new = old.replace(written, f"{value + delta:.7f}", 1) if key != "clock SB_F waveform" else \
-        old.replace("17.0000", f"{17.0 + delta:.7f}")
-    got = blockspec.check_sdc(spec, text.replace(old, new), ports_)
-    assert len(got) == (1 if caught else 0), got
-    if caught:
-        assert got[0].startswith(f"{key}: ")
-
-
-@pytest.mark.parametrize("slew,caught", [("0.0000", False), ("0.0001", True)])
-def test_sdc_driving_cell_input_transition(spec, ports_, slew, caught):
-    text = CASE_SDC.read_text()
-    old = "-input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {EN}]"
-    new = f"-input_transition_rise {slew} -input_transition_fall 0.0000 [get_ports {{EN}}]"
-    got = blockspec.check_sdc(spec, text.replace(old, new), ports_)
-    assert got == ([f"driving cell EN: sg13g2_buf_2/X input transition {float(slew)} 0.0, spec sg13g2_buf_2/X"]
-                   if caught else [])
-
-
-@pytest.fixture
-def unelaborated(monkeypatch):
-    """sta_script without yosys: the block's Verilog read as it is (the scripts are written,
-    not run)."""
-    monkeypatch.setattr(blockspec, "elaborate", lambda verilog, libs, out: Path(verilog))
-
-
-def scripts_of(spec: dict, out: Path, spef_of) -> dict:
-    return {(c, m): blockspec.sta_script(spec, c, m, blockspec.VERILOG, out / spef_of(c), out / "s").read_text()
-            for c in spec["corners"] for m in spec["modes"]}
-
-
-@pytest.mark.parametrize("own_spef,caught", [(True, False), (False, True)])
-def test_one_spef_per_rc_corner(spec, unelaborated, tmp_path, own_spef, caught):
-    """Two RC corners (ss125 on model 1): each with its own SPEF passes; one SPEF read for
-    both is caught."""
-    s = copy.deepcopy(spec)
-    s["corners"]["ss125"]["rc"]["model"] = 1
-    got = blockspec.check_sta_setup(s, scripts_of(s, tmp_path, lambda c: f"{c}.spef" if own_spef else "6_final.spef"))
-    assert got == ([f"SPEF {tmp_path / '6_final.spef'}: read for 2 RC corners"] if caught else []), got
-
-
-def test_one_script_reads_one_spef(spec, unelaborated, tmp_path):
-    scripts = scripts_of(spec, tmp_path, lambda c: "6_final.spef")
-    key = ("tt27", "test")
-    scripts[key] = scripts[key].replace("read_spef", f"read_spef {tmp_path / 'other.spef'}\nread_spef", 1)
-    got = blockspec.check_sta_setup(spec, scripts)
-    assert "tt27 test: reads 2 SPEF files" in got

@@ -28,6 +28,11 @@ def drc_fault(fid: str, patch, cell: str, rule: str, what: str) -> Fault:
     return Fault(fid, patch, Steps(cell, DRC, rf"DRC {cell}: .*{re.escape(rule)} x"), what)
 
 
+def pytest_fault(fid: str, patch, what: str, *tests: str) -> Fault:
+    """A fault caught by the tests named (pytest node ids), each of which must fail in the copy."""
+    return Fault(fid, patch, Pytest(tests), what)
+
+
 def function_fault(fid: str, patch, cell: str, check: str, what: str) -> Fault:
     return Fault(fid, patch, Steps(cell, FUNCTION, rf"SIM {cell} tt27 {check}: step", corners=("tt27",)), what)
 
@@ -73,44 +78,44 @@ FAULTS = [
     function_fault("function_a_si_swapped", CASES / "function_a_si_swapped.patch", "apscan_scelem_after_1",
                    "function", "A and SI exchanged"),
     # a committed view damaged: the check that compares it with what the build makes must fail
-    Fault("view_lef_pin_moved", FIXTURES / "lef_pin_moved.patch",
-          Pytest(("tests/test_views.py::test_views_regenerate_equal_lef",)),
-          "apscan_celem_1's pin A port 0.84 um off its Metal2"),
-    Fault("view_liberty_delay_halved", FIXTURES / "liberty_delay_halved.patch",
-          Pytest(("tests/test_liberty.py::test_liberty_text_is_what_make_lib_wrote[tt27]",)),
-          "one cell_fall value of apscan_celem_1 at tt27 halved"),
+    pytest_fault("view_lef_pin_moved", FIXTURES / "lef_pin_moved.patch",
+                 "apscan_celem_1's pin A port 0.84 um off its Metal2",
+                 "tests/test_views.py::test_views_regenerate_equal_lef"),
+    pytest_fault("view_liberty_delay_halved", FIXTURES / "liberty_delay_halved.patch",
+                 "one cell_fall value of apscan_celem_1 at tt27 halved",
+                 "tests/test_liberty.py::test_liberty_text_is_what_make_lib_wrote[tt27]"),
     # a gate weakened: the test that pins it (tests/test_gates*.py) must fail in the copy
-    Fault("gate_hold_min_for_max", FIXTURES / "hold_min_for_max.patch",
-          Pytest(("tests/test_gates.py::test_hold_verdict_takes_the_worst_node[x,xb,Z]",)),
-          "the hold verdict takes the best node"),
-    Fault("gate_logic_levels_loosened", FIXTURES / "logic_levels_loosened.patch",
-          Pytest(("tests/test_gates.py::test_logic_levels_just_inside_and_past[1.2]",
-                  "tests/test_gates.py::test_function_test_fails_a_level_just_past[0.7999-True]")),
-          "the logic levels at 50 % VDD"),
-    Fault("gate_sim_ratio_stack_min_for_max", CASES / "gate_sim_ratio_stack_min_for_max.patch",
-          Pytest(("tests/test_gates_sim.py::test_ratio_bench_takes_the_worse_stack_order[0]",
-                  "tests/test_gates_sim.py::test_ratio_bench_takes_the_worse_stack_order[1]")),
-          "the keeper ratio bench takes the better stack order"),
-    Fault("gate_sim_leak_dc_loosened", CASES / "gate_sim_leak_dc_loosened.patch",
-          Pytest(("tests/test_gates_sim.py::test_leak_op_dc_state_within_20_percent[Q-1--1e-06-False-tt27]",
-                  "tests/test_gates_sim.py::test_leak_op_dc_state_within_20_percent[QN-0-1e-06-False-ss125]")),
-          "a leakage DC state accepted 30 % of VDD off its rail"),
-    Fault("gate_phys_viastack_reach_min", CASES / "gate_phys_viastack_reach_min.patch",
-          Pytest(("tests/test_gates_phys.py::test_viastack_reach_takes_the_longest_pad[Metal1]",
-                  "tests/test_gates_phys.py::test_viastack_reach_takes_the_longest_pad[TopMetal1]")),
-          "the via stack's reach from its shortest pad"),
-    Fault("gate_phys_clock_period_loosened", CASES / "gate_phys_clock_period_loosened.patch",
-          Pytest(("tests/test_gates_phys.py::test_block_clock_period_within_five_percent[longer-past]",
-                  "tests/test_gates_phys.py::test_block_clock_period_within_five_percent[shorter-past]")),
-          "the block's gated clock period within 10 %"),
-    Fault("gate_lib_sta_arrival_min_for_max", CASES / "gate_lib_sta_arrival_min_for_max.patch",
-          Pytest(("tests/test_gates_lib.py::test_sta_arrival_is_the_larger_of_rise_and_fall[fall_larger]",
-                  "tests/test_gates_lib.py::test_sta_arrival_is_the_larger_of_rise_and_fall[rise_larger]")),
-          "the STA check's expected arrival the smaller of rise and fall"),
-    Fault("gate_lib_spot_tolerance_loosened", CASES / "gate_lib_spot_tolerance_loosened.patch",
-          Pytest(("tests/test_gates_lib.py::test_spot_check_tolerance_just_inside_and_past[past-above-delay-rise0]",
-                  "tests/test_gates_lib.py::test_spot_check_tolerance_just_inside_and_past[past-below-slew-fall1]")),
-          "the spot check at 6 %"),
+    pytest_fault("gate_hold_min_for_max", FIXTURES / "hold_min_for_max.patch",
+                 "the hold verdict takes the best node",
+                 "tests/test_gates.py::test_hold_verdict_takes_the_worst_node[x,xb,Z]"),
+    pytest_fault("gate_logic_levels_loosened", FIXTURES / "logic_levels_loosened.patch",
+                 "the logic levels at 50 % VDD",
+                 "tests/test_gates.py::test_logic_levels_just_inside_and_past[1.2]",
+                 "tests/test_gates.py::test_function_test_fails_a_level_just_past[0.7999-True]"),
+    pytest_fault("gate_sim_ratio_stack_min_for_max", CASES / "gate_sim_ratio_stack_min_for_max.patch",
+                 "the keeper ratio bench takes the better stack order",
+                 "tests/test_gates_sim.py::test_ratio_bench_takes_the_worse_stack_order[0]",
+                 "tests/test_gates_sim.py::test_ratio_bench_takes_the_worse_stack_order[1]"),
+    pytest_fault("gate_sim_leak_dc_loosened", CASES / "gate_sim_leak_dc_loosened.patch",
+                 "a leakage DC state accepted 30 % of VDD off its rail",
+                 "tests/test_gates_sim.py::test_leak_op_dc_state_within_20_percent[Q-1--1e-06-False-tt27]",
+                 "tests/test_gates_sim.py::test_leak_op_dc_state_within_20_percent[QN-0-1e-06-False-ss125]"),
+    pytest_fault("gate_phys_viastack_reach_min", CASES / "gate_phys_viastack_reach_min.patch",
+                 "the via stack's reach from its shortest pad",
+                 "tests/test_gates_phys.py::test_viastack_reach_takes_the_longest_pad[Metal1]",
+                 "tests/test_gates_phys.py::test_viastack_reach_takes_the_longest_pad[TopMetal1]"),
+    pytest_fault("gate_phys_clock_period_loosened", CASES / "gate_phys_clock_period_loosened.patch",
+                 "the block's gated clock period within 10 %",
+                 "tests/test_gates_phys.py::test_block_clock_period_within_five_percent[longer-past]",
+                 "tests/test_gates_phys.py::test_block_clock_period_within_five_percent[shorter-past]"),
+    pytest_fault("gate_lib_sta_arrival_min_for_max", CASES / "gate_lib_sta_arrival_min_for_max.patch",
+                 "the STA check's expected arrival the smaller of rise and fall",
+                 "tests/test_gates_lib.py::test_sta_arrival_is_the_larger_of_rise_and_fall[fall_larger]",
+                 "tests/test_gates_lib.py::test_sta_arrival_is_the_larger_of_rise_and_fall[rise_larger]"),
+    pytest_fault("gate_lib_spot_tolerance_loosened", CASES / "gate_lib_spot_tolerance_loosened.patch",
+                 "the spot check at 6 %",
+                 "tests/test_gates_lib.py::test_spot_check_tolerance_just_inside_and_past[past-above-delay-rise0]",
+                 "tests/test_gates_lib.py::test_spot_check_tolerance_just_inside_and_past[past-below-slew-fall1]"),
 ]
 BY_ID = {f.id: f for f in FAULTS}
 

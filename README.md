@@ -55,9 +55,9 @@ nothing else running) spent 1217 s in `make test` (20 min): 1331 tests, among th
 demonstrator block's whole ORFS run, sign-off, STA and both simulations after layout, the
 abutment CI subset, the via-stack sheet, 36 planted faults on copies of the sources (two of
 them search a scan C-element's placement again, about 4 min each) and the setup/hold check
-on its own bench. On all 8 cores the same commit took 422 s. At the close of issue 12 a
-2-core run had taken 2554 s with other work on the machine's other cores. `.ci/run` records
-its own time (`apscan.spec ci-time`):
+on its own bench. On all 8 cores (`bash .ci/run`, clean clone, empty HOME, 80c2251) `make test`
+spent 422 s. At the close of issue 12 a 2-core run had spent 2554 s with other work on the
+machine's other cores. `.ci/run` records its own time (`apscan.spec ci-time`):
 row check.ci_budget is met by a 2-core run within 3600 s, and not measured on more cores.
 make's workers are `scripts/cores` (nproc, capped by a cgroup CPU quota).
 
