@@ -62,6 +62,9 @@ def test_function_test_fails_a_level_just_past(monkeypatch, tmp_path, level, fai
 
 
 # --- hot hold: a node passes within 10 % VDD of its rail at the end, the worst node decides ----
+# README ("Every gate just inside and just past": hold's 10 % VDD) and apscan.flow.hold's docstring
+# ("a node further than 10 % of VDD fails"); written here, never read from the module
+HOLD_LIMIT = 0.10
 def fake_hold(monkeypatch, tmp_path, end_mV: dict[str, float], during_mV: dict[str, float] | None = None,
               vdd: float = 1.08, value: int = 0) -> dict:
     """hold.hold_run on a made-up raw file: each node (x, xb, Z) sits `during_mV` from the
@@ -89,7 +92,7 @@ def fake_hold(monkeypatch, tmp_path, end_mV: dict[str, float], during_mV: dict[s
 
 @pytest.mark.parametrize("value", (0, 1))
 def test_hold_verdict_just_inside_and_past(monkeypatch, tmp_path, value):
-    limit = hold.LIMIT * 1.08 * 1e3  # mV
+    limit = HOLD_LIMIT * 1.08 * 1e3  # mV
     inside = fake_hold(monkeypatch, tmp_path, {"x": limit - 0.01, "xb": limit - 0.01, "Z": limit - 0.01}, value=value)
     assert inside["ok"], inside["end_mV"]
     at = fake_hold(monkeypatch, tmp_path, {"x": limit, "xb": 0.0, "Z": 0.0}, value=value)
@@ -103,7 +106,7 @@ def test_hold_verdict_takes_the_worst_node(monkeypatch, tmp_path, order):
     """One node past the limit and the others well inside, in each order: the verdict fails
     and the worst end and the worst during the hold are the largest distances (a min would
     pass the cell and report the best node)."""
-    limit = hold.LIMIT * 1.08 * 1e3
+    limit = HOLD_LIMIT * 1.08 * 1e3
     first, *rest = order.split(",")
     end = {first: limit + 30.0, rest[0]: 1.0, rest[1]: 5.0}
     during = {first: 2.0, rest[0]: limit + 40.0, rest[1]: 0.5}
@@ -121,3 +124,42 @@ def test_hold_verdict_without_the_raw_file_fails(monkeypatch, tmp_path):
     netlist.write_text(".SUBCKT apscan_scelem_after_1 A B SI SC[2] SC[1] SC[0] Z VDD VSS\n.ENDS\n")
     with pytest.raises(OSError):
         hold.hold_run("apscan_scelem_after_1", netlist, "ss125", "001", 0, tmp_path, lp=lp)
+
+
+# --- a limit is stated in the test, never read from the module it tests -----------------------
+LIMIT_WORDS = ("LIMIT", "LEVEL", "MARGIN", "GLITCH", "PUSH_OUT", "SETTLED", "TOL", "PASS_HI", "PASS_LO", "BAND",
+               "NARROW")
+
+
+def limit_reads(source: str) -> list[str]:
+    """Where a test module reads an upper-case name holding one of LIMIT_WORDS from a module of
+    apscan (`mod.NAME` on a module imported from apscan, or `from apscan... import NAME`):
+    line and name."""
+    import ast
+    tree = ast.parse(source)
+    mods, found = set(), []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and (node.module or "").startswith("apscan"):
+            for a in node.names:
+                if a.name.isupper() and any(w in a.name for w in LIMIT_WORDS):
+                    found.append(f"{node.lineno}: from {node.module} import {a.name}")
+                mods.add(a.asname or a.name)
+        elif isinstance(node, ast.Import):
+            mods.update(a.asname or a.name.split(".")[0] for a in node.names if a.name.startswith("apscan"))
+    for node in ast.walk(tree):
+        if (isinstance(node, ast.Attribute) and isinstance(node.value, ast.Name) and node.value.id in mods
+                and node.attr.isupper() and any(w in node.attr for w in LIMIT_WORDS)):
+            found.append(f"{node.lineno}: {node.value.id}.{node.attr}")
+    return sorted(set(found))
+
+
+def test_no_test_reads_its_limit_from_the_module_it_tests():
+    """Every test places its cases against the number the docs give, written in the test: a
+    limit read from the module under test moves with it, and a loosened constant stays green
+    (issue 52). Every tests/*.py is searched; the search itself finds a planted read."""
+    here = Path(__file__).parent
+    reads = {p.name: r for p in sorted(here.glob("*.py")) for r in [limit_reads(p.read_text())] if r}
+    assert reads == {}, reads
+    planted = ("from apscan.flow import concheck\nfrom apscan.flow.char import GLITCH\n"
+               "band = concheck.LEVEL * 1.2\nx = concheck.STEP\n")
+    assert limit_reads(planted) == ["2: from apscan.flow.char import GLITCH", "3: concheck.LEVEL"]

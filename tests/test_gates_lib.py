@@ -661,7 +661,7 @@ def test_datasheet_page_numbers_per_corner(monkeypatch):
     assert f"| A->Z delay rise (ps) | {' | '.join(f'{v:.4g}' for v in delay)} |" in text
 
 
-PNG_LIMIT = 100_000  # bytes: the datasheet picture's limit
+PNG_LIMIT = 100_000  # bytes: the datasheet picture's limit (docs/views.md, the views table)
 
 
 @pytest.mark.parametrize("size,ok", [(PNG_LIMIT, True), (PNG_LIMIT + 1, False)])
@@ -722,6 +722,21 @@ def test_pin_caps_value_and_range(order):
     assert "  rise_capacitance_range (0.0005, 0.007);" in text
     assert "  fall_capacitance_range (0.00025, 0.009);" in text
     assert "  capacitance : 0.003;" in text and "  rise_capacitance : 0.003;" in text
+
+
+def test_liberty_limits_are_the_tables_least_and_greatest_index():
+    """libwrite: the library's default_max_capacitance and default_max_transition, an input
+    pin's max_transition and an output pin's min_capacitance / max_capacitance are the greatest
+    and least load and slew of the delay tables' axes (the kit's: 0.0186 .. 2.5074 ns,
+    0.001 .. 0.3 pF), which are listed in increasing order."""
+    assert list(char.SLEWS) == sorted(char.SLEWS) and list(char.LOADS) == sorted(char.LOADS)
+    head = "\n".join(libwrite.header("tt27", {}))
+    assert "  default_max_capacitance : 0.3;" in head and "  default_max_transition : 2.5074;" in head
+    data = {"cell": "x", "corner": "tt27", "caps": {"A": char.pin_caps({"A": CAPS})["A"]}, "passive": {},
+            "mpw": {}, "constraints": {}, "arcs": []}
+    assert "  max_transition : 2.5074;" in libwrite.input_pin("A", data, {}, "")
+    out = libwrite.output_pin("Z", data, CELLS["apscan_celem_1"].lib, "")
+    assert "  min_capacitance : 0.001;" in out and "  max_capacitance : 0.3;" in out
 
 
 def test_pin_caps_without_an_edge_at_the_bench_slew_raises():

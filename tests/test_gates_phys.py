@@ -119,6 +119,19 @@ def test_drc_verdict_zero_markers_only(monkeypatch, tmp_path, capsys, markers, c
     assert f"DRC TOP: {markers} violation(s)" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("counts,fails", [({}, False), ({"M1.b": 1}, True), ({"M1.b": 1, "Cnt.b": 1}, True)],
+                         ids=["none", "one", "two-rules"])
+def test_cell_drc_step_zero_markers_only(monkeypatch, tmp_path, counts, fails):
+    """The flow's DRC step of a cell (apscan.flow.cell.step_drc): no marker passes, one fails."""
+    from apscan.flow import cell as flow
+    monkeypatch.setattr(drc, "run", lambda *a, **k: dict(counts))
+    if fails:
+        with pytest.raises(flow.StepFailed, match=f"{sum(counts.values())} violation"):
+            flow.step_drc("apscan_celem_1", tmp_path)
+    else:
+        assert flow.step_drc("apscan_celem_1", tmp_path) == "0 violations"
+
+
 def test_drc_one_marker_in_the_second_report_fails(monkeypatch, tmp_path):
     def write(d):
         lyrdb(d / "x_a_main.lyrdb", [])
@@ -492,6 +505,20 @@ def test_abut_block_is_as_wide_as_its_wider_row(longer):
     p = abut.draw(layout, top, abut.Block("blk", rows_, ents), 0.0)
     assert p.box == pytest.approx((0.0, 0.0, 3.36, H2))
     assert [(r, round(x, 4)) for r, x, _ in p.seams] == [(longer, 0.96), (longer, 2.4)]
+
+
+@pytest.mark.parametrize("widths", [(3.36, 0.96), (0.96, 3.36)], ids=["wider-first", "wider-last"])
+def test_abut_vdd_strap_right_of_the_wider_row(widths):
+    """abut.join_vdd: the Metal2 strap joining the rows' VDD rails stands one site (0.48 um) right
+    of the wider row, whichever row it is, and each row's Metal1 rail reaches it."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("h")
+    abut.join_vdd(layout, top, list(widths))
+    m2 = [b for b in top.shapes(layout.layer(10, 0)).each()]
+    assert len(m2) == 1 and m2[0].dbox.center().x == pytest.approx(3.36 + 0.48)
+    rails = sorted((s.dbox for s in top.shapes(layout.layer(8, 0)).each()), key=lambda b: b.bottom)
+    assert [(r.left, r.right) for r in rails] == [(w, pytest.approx(3.84 + T.RAIL_W / 2)) for w in widths]
 
 
 @pytest.mark.parametrize("first", ["left", "right"])

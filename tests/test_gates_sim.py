@@ -525,6 +525,36 @@ def test_glitch_sweep_shortest_pulse_with_a_run_without_high_pulse(monkeypatch, 
     assert got == [0.0, 0.0], got
 
 
+class _Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("periods", [(10e-9, 13.7e-9), (13.7e-9, 10e-9)], ids=["CLK1-slower", "CLK0-slower"])
+def test_glitch_runs_over_the_slower_clocks_period(monkeypatch, tmp_path, periods):
+    """Whichever clock is the slower (13.7 ns against 10 ns): glitch.sweep spreads the S positions
+    over one period of it, glitch.one runs one of its periods past the settling time and on
+    (68.5 + 13.7 + 82.2 ns), and the report's text names its period."""
+    monkeypatch.setattr(glitch, "PERIODS", periods)
+    at = []
+    monkeypatch.setattr(glitch, "one", lambda cell, net, corner, s0, t_s, wd: at.append(t_s) or
+                        {"min_high_ns": 5.0, "min_low_ns": 5.0, "ok": True, "runts": []})
+    glitch.sweep("apscan_clkmux2_1", tmp_path / "n.spice", "tt27", n=4, jobs=1)
+    assert max(at) - min(at) == pytest.approx(3 / 4 * 13.7e-9, rel=1e-9)
+    monkeypatch.undo()
+    monkeypatch.setattr(glitch, "PERIODS", periods)
+
+    def ngspice(text, workdir, name):
+        at.append(float(re.search(r"^\.tran \S+ (\S+) ", text, re.M).group(1)))
+        raise _Stop
+    monkeypatch.setattr(glitch, "ngspice", ngspice)
+    with pytest.raises(_Stop):
+        glitch.one("apscan_clkmux2_1", netlist(tmp_path, "apscan_clkmux2_1", "CLK0 CLK1 S CLKO"), "tt27", 0,
+                   T_S, tmp_path)
+    assert at[-1] == pytest.approx(164.4e-9, rel=1e-6)
+    monkeypatch.setattr(glitch, "OUT", tmp_path / "none")
+    assert "spread over one 13.7 ns period" in glitch.section()[0]
+
+
 @pytest.mark.parametrize("fails,want", [(0, 0), (1, 1)])
 def test_glitch_main_verdict(monkeypatch, tmp_path, fails, want):
     cell = "apscan_clkmux2_1"
@@ -608,6 +638,41 @@ def test_energy_takes_off_the_leakage_and_needs_every_value(monkeypatch, tmp_pat
                       tmp_path, "e")
 
 
+def _tran_stop(text: str) -> float:
+    """The stop time (s) of a timing deck's .tran line."""
+    return float(re.search(r"^\.tran \S+ (\S+)$", text, re.M).group(1))
+
+
+@pytest.mark.parametrize("late_first", (True, False))
+def test_levels_and_energy_run_past_the_latest_probe_and_cycle(monkeypatch, tmp_path, late_first):
+    """timing.levels and timing.energy run the transient 0.1 ns past the latest probe time and
+    the latest cycle end, listed first or last (3 ns and 7 ns; cycles ending 12 and 20 ns)."""
+    stops = []
+
+    def sim(text, wd, name):
+        stops.append(_tran_stop(text))
+        return {"a": 1.0, "b": 0.5, "q0": -2e-15 / 1.2, "l0": 0.0, "q1": -2e-15 / 1.2, "l1": 0.0}
+    monkeypatch.setattr(timing, "ngspice", sim)
+    net = netlist(tmp_path, "c", "CLK Q")
+    probes = [("a", ("Q", 7e-9)), ("b", ("Q", 3e-9))]
+    cycles = [(16e-9, 20e-9), (8e-9, 12e-9)]
+    if not late_first:
+        probes, cycles = probes[::-1], cycles[::-1]
+    timing.levels("c", net, "tt27", {"CLK": (0, [])}, dict(probes), ["Q"], tmp_path, "l")
+    timing.energy("c", net, "tt27", {"CLK": (0, [])}, cycles, ["Q"], tmp_path, "e")
+    assert stops == pytest.approx([7.1e-9, 20.1e-9], rel=1e-4)
+
+
+@pytest.mark.parametrize("least", (0, 1))
+def test_energy_error_names_the_least_cycle_energy(monkeypatch, tmp_path, least):
+    """Two cycles below -ENERGY_NOISE (-0.3 and -0.7 fJ), the lesser first or last: the error
+    gives the lesser."""
+    es = [-0.3e-15, -0.3e-15]
+    es[least] = -0.7e-15
+    with pytest.raises(BenchError, match=r"negative cycle energy -7e-16 J"):
+        run_energy(monkeypatch, tmp_path, es)
+
+
 RET_STEPS = [{"D": 1, "G": 1}, {"D": 1, "G": 0}]
 RET_NETS = {"x": "$2", "xb": "n_xb"}
 
@@ -642,7 +707,7 @@ def run_retention(monkeypatch, tmp_path, corner, want, start_mV, end_mV, raw_fil
 @pytest.mark.parametrize("when", ("start", "end"))
 @pytest.mark.parametrize("delta,ok", [(-0.01, True), (+0.01, False)])
 def test_retention_every_node_within_10_percent(monkeypatch, tmp_path, corner, node, levels, when, delta, ok):
-    lim = 0.10 * vdd_of(corner) * 1e3
+    lim = 0.10 * vdd_of(corner) * 1e3  # docs/latch_clock.md: within 10 % of VDD of its rail, start and end
     other = {"x": "xb", "xb": "x"}[node]
     start = {node: lim + delta if when == "start" else 1.0, other: 2.0}
     end = {node: lim + delta if when == "end" else 3.0, other: 4.0}

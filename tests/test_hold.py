@@ -12,6 +12,7 @@ from apscan import kit
 from apscan.flow import hold
 
 CORNER = "ss125"
+LIMIT = 0.10  # apscan.flow.hold's docstring: a node further than 10 % of VDD from its rail fails
 
 
 def cut_keeper(pex, lp, out):
@@ -43,7 +44,7 @@ def test_hold_one_condition_and_a_cut_keeper(extracted, tmp_path):
 @pytest.mark.parametrize("cell", hold.CELLS)
 def test_every_hold_condition_keeps_both_values(extracted, tmp_path, cell):
     pex = extracted(cell)
-    limit = hold.LIMIT * kit.corner(CORNER)[1] * 1e3
+    limit = LIMIT * kit.corner(CORNER)[1] * 1e3
     for cond in hold.CONDITIONS:
         for value in (0, 1):
             r = hold.hold_run(cell, pex, CORNER, cond, value, tmp_path)

@@ -64,7 +64,7 @@ def test_datasheet_page_and_picture(cell):
         for corner in char.CORNERS:
             assert char.corner_name(corner) in text
         assert "leakage" in text and "delay rise (ps)" in text and "energy" in text
-    assert 0 < png.stat().st_size < datasheet.PNG_LIMIT
+    assert 0 < png.stat().st_size <= 100_000  # docs/views.md: a picture over 100 000 bytes stops make datasheets
 
 
 # --- the specify numbers are the Liberty's (apscan.flow.verilog) -----------------------------

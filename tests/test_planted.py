@@ -8,6 +8,7 @@ line says it is a deliberate test bug.
 from __future__ import annotations
 
 import re
+import sys
 
 import pytest
 
@@ -60,6 +61,11 @@ FAULTS = [
     lvs_fault("lvs_l_down_clkmux2_2", CASES / "lvs_l_down_clkmux2_2.patch", "apscan_clkmux2_2", MISMATCH,
               "MPMB0 L -1 nm"),
     lvs_fault("lvs_l_up_lssd_2", CASES / "lvs_l_up_lssd_2.patch", "apscan_lssd_2", MISMATCH, "MNAN L +1 nm"),
+    # the edge of the kit's own compare (README: W_TOLERANCE below): 2 pm on a 1.24 um W, 1 pm on 0.52 um
+    lvs_fault("lvs_w_2pm_celem_1", CASES / "lvs_w_2pm_celem_1.patch", "apscan_celem_1", MISMATCH,
+              "MP1 W 1.240002u against 1.24 um drawn"),
+    lvs_fault("lvs_w_1pm_icgte_1", CASES / "lvs_w_1pm_icgte_1.patch", "apscan_icgte_1", MISMATCH,
+              "MNCKN W 0.520001u against 0.52 um drawn"),
     # the damaged copies our specification names (spec rows fault.*), each caught by the check
     # that owns it: a spacing 5 nm below its rule by the kit's DRC, the only contact of a node
     # removed by LVS, two inputs of an asymmetric cell swapped, SC[0]/SC[2] swapped and A/SI
@@ -81,7 +87,9 @@ FAULTS = [
     pytest_fault("view_lef_pin_moved", FIXTURES / "lef_pin_moved.patch",
                  "apscan_celem_1's pin A port 0.84 um off its Metal2",
                  "tests/test_views.py::test_views_regenerate_equal_lef"),
-    pytest_fault("view_liberty_delay_halved", FIXTURES / "liberty_delay_halved.patch",
+    # the tracker's liberty_delay_halved.patch (tests/fixtures/faults) was written on the Liberty
+    # that `make lib` has since made again; the same value halved on the current file:
+    pytest_fault("view_liberty_delay_halved", CASES / "liberty_delay_halved_remade.patch",
                  "one cell_fall value of apscan_celem_1 at tt27 halved",
                  "tests/test_liberty.py::test_liberty_text_is_what_make_lib_wrote[tt27]"),
     # a gate weakened: the test that pins it (tests/test_gates*.py) must fail in the copy
@@ -116,8 +124,58 @@ FAULTS = [
                  "the spot check at 6 %",
                  "tests/test_gates_lib.py::test_spot_check_tolerance_just_inside_and_past[past-above-delay-rise0]",
                  "tests/test_gates_lib.py::test_spot_check_tolerance_just_inside_and_past[past-below-slew-fall1]"),
+    pytest_fault("gate_concheck_band_loosened", FIXTURES / "concheck_band_loosened.patch",
+                 "the setup/hold checker's band at 40 % of VDD",
+                 "tests/test_liberty.py::test_constraint_verdict_just_inside_and_past[1.2]",
+                 "tests/test_liberty.py::test_constraint_verdict_just_inside_and_past[1.08]"),
+    pytest_fault("gate_concheck_margin_loosened", CASES / "gate_concheck_margin_loosened.patch",
+                 "the setup/hold checker's bench 1 ps past the Liberty's value",
+                 "tests/test_liberty.py::test_constraint_bench_is_10_ps_past_the_value[icg-setup-0.05]",
+                 "tests/test_liberty.py::test_constraint_bench_is_10_ps_past_the_value[latch-removal-0.05]"),
+    pytest_fault("gate_char_push_out_loosened", CASES / "gate_char_push_out_loosened.patch",
+                 "the characterizer's setup/hold push-out at 50 %",
+                 "tests/test_gates_char.py::test_a_transition_may_be_late_by_its_push_out[1e-12-False]",
+                 "tests/test_gates_char.py::test_a_falling_transition_may_be_late_by_its_push_out[1e-12-False]",
+                 "tests/test_gates_char.py::test_a_transition_reaches_90_percent_by_its_push_out[rise-1e-12-False]",
+                 "tests/test_gates_char.py::test_a_transition_reaches_90_percent_by_its_push_out[fall-1e-12-False]"),
+    pytest_fault("gate_char_glitch_loosened", CASES / "gate_char_glitch_loosened.patch",
+                 "the characterizer's setup/hold band at 40 % of VDD",
+                 "tests/test_gates_char.py::test_a_held_level_may_stray_its_glitch_band[0.001-False]",
+                 "tests/test_gates_char.py::test_a_held_1_may_droop_its_glitch_band[-0.001-False]",
+                 "tests/test_gates_char.py::test_an_entered_level_may_droop_its_glitch_band[-0.001-False]",
+                 "tests/test_gates_char.py::test_an_entered_0_may_bump_its_glitch_band[0.001-False]"),
+    pytest_fault("gate_regen_limit_min", FIXTURES / "regen_limit_min.patch",
+                 "the regenerated-Liberty comparison's tolerance from the smaller of the two numbers",
+                 "tests/test_liberty.py::test_regen_tolerance_is_relative_to_the_larger_number"
+                 "[rise_capacitance_range-made-again-larger]",
+                 "tests/test_liberty.py::test_regen_tolerance_is_relative_to_the_larger_number"
+                 "[rise_capacitance_range-committed-larger]"),
+    pytest_fault("gate_lib_concheck_bench_lead_min", CASES / "gate_lib_concheck_bench_lead_min.patch",
+                 "the setup/hold checker's bench places its edges from the smaller ramp term",
+                 "tests/test_liberty.py::test_constraint_bench_ramps_start_after_the_lead_and_end_before_the_stretch_does"
+                 "[pin-ramp-longer-setup]",
+                 "tests/test_liberty.py::test_constraint_bench_ramps_start_after_the_lead_and_end_before_the_stretch_does"
+                 "[related-ramp-longer-hold]"),
+    pytest_fault("gate_char_arc_first_event_max", CASES / "gate_char_arc_first_event_max.patch",
+                 "the arc run starts a step before the latest event, not the earliest",
+                 "tests/test_gates_char.py::test_arc_run_starts_a_step_before_the_earliest_event[3-5]",
+                 "tests/test_gates_char.py::test_arc_run_starts_a_step_before_the_earliest_event[5-3]"),
+    pytest_fault("gate_sim_glitch_span_faster_clock", CASES / "gate_sim_glitch_span_faster_clock.patch",
+                 "the glitch sweep's S positions over the faster clock's period",
+                 "tests/test_gates_sim.py::test_glitch_runs_over_the_slower_clocks_period[CLK1-slower]",
+                 "tests/test_gates_sim.py::test_glitch_runs_over_the_slower_clocks_period[CLK0-slower]"),
 ]
 BY_ID = {f.id: f for f in FAULTS}
+
+# What the kit's LVS compare tolerates on a device's W (its deck sets no MOS tolerance; KLayout's
+# compare still takes W values about one part in a million apart as equal): each row a schematic W
+# on a copy and the kit's verdict. README.md states each row as written here
+# (test_readme_states_what_the_runs_show); the mismatch rows are planted faults above.
+W_TOLERANCE = [  # (fault id or patch, README's words, verdict)
+    (FIXTURES / "celem_mp1_w_1pm.patch", "apscan_celem_1 MP1, drawn W 1.24 um, schematic 1.240001u", "match"),
+    ("lvs_w_2pm_celem_1", "apscan_celem_1 MP1, drawn W 1.24 um, schematic 1.240002u", "mismatch"),
+    ("lvs_w_1pm_icgte_1", "apscan_icgte_1 MNCKN, drawn W 0.52 um, schematic 0.520001u", "mismatch"),
+]
 
 
 def test_fault_ids_are_unique():
@@ -161,3 +219,49 @@ def test_a_check_that_fails_for_another_reason_is_not_a_catch(tmp_path):
     assert not planted.check(wrong, copy)[0]
     clean = planted.source_copy(tmp_path / "clean")
     assert not planted.check(f, clean)[0]
+
+
+# --- what the README says of these runs -------------------------------------------------------
+def test_lvs_matches_a_width_within_the_kits_tolerance(tmp_path):
+    """The kit's compare matches apscan_celem_1 with MP1's schematic W 1 pm off its drawn 1.24 um
+    (the issue tracker's case c-readme): every step passes and LVS says match."""
+    patch, _, verdict = W_TOLERANCE[0]
+    assert verdict == "match"
+    copy = planted.plant(Fault("lvs_w_1pm_celem_1", patch, Steps("apscan_celem_1", LVS, "")), tmp_path / "copy")
+    log = []
+    for step in LVS:
+        proc = planted.run(copy, ["-m", "apscan", step, "apscan_celem_1"])
+        log.append(proc.stdout + proc.stderr)
+        assert proc.returncode == 0, "\n".join(log)
+    assert "apscan_celem_1 lvs: match" in log[-1], log[-1]
+
+
+def readme() -> str:
+    return (planted.REPO / "README.md").read_text()
+
+
+def test_readme_states_what_the_runs_show():
+    """README.md's count of planted faults is this list's length, and its statement of the kit's
+    W tolerance lists exactly the rows of W_TOLERANCE with their verdicts (each run above)."""
+    text = " ".join(readme().split())
+    counts = re.findall(r"(\d+) planted faults", text)
+    assert counts and all(int(n) == len(FAULTS) for n in counts), (counts, len(FAULTS))
+    for what, words, verdict in W_TOLERANCE:
+        assert isinstance(what, type(FIXTURES)) or BY_ID[what].check.expect.endswith(MISMATCH)
+        assert f"{words}: {verdict}" in text, f"README does not state '{words}: {verdict}'"
+    stated = re.findall(r"(apscan_\w+ \w+, drawn W [0-9.]+ um, schematic [0-9.]+u): (match|mismatch)", text)
+    assert sorted(stated) == sorted((w, v) for _, w, v in W_TOLERANCE)
+
+
+def test_readme_check_fails_on_a_wrong_count_and_verdict(monkeypatch):
+    """The README as it is passes; one more fault in its count, or the 1 pm row's verdict turned, fails."""
+    test_readme_states_what_the_runs_show()
+    text = readme()
+    n = len(FAULTS)
+    monkeypatch.setattr(sys.modules[__name__], "readme", lambda: text.replace(f"{n} planted faults", f"{n + 1} planted faults"))
+    with pytest.raises(AssertionError):
+        test_readme_states_what_the_runs_show()
+    monkeypatch.setattr(sys.modules[__name__], "readme", lambda: text.replace("schematic 1.240001u: match",
+                                                                             "schematic 1.240001u: mismatch"))
+    with pytest.raises(AssertionError):
+        test_readme_states_what_the_runs_show()

@@ -66,7 +66,7 @@ def step_lvs(name: str, build: Path) -> str:
         # compared in the abutment harness, between device slices
         return "no devices: LVS in the abutment harness"
     p = paths(name, build)
-    ok, why = lvs.run(p["gds"], p["cdl"], name, folder(name, build) / "lvs", ports=ports(name))
+    ok, why = lvs.run(p["gds"], p["cdl"], name, folder(name, build) / "lvs", deep=True, ports=ports(name))
     if not ok:
         raise StepFailed(f"LVS {name}: {why}")
     return f"match ({why})"

@@ -73,6 +73,13 @@ TSTEP = 0.2e-9  # s, the largest time step; trtol/reltol below refine the edges
 # steps show (an LSSD hold at 2.5 ns slews read 0.98 V where the droop reaches 0.94 V)
 EXTREME_TSTEP = 20e-12
 OPTIONS = ".option klu trtol=1 reltol=1e-4"
+# the runs that integrate a current to a charge (pin capacitance, energy): ngspice's charge
+# tolerance (chgtol, default 1e-14 C = 10 fC) set to a tenth of the least charge we measure
+# (about 1.6 fC: 1.5 fF at 1.08 V). At the default the time step did not follow the input
+# charge: one edge of apscan_lssd_2's pin C read 5.31 fF at the fastest slew and 5.51-5.58 at
+# the others, and 5.07 on a second extraction of the same layout; at 1e-16 the seven slews and
+# both extractions agree within 0.3 % (measured with the arc run below, tt27)
+CHARGE_OPTIONS = ".option chgtol=1e-16"
 QUIET = 0.5  # ns window before an edge / before a step end for the static current
 TOL_ABS, TOL_REL = 0.002, 0.0025  # ns; bisection stop: TOL_ABS + TOL_REL x the ramps
 PASS_HI, PASS_LO = 0.8, 0.2  # bisection pass levels (x VDD)
@@ -331,7 +338,7 @@ def arc_run(cell: str, corner: str, arc, steps, evs, slews, loads, netlist: Path
         steps, outs = steps[k1:], outs[k1:]
         evs = [Event(e.step - k1, e.pin, e.in_edge, e.out_edge) for e in evs]
     lines, tls = arc_lines(corner, arc, steps, outs, evs, slews, loads)
-    deck = header(cell, netlist, corner, {arc.out: loads[0]}, nodes=nodes)
+    deck = header(cell, netlist, corner, {arc.out: loads[0]}, nodes=nodes) + [CHARGE_OPTIONS]
     deck += [f"V{net(p)} {net(p)} 0 PWL({pwl(p, steps, tls[0], vdd)})" for p in steps[0]]
     deck += [".control", "set noaskquit", *lines, ".endc", ".end"]
     got = values(ngspice("\n".join(deck) + "\n", workdir, name))

@@ -10,9 +10,11 @@ position (a SPICE deck, the library CDL, a block netlisted from it) then wires t
 crossed. With `ports` (a cell's declared order: its SliceSpec.pins, then VDD VSS) the
 verdict also requires the schematic's .SUBCKT line to list exactly those, in that order.
 
-The kit's deck sets no tolerance on MOS W and L (it sets one for inductors and diodes only),
-so KLayout compares them to its rounding: a schematic W of 0.520001u against a drawn 0.52
-fails (tests/test_planted.py plants 1 nm, the layout's database unit, both ways).
+The kit's deck sets no tolerance on MOS W and L (it sets one for inductors and diodes only);
+KLayout's compare still takes values about one part in a million apart as equal: a schematic
+W of 0.520001u against a drawn 0.52 um fails, 1.240001u against 1.24 um matches and 1.240002u
+fails (tests/test_planted.py runs these three; it plants 1 nm, the layout's database unit, both
+ways, on W and on L).
 """
 from __future__ import annotations
 
@@ -64,10 +66,11 @@ def port_order(cdl: Path, top: str, ports: list[str]) -> str | None:
 
 def run(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False,
         ports: list[str] | None = None) -> tuple[bool, str]:
-    """deep: the kit's hierarchical mode (--run_mode=deep), for a block of cells: each cell a
-    subcircuit compared as such (flat mode would merge the cells' own pin labels into the top's
-    nets and fail the top-port check on names). Deep mode exits 2 on a mismatch, so there only
-    a run that wrote no .lvsdb (named after the GDS: top must be its stem) has failed.
+    """deep: the kit's hierarchical mode (--run_mode=deep), which every cell's LVS step and a
+    block of cells use (a block: each cell a subcircuit compared as such; flat mode would merge
+    the cells' own pin labels into the top's nets and fail the top-port check on names). Deep
+    mode exits 2 on a mismatch, so there only a run that wrote no .lvsdb (named after the GDS:
+    top must be its stem) has failed.
     ports: the order the schematic's .SUBCKT line must list (port_order)."""
     if run_dir.exists():
         shutil.rmtree(run_dir)

@@ -17,7 +17,9 @@ import sys
 from pathlib import Path
 
 from ..cells import CELLS
+from ..cells import cell as get_cell
 from . import char, libwrite
+from .liberty import LibertyError, pins, read_cell
 from .views import REPO
 
 OUT = REPO / "build" / "check-lib"
@@ -30,21 +32,22 @@ def remake(corners, workers: int, out: Path = OUT, log=print) -> dict[str, Path]
     return {c: libwrite.write(c, list(CELLS), out_dir=out, char_dir=out / "char") for c in corners}
 
 
-# How far two characterizations of the same layout may differ: klayout-pex numbers nets in
-# another order from run to run and sums some capacitances in another order, so two extractions
-# of one GDS are different netlists. Measured between two `make lib` runs of the same sources
-# (4122 s and 2932 s, the second on the sources of this module's commit): delays within 1.1e-4,
-# transitions within 1.9 % (0.8 ps of a 42 ps one), internal energies within 4 % of the small
-# ones, leakage within 3e-5, pin capacitances within 1.3 % and their ranges within 10.6 %; the
-# constraints and pulse widths came out equal. The tolerances below sit above those: (relative,
-# absolute in the Liberty's units); a quantity not listed must be equal.
+# How far a number made again may be from the committed one: 1 % of the larger of the two plus
+# a fixed amount in the Liberty's units (0.5 ps for times), the field's check of a committed
+# Liberty; a quantity not listed must be equal. klayout-pex numbers nets in another order from
+# run to run, so two extractions of one GDS may be different netlists; measured with the
+# characterizer's charge tolerance set (char.CHARGE_OPTIONS): tt27 and ss125 characterized again
+# from a second extraction of every cell (1221 lines of apscan_lssd_2's netlist differ) came
+# within 0.36 % of the committed files (a capacitance range's end), energies within 0.28 %,
+# delays and transitions within 0.001 %, leakage within 1e-5 %, constraints and pulse widths
+# equal. A constraint may still differ by its two searches' stops (below).
 TOLERANCE = {
-    "cell_rise": (1e-3, 1e-4), "cell_fall": (1e-3, 1e-4),
-    "rise_transition": (2e-2, 1e-3), "fall_transition": (2e-2, 1e-3),
-    "rise_power": (5e-2, 2e-5), "fall_power": (5e-2, 2e-5),
-    "capacitance": (2e-2, 1e-4), "rise_capacitance": (2e-2, 1e-4), "fall_capacitance": (2e-2, 1e-4),
-    "rise_capacitance_range": (0.15, 1e-4), "fall_capacitance_range": (0.15, 1e-4),
-    "value": (1e-3, 1e-6), "cell_leakage_power": (1e-3, 1e-6),
+    "cell_rise": (0.01, 5e-4), "cell_fall": (0.01, 5e-4),
+    "rise_transition": (0.01, 5e-4), "fall_transition": (0.01, 5e-4),
+    "rise_power": (0.01, 1e-6), "fall_power": (0.01, 1e-6),
+    "capacitance": (0.01, 1e-6), "rise_capacitance": (0.01, 1e-6), "fall_capacitance": (0.01, 1e-6),
+    "rise_capacitance_range": (0.01, 1e-6), "fall_capacitance_range": (0.01, 1e-6),
+    "value": (0.01, 1e-3), "cell_leakage_power": (0.01, 1e-3),
 }
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
           "rise_constraint", "fall_constraint")
@@ -98,6 +101,65 @@ def differences_within(committed: Path, made: Path) -> list[str]:
             lim = _limit(q, p, r, row, col)
             if abs(p - r) > lim:
                 bad.append(f"{committed.name} line {k} ({q}): {p:g}, made now {r:g} (more than {lim:.3g} apart)")
+    return bad
+
+
+# --- the pin capacitances made again on this build (CI) ------------------------------------------
+# A committed pin capacitance figure (capacitance, rise_ and fall_capacitance, the two ends of each
+# range) lies within 1 % of the one this build makes again; the characterizer's own measurement
+# (its arc runs at the smallest load over every slew, the edges it measures) takes seconds a cell.
+CAP_TOL = 0.01
+
+
+def pin_caps(cell: str, corner: str, netlist: Path, work: Path) -> dict:
+    """The cell's pin capacitances as `make lib` measures them (char.arc_run of every arc's
+    measured edges at char.LOADS[0] over every slew, assembled by char.pin_caps): pin -> rise /
+    fall -> value (pF, at the bench slew) and range."""
+    caps: dict[str, dict[str, list]] = {}
+    for ai, arc in enumerate(get_cell(cell).lib.arcs):
+        evs = char.measured(char.events(cell, arc))
+        whole = char.arc_run(cell, corner, arc, list(arc.steps), evs, char.SLEWS, char.LOADS[:1], netlist, work,
+                             f"{cell}_{corner}_cap{ai}")
+        c = caps.setdefault(arc.related, {"rise": [], "fall": []})
+        for e in evs:
+            c[e.in_edge] += [(si, whole[(e.step, 0, si)]["cap"]) for si in range(len(char.SLEWS))]
+    return char.pin_caps(caps)
+
+
+def cap_differences(cell: str, lib: Path, made: dict) -> list[str]:
+    """Every pin capacitance figure of the cell in `lib` against `made` (pin_caps): more than
+    CAP_TOL of the larger apart, or missing, is a finding."""
+    try:
+        g = read_cell(lib, cell)
+    except LibertyError as err:
+        return [f"{lib.name}: {err}"]
+    groups = {p.args[0]: p for p in pins(g)}
+    bad = []
+    for pin, edges in sorted(made.items()):
+        pg = groups.get(pin)
+        if pg is None:
+            bad.append(f"{lib.name} {cell}: no pin {pin}")
+            continue
+        figures = [("capacitance", (edges["rise"]["value"] + edges["fall"]["value"]) / 2, "attr", 0)]
+        for edge in ("rise", "fall"):
+            figures += [(f"{edge}_capacitance", edges[edge]["value"], "attr", 0),
+                        (f"{edge}_capacitance_range", edges[edge]["range"][0], "least", 0),
+                        (f"{edge}_capacitance_range", edges[edge]["range"][1], "greatest", 1)]
+        for key, value, which, k in figures:
+            raw = pg.attrs.get(key)
+            try:
+                nums = [float(x) for x in (raw if isinstance(raw, list) else [raw])]
+            except (TypeError, ValueError):
+                bad.append(f"{lib.name} {cell} pin {pin}: {key} is {raw!r}, not a number")
+                continue
+            if len(nums) != (2 if which != "attr" else 1):
+                bad.append(f"{lib.name} {cell} pin {pin}: {key} has {len(nums)} numbers")
+                continue
+            committed = nums[k]
+            if abs(committed - value) > CAP_TOL * max(abs(committed), abs(value)):
+                name = key if which == "attr" else f"{key} ({which})"
+                bad.append(f"{lib.name} {cell} pin {pin} {name}: committed {committed:.6g} pF, made again "
+                           f"{value:.6g} ({abs(committed - value) / max(abs(committed), abs(value)) * 100:.2f} % apart)")
     return bad
 
 

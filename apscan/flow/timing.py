@@ -4,7 +4,10 @@
   - setup / hold: bisection on an offset between a data edge and the closing clock
     edge, pass = the output settles to the value the cell should capture / keep;
   - input capacitance from charge: C = |integral of the input source current over
-    an edge| / VDD (gate, Miller and wiring charge together, no AC sweep);
+    an edge| / VDD (gate, Miller and wiring charge together, no AC sweep), with ngspice's
+    charge tolerance at char.CHARGE_OPTIONS (at its default of 10 fC, more than the charge
+    measured, two clean builds read apscan_clkmux2_1's CLK1 at ss125 as 9.85 and 9.94 fF:
+    issue 53);
   - switching energy: VDD x integral of (supply current - leakage) over a clock
     cycle; leakage is the mean supply current of the settled state just before;
   - retention: the cell written into a state, then held for a long time (1 ms)
@@ -23,7 +26,7 @@ from pathlib import Path
 from typing import Callable
 
 from .. import kit
-from . import bench
+from . import bench, char
 from .bench import RAW_FORMAT, BenchError, read_raw, subckt_ports
 from .function import LOAD, SLEW
 
@@ -102,8 +105,8 @@ def input_charge(cell: str, netlist: Path, corner: str, pin: str, others: Waves,
     waves[pin] = (0, [(t, 1 - k % 2) for k, t in enumerate(ts)])
     meas = [f"meas tran q_{e} integ i(V{pin}) from={t - RAMP:.5e} to={t + window:.5e}"
             for e, t in (("rise", ts[2]), ("fall", ts[3]))]
-    got = ngspice(deck(cell, netlist, corner, waves, ts[3] + window + 0.1e-9, meas, outputs),
-                  workdir, f"cin_{pin}_{corner}")
+    got = ngspice(deck(cell, netlist, corner, waves, ts[3] + window + 0.1e-9, meas, outputs,
+                       extra=[char.CHARGE_OPTIONS]), workdir, f"cin_{pin}_{corner}")
     c = {e: abs(got[f"q_{e}"]) / vdd for e in ("rise", "fall")}
     return {**c, "mean": (c["rise"] + c["fall"]) / 2}
 
@@ -121,7 +124,8 @@ def energy(cell: str, netlist: Path, corner: str, waves: Waves, cycles: list[tup
         meas += [f"meas tran q{k} integ i(VVDD) from={t0:.5e} to={t1:.5e}",
                  f"meas tran l{k} avg i(VVDD) from={t0 - quiet:.5e} to={t0:.5e}"]
     tstop = max(t1 for _, t1 in cycles) + 0.1e-9
-    got = ngspice(deck(cell, netlist, corner, waves, tstop, meas, outputs), workdir, name)
+    got = ngspice(deck(cell, netlist, corner, waves, tstop, meas, outputs, extra=[char.CHARGE_OPTIONS]),
+                  workdir, name)
     # the source current is negative when it delivers charge
     out = [vdd * -(got[f"q{k}"] - got[f"l{k}"] * (t1 - t0)) for k, (t0, t1) in enumerate(cycles)]
     if min(out) < -ENERGY_NOISE:  # a cycle that returns to its state takes energy, never gives it

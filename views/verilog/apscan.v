@@ -284,8 +284,8 @@ module apscan_celem_1 (Z, A, B);
 	// Timing
 
 	specify
-		(A => Z) = (0.2068, 0.3053);
-		(B => Z) = (0.2109, 0.3074);
+		(A => Z) = (0.2068, 0.3065);
+		(B => Z) = (0.2110, 0.3088);
 		$width (posedge A, 0.0694, 0, notifier);
 		$width (negedge A, 0.1349, 0, notifier);
 		$width (posedge B, 0.0754, 0, notifier);
@@ -321,22 +321,22 @@ module apscan_scelem_after_1 (Z, A, B, SI, SC);
 	// Timing
 
 	specify
-		if (!SC[2] && !SC[1] && !SC[0]) (A => Z) = (0.4895, 0.3746);
-		if (!SC[2] && !SC[1] && !SC[0]) (B => Z) = (0.5102, 0.3916);
-		if (!SC[2] && SC[1] && SC[0]) (SI => Z) = (0.6415, 0.8870);
-		if (SC[2]) (SC[1] *> Z) = (0.4890, 0.3591);
-		if (SC[2]) (SC[0] *> Z) = (0.4863, 0.3750);
-		if (SC[1] && SC[0] && !SI) (SC[2] *> Z) = (0.5841, 0.7888);
-		if (!SC[2] && SC[0] && SI) (SC[1] *> Z) = (0.4967, 0.4967);
-		if (!SC[2] && SC[0] && !SI) (SC[1] *> Z) = (0.6546, 0.6546);
-		if (!SC[2] && SC[1] && SI) (SC[0] *> Z) = (0.4993, 0.4993);
-		if (!SC[2] && SC[1] && !SI) (SC[0] *> Z) = (0.6359, 0.6359);
-		if (!SC[2] && !SC[0] && !A && !B) (SC[1] *> Z) = (0.3992, 0.3992);
-		if (!SC[2] && !SC[0] && A && B) (SC[1] *> Z) = (0.6130, 0.6130);
-		if (!SC[2] && !SC[1] && !A && !B) (SC[0] *> Z) = (0.4205, 0.4205);
-		if (!SC[2] && !SC[1] && A && B) (SC[0] *> Z) = (0.5817, 0.5817);
-		if (!SC[1] && !SC[0] && A && B) (SC[2] *> Z) = (0.6111, 0.4731);
-		if (!SC[1] && !SC[0] && (A && !B || !A && B)) (SC[2] *> Z) = (0.4381, 0.4381);
+		if (!SC[2] && !SC[1] && !SC[0]) (A => Z) = (0.4926, 0.3754);
+		if (!SC[2] && !SC[1] && !SC[0]) (B => Z) = (0.5116, 0.3926);
+		if (!SC[2] && SC[1] && SC[0]) (SI => Z) = (0.6454, 0.8871);
+		if (SC[2]) (SC[1] *> Z) = (0.4919, 0.3597);
+		if (SC[2]) (SC[0] *> Z) = (0.4888, 0.3751);
+		if (SC[1] && SC[0] && !SI) (SC[2] *> Z) = (0.5870, 0.7895);
+		if (!SC[2] && SC[0] && SI) (SC[1] *> Z) = (0.4993, 0.4993);
+		if (!SC[2] && SC[0] && !SI) (SC[1] *> Z) = (0.6563, 0.6563);
+		if (!SC[2] && SC[1] && SI) (SC[0] *> Z) = (0.5011, 0.5011);
+		if (!SC[2] && SC[1] && !SI) (SC[0] *> Z) = (0.6382, 0.6382);
+		if (!SC[2] && !SC[0] && !A && !B) (SC[1] *> Z) = (0.3996, 0.3996);
+		if (!SC[2] && !SC[0] && A && B) (SC[1] *> Z) = (0.6148, 0.6148);
+		if (!SC[2] && !SC[1] && !A && !B) (SC[0] *> Z) = (0.4206, 0.4206);
+		if (!SC[2] && !SC[1] && A && B) (SC[0] *> Z) = (0.5846, 0.5846);
+		if (!SC[1] && !SC[0] && A && B) (SC[2] *> Z) = (0.6135, 0.4741);
+		if (!SC[1] && !SC[0] && (A && !B || !A && B)) (SC[2] *> Z) = (0.4385, 0.4385);
 		$width (posedge A, 0.2658, 0, notifier);
 		$width (negedge A, 0.1607, 0, notifier);
 		$width (posedge B, 0.2935, 0, notifier);
@@ -376,22 +376,22 @@ module apscan_scelem_before_1 (Z, A, B, SI, SC);
 	// Timing
 
 	specify
-		if (!SC[2] && !SC[1] && !SC[0]) (A => Z) = (0.4033, 0.4779);
-		if (!SC[2] && !SC[1] && !SC[0]) (B => Z) = (0.4144, 0.4795);
-		if (!SC[2] && SC[1] && SC[0]) (SI => Z) = (0.5130, 0.8746);
-		if (SC[2]) (SC[1] *> Z) = (0.3907, 0.4752);
-		if (SC[2]) (SC[0] *> Z) = (0.3876, 0.4688);
-		if (SC[1] && SC[0] && !SI) (SC[2] *> Z) = (0.4812, 0.8008);
-		if (!SC[2] && SC[0] && SI) (SC[1] *> Z) = (0.3921, 0.3921);
-		if (!SC[2] && SC[0] && !SI) (SC[1] *> Z) = (0.6400, 0.6400);
-		if (!SC[2] && SC[1] && SI) (SC[0] *> Z) = (0.3913, 0.3913);
-		if (!SC[2] && SC[1] && !SI) (SC[0] *> Z) = (0.6496, 0.6496);
-		if (!SC[2] && !SC[0] && !A && !B) (SC[1] *> Z) = (0.5140, 0.5140);
-		if (!SC[2] && !SC[0] && A && B) (SC[1] *> Z) = (0.4871, 0.4871);
-		if (!SC[2] && !SC[1] && !A && !B) (SC[0] *> Z) = (0.5082, 0.5082);
-		if (!SC[2] && !SC[1] && A && B) (SC[0] *> Z) = (0.4891, 0.4891);
-		if (!SC[1] && !SC[0] && A && B) (SC[2] *> Z) = (0.5040, 0.5522);
-		if (!SC[1] && !SC[0] && (A && !B || !A && B)) (SC[2] *> Z) = (0.5391, 0.5391);
+		if (!SC[2] && !SC[1] && !SC[0]) (A => Z) = (0.4032, 0.4793);
+		if (!SC[2] && !SC[1] && !SC[0]) (B => Z) = (0.4142, 0.4816);
+		if (!SC[2] && SC[1] && SC[0]) (SI => Z) = (0.5130, 0.8755);
+		if (SC[2]) (SC[1] *> Z) = (0.3906, 0.4765);
+		if (SC[2]) (SC[0] *> Z) = (0.3874, 0.4699);
+		if (SC[1] && SC[0] && !SI) (SC[2] *> Z) = (0.4812, 0.8020);
+		if (!SC[2] && SC[0] && SI) (SC[1] *> Z) = (0.3920, 0.3920);
+		if (!SC[2] && SC[0] && !SI) (SC[1] *> Z) = (0.6418, 0.6418);
+		if (!SC[2] && SC[1] && SI) (SC[0] *> Z) = (0.3910, 0.3910);
+		if (!SC[2] && SC[1] && !SI) (SC[0] *> Z) = (0.6521, 0.6521);
+		if (!SC[2] && !SC[0] && !A && !B) (SC[1] *> Z) = (0.5153, 0.5153);
+		if (!SC[2] && !SC[0] && A && B) (SC[1] *> Z) = (0.4874, 0.4874);
+		if (!SC[2] && !SC[1] && !A && !B) (SC[0] *> Z) = (0.5095, 0.5095);
+		if (!SC[2] && !SC[1] && A && B) (SC[0] *> Z) = (0.4895, 0.4895);
+		if (!SC[1] && !SC[0] && A && B) (SC[2] *> Z) = (0.5039, 0.5538);
+		if (!SC[1] && !SC[0] && (A && !B || !A && B)) (SC[2] *> Z) = (0.5407, 0.5407);
 		$width (posedge A, 0.1726, 0, notifier);
 		$width (negedge A, 0.1805, 0, notifier);
 		$width (posedge B, 0.1864, 0, notifier);
@@ -432,11 +432,11 @@ module apscan_lssd_1 (L1, L2, D, C, I, A, B);
 	// Timing
 
 	specify
-		(C => L1) = (0.2307, 0.3099);
-		(D => L1) = (0.2509, 0.2887);
-		(A => L1) = (0.2467, 0.3258);
-		(I => L1) = (0.2641, 0.3077);
-		(B => L2) = (0.1996, 0.2650);
+		(C => L1) = (0.2309, 0.3104);
+		(D => L1) = (0.2508, 0.2888);
+		(A => L1) = (0.2468, 0.3265);
+		(I => L1) = (0.2640, 0.3078);
+		(B => L2) = (0.1996, 0.2653);
 		$width (posedge C, 0.1012, 0, notifier);
 		$width (posedge A, 0.1071, 0, notifier);
 		$width (posedge B, 0.0853, 0, notifier);
@@ -476,11 +476,11 @@ module apscan_lssd_2 (L1, L2, D, C, I, A, B);
 	// Timing
 
 	specify
-		(C => L1) = (0.1996, 0.2854);
-		(D => L1) = (0.2196, 0.2646);
-		(A => L1) = (0.2141, 0.2998);
+		(C => L1) = (0.1998, 0.2858);
+		(D => L1) = (0.2196, 0.2647);
+		(A => L1) = (0.2143, 0.3005);
 		(I => L1) = (0.2318, 0.2816);
-		(B => L2) = (0.1721, 0.2586);
+		(B => L2) = (0.1723, 0.2591);
 		$width (posedge C, 0.1170, 0, notifier);
 		$width (posedge A, 0.1230, 0, notifier);
 		$width (posedge B, 0.1012, 0, notifier);
@@ -518,9 +518,9 @@ module apscan_dlatrn_1 (Q, D, G, RN);
 	// Timing
 
 	specify
-		(D => Q) = (0.3430, 0.3113);
-		(G => Q) = (0.3240, 0.2367);
-		(RN => Q) = (0.1896, 0.1896);
+		(D => Q) = (0.3429, 0.3112);
+		(G => Q) = (0.3242, 0.2367);
+		(RN => Q) = (0.1900, 0.1900);
 		if (D && G) (RN => Q) = (0.1956, 0.1956);
 		$width (posedge G, 0.1131, 0, notifier);
 		$width (negedge RN, 0.1190, 0, notifier);
@@ -557,10 +557,10 @@ module apscan_dlatrn_2 (Q, D, G, RN);
 	// Timing
 
 	specify
-		(D => Q) = (0.3175, 0.2926);
-		(G => Q) = (0.3050, 0.2177);
-		(RN => Q) = (0.1771, 0.1771);
-		if (D && G) (RN => Q) = (0.1783, 0.1783);
+		(D => Q) = (0.3173, 0.2925);
+		(G => Q) = (0.3052, 0.2179);
+		(RN => Q) = (0.1777, 0.1777);
+		if (D && G) (RN => Q) = (0.1785, 0.1785);
 		$width (posedge G, 0.1150, 0, notifier);
 		$width (negedge RN, 0.1388, 0, notifier);
 		$setuphold (negedge G, posedge D, 0.1349, -0.1188, notifier);
@@ -596,7 +596,7 @@ module apscan_icgte_1 (GCLK, CLK, E, TE);
 	// Timing
 
 	specify
-		(CLK => GCLK) = (0.1700, 0.1603);
+		(CLK => GCLK) = (0.1701, 0.1606);
 		$width (posedge CLK, 0.0635, 0, notifier);
 		$width (negedge CLK, 0.0635, 0, notifier);
 		$setuphold (posedge CLK, posedge E, 0.1994, -0.1067, notifier);
@@ -633,7 +633,7 @@ module apscan_icgte_2 (GCLK, CLK, E, TE);
 	// Timing
 
 	specify
-		(CLK => GCLK) = (0.1577, 0.1553);
+		(CLK => GCLK) = (0.1582, 0.1557);
 		$width (posedge CLK, 0.0813, 0, notifier);
 		$width (negedge CLK, 0.0833, 0, notifier);
 		$setuphold (posedge CLK, posedge E, 0.2094, -0.1108, notifier);
@@ -674,8 +674,8 @@ module apscan_clkmux2_1 (CLKO, CLK0, CLK1, S);
 	// Timing
 
 	specify
-		(CLK0 => CLKO) = (0.2362, 0.2306);
-		(CLK1 => CLKO) = (0.2129, 0.2022);
+		(CLK0 => CLKO) = (0.2367, 0.2308);
+		(CLK1 => CLKO) = (0.2135, 0.2025);
 		$width (posedge CLK0, 0.1250, 0, notifier);
 		$width (negedge CLK0, 0.1269, 0, notifier);
 		$width (posedge CLK1, 0.1051, 0, notifier);
@@ -716,8 +716,8 @@ module apscan_clkmux2_2 (CLKO, CLK0, CLK1, S);
 	// Timing
 
 	specify
-		(CLK0 => CLKO) = (0.2063, 0.2064);
-		(CLK1 => CLKO) = (0.1794, 0.1774);
+		(CLK0 => CLKO) = (0.2069, 0.2066);
+		(CLK1 => CLKO) = (0.1799, 0.1779);
 		$width (posedge CLK0, 0.1210, 0, notifier);
 		$width (negedge CLK0, 0.1210, 0, notifier);
 		$width (posedge CLK1, 0.0972, 0, notifier);

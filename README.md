@@ -53,7 +53,7 @@ of it the setup/hold bisections of reports/latch_clock.md; measured in stop 7). 
 from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1 bash .ci/run` on 80c2251,
 nothing else running) spent 1217 s in `make test` (20 min): 1331 tests, among them the
 demonstrator block's whole ORFS run, sign-off, STA and both simulations after layout, the
-abutment CI subset, the via-stack sheet, 36 planted faults on copies of the sources (two of
+abutment CI subset, the via-stack sheet, 38 planted faults on copies of the sources (two of
 them search a scan C-element's placement again, about 4 min each) and the setup/hold check
 on its own bench. On all 8 cores (`bash .ci/run`, clean clone, empty HOME, 80c2251) `make test`
 spent 422 s. At the close of issue 12 a 2-core run had spent 2554 s with other work on the
@@ -127,7 +127,7 @@ Step by step, and for plain OpenROAD: [docs/using.md](docs/using.md).
 | `apscan/template.py` | the slice template, every number (explained in [docs/template.md](docs/template.md)) |
 | `apscan/layout/` | slice drawing (`slice.py`), the in-slice router (`route.py`), GDS writer (`build.py`) |
 | `apscan/cells/` | one module per cell family: columns, sizes (argued), function vectors |
-| `apscan/flow/` | the flow steps: `cdl` (xschem), `drc`, `lvs`, `pex`, `function`, `abut`, `report`, `kitref`; `char`, `libwrite` (the Liberty), `arcs` (arcs derived from a cell's function), `concheck` (setup/hold on a bench of its own), `stamp` and `regen` (what a committed Liberty was made from; making it again), `verilog`, `views`, `datasheet`; `rows` (slices placed and powered among kit cells in plain OpenROAD), `orfs` (a design through ORFS), `block` (the demonstrator through ORFS, sign-off, simulation), `blockspec` (its SDC and STA from block/spec.yaml) |
+| `apscan/flow/` | the flow steps: `cdl` (xschem), `drc`, `lvs`, `pex`, `function`, `abut`, `report`, `kitref`; `char`, `libwrite` (the Liberty), `arcs` (arcs derived from a cell's function), `concheck` (setup/hold and pulse widths on a bench of its own), `stamp` and `regen` (what a committed Liberty was made from; making it again), `verilog`, `views`, `datasheet`; `rows` (slices placed and powered among kit cells in plain OpenROAD), `orfs` (a design through ORFS), `block` (the demonstrator through ORFS, sign-off, simulation), `blockspec` (its SDC and STA from block/spec.yaml) |
 | `xschem/` | the hand-drawn schematics and symbols; CDL is netlisted from them |
 | `reports/` | `cells.md` (numbers beside the kit's), `scan_celement.md`, `hold.md`, `bench_proof.md` (bench vs kit Liberty), `clkmux_glitch.md` (the S sweep), `latch_clock.md` (latch and clock cells beside the kit's), `block.md` |
 | `views/` | `cdl/apscan.cdl`, `lef/apscan.lef`, `verilog/apscan.v` (+ `tb_apscan.v`), `lib/apscan_<corner>.lib`: how they are made in [docs/views.md](docs/views.md); `orfs/` the ORFS include and its Tcl hooks ([docs/using.md](docs/using.md)) |
@@ -146,14 +146,21 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
 ## Verification of a cell
 - **DRC**: the kit's `run_drc.py`, main and extra decks, `--no_density` (density is a
   chip-level fill rule) and nothing else switched off; violations counted from the `.lyrdb`.
-- **LVS**: the kit's `run_lvs.py` against the CDL from xschem; the verdict is read from the
-  `.lvsdb` cross-reference (the script exits 0 on a mismatch). The kit's compare pairs pins
+- **LVS**: the kit's `run_lvs.py --run_mode=deep` against the CDL from xschem; the verdict
+  is read from the `.lvsdb` cross-reference (the script exits 0 on a mismatch). The kit's compare pairs pins
   by name, so our LVS step also requires the schematic's `.SUBCKT` line to list the cell's
   declared ports in order (its `SliceSpec.pins`, then VDD VSS): a netlist that places the
   cell by position would otherwise wire two swapped ports crossed. The kit's deck sets no
-  tolerance on MOS W and L; a schematic 1 pm off the drawn W fails (measured), and the planted
-  copies move one W or L by 1 nm, the layout's grid. Tap and fill have no devices, which the
-  kit's LVS drops; they are compared in the abutment harness.
+  tolerance on MOS W and L, but its compare still takes values about one part in a million
+  apart as equal. Run on copies by `tests/test_planted.py` (schematic changed, the cell's
+  gds, cdl and lvs steps): apscan_celem_1 MP1, drawn W 1.24 um, schematic 1.240001u: match;
+  apscan_celem_1 MP1, drawn W 1.24 um, schematic 1.240002u: mismatch;
+  apscan_icgte_1 MNCKN, drawn W 0.52 um, schematic 0.520001u: mismatch. Measured once more
+  on the cells built from aad4fad, the CDL edited (`apscan.flow.lvs.run`, deep; not in CI):
+  MNCKN at 0.5200005u and 0.5199995u match, MP1 at 1.239999u matches and 1.239998u does not,
+  MP1's L 0.13 um at 0.1300001u matches and 0.1300002u does not. The planted copies move one
+  W or L by 1 nm, the layout's grid, about a thousand times that. Tap and fill have no
+  devices, which the kit's LVS drops; they are compared in the abutment harness.
 - **Abutment**: the cell beside itself, the tap and the fills, mirrored in X and Y, two
   rows, through the same DRC and LVS.
 - **One DRC run for many layouts**: a run of the kit's decks costs about half a minute
@@ -171,18 +178,32 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   edited after `make lib` wrote it breaks, and per cell the hashes of the layout and schematic
   netlist, the spec and function, the characterizer's and extraction's code, klayout-pex's
   version, the kit's models and ngspice's version it was made from, which CI recomputes from
-  its own build. A Liberty made again from the same layout is **not** equal to the digit:
-  klayout-pex's extraction differs from run to run (net order, some capacitances in the fifth
-  digit), and two `make lib` runs differed by up to 1.1e-4 in delays, 1.9 % in transitions,
-  1.3 % in pin capacitances and 10.6 % in their ranges (docs/views.md); `make check-lib` (and
-  `make slow`) compares a new one within such tolerances, not CI.
-- **Liberty against the cell**: the arcs of every cell follow from its function alone (every
+  its own build. klayout-pex's extraction can differ from run to run (net order, some
+  capacitances in the fifth digit). The pin capacitances moved with it by up to 4.7 % until
+  ngspice's charge tolerance (chgtol, 10 fC by default, more than the 1.6 to 10 fC an input edge
+  moves) was set to 0.1 fC in the characterizer's arc runs and the reports' charge benches
+  (`char.CHARGE_OPTIONS`); the Liberty was made again with it (`make lib JOBS=6`, 5109 s).
+  CI makes every pin capacitance figure again on its own extraction with the characterizer's
+  own runs and holds each committed one to 1 % of it at tt27 and ss125 (docs/views.md);
+  `make check-lib` (and `make slow`) makes all five files again and compares every number,
+  not CI.
+- **Liberty against the cell**: every delay, transition, internal energy, pin capacitance
+  and leakage entry type of every cell is compared at tt27 and ss125 with a simulation of
+  its own (`apscan.flow.entrycheck`: every arc at two table points, within 10 % for times,
+  25 % for energies, 5 % for capacitances, 20 % for leakage; docs/views.md), and the issue
+  tracker's damaged copies (energy and leakage doubled, a pin's capacitances halved, an arc's
+  delay halved, an arc's rise and fall exchanged, a pulse width and inner setups halved, each
+  with its digest made again) fail it; the arcs of every cell follow from its function alone (every
   one-input change that moves an output has an arc whose `when` holds, and every arc table
   answers such a change: 88 changes and 16 arcs per scan C-element), on the LibSpec and on
   every corner's file; every setup and hold (recovery and removal) is simulated again on a
-  bench of its own 10 ps past its Liberty value at tt27 and ss125 (no pulse where the output
-  holds, a full pulse where it changes), at the tables' fastest and slowest slews; the
-  Verilog's specify numbers are compared with the Liberty's.
+  bench of its own 10 ps past its Liberty value beyond the characterizer's search stop there
+  (2 ps + 0.25 % of the ramps; no pulse where the output holds, a full pulse where it changes)
+  at every point of its 4 x 4 tables at tt27 and at their diagonal at ss125, and every minimum
+  pulse width at the four slews of its table at tt27 and ss125, as much wider (the output
+  switched, or the pulse through it past 80 % / 20 %) and 0.7 x as wide (the output left as it
+  was); the other three corners are not simulated again (docs/views.md); the Verilog's
+  specify numbers are compared with the Liberty's.
 - **Extraction and simulation**: klayout-pex 2.5D RC, then ngspice with the kit's
   `.spiceinit` and `cornerMOSlv.lib` (plus one thread per run and the KLU solver, which
   the kit's `.spiceinit` offers commented out: an extracted slice couples most of its nets,
@@ -208,5 +229,11 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   levels and setup/hold criteria) made-up numbers just inside and just past its limit on each
   side, give every judged or reported worst value unequal inputs in both orders (so a min for
   a max fails), and remove or garble its input (which must fail, never count as zero). No tool
-  runs there except ngspice on made-up waveforms for the setup/hold criteria. Eight weakened
-  copies of such gates are among the planted faults.
+  runs there except ngspice on made-up waveforms for the setup/hold criteria. Each limit is
+  the number the docs give, written in the test (the characterizer's 10 % push-out, 10 % VDD
+  band and 2 % VDD settled level, its search's 2 ps + 0.25 % stop, the setup/hold checker's
+  10 ps and 10 % VDD in tests/test_liberty.py, `make check-lib`'s tolerances, docs/views.md),
+  never read from the module under test, where a loosened constant would move the test's cases
+  with it; `test_no_test_reads_its_limit_from_the_module_it_tests` (tests/test_gates.py) looks
+  for such a read in every test file. Sixteen weakened copies of such gates are among the
+  planted faults.

@@ -12,7 +12,8 @@ Measured numbers beside the kit's: [reports/latch_clock.md](../reports/latch_clo
   write never fights a keeper (no ratioed write, so it captures at ss 1.08 V -40 C),
   and the node is driven, not floating, whenever it holds (so it holds at ss 150 C
   for as long as the clocks stop). The slow test (`tests/test_latch_clock.py`) holds
-  every storage node at both values for 1 ms at ss150 on the extracted netlist.
+  every storage node at both values for 1 ms at ss150 on the extracted netlist: each node
+  must sit within 10 % of VDD of its rail at the start of the hold and at its end.
 - **Inputs only on gates, outputs from their own inverter.** No pin drives a
   diffusion (no transmission-gate inputs), and no storage loop is closed through
   an output pin, so a load or noise on an output cannot disturb the stored value.

@@ -17,8 +17,8 @@ Schematic and symbol: [xschem/apscan_celem_1.sch](../../xschem/apscan_celem_1.sc
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Z | output |  | state_function IQ |
-| A | input | 3.53 |  |
-| B | input | 3.65 |  |
+| A | input | 3.51 |  |
+| B | input | 3.66 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -37,18 +37,18 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| A->Z delay rise (ps) | 256.1 | 380.9 | 379.8 | 179.1 | 383.7 |
-| A->Z delay fall (ps) | 366 | 533.9 | 521.8 | 237.9 | 595.4 |
-| A->Z slew rise (ps) | 183.8 | 280.7 | 280.4 | 120.6 | 261.9 |
-| A->Z slew fall (ps) | 168.9 | 262.8 | 267.7 | 115.3 | 240.7 |
-| A->Z energy rise (fJ) | 17.3 | 12.84 | 12.88 | 21.94 | 13.2 |
-| A->Z energy fall (fJ) | 30.77 | 22.56 | 22.09 | 36.77 | 25.8 |
-| B->Z delay rise (ps) | 260.5 | 384.1 | 383.6 | 185.8 | 382.5 |
-| B->Z delay fall (ps) | 367.9 | 531.1 | 519.4 | 243.9 | 589.2 |
-| B->Z slew rise (ps) | 183.2 | 280.8 | 280.8 | 120.5 | 262.8 |
-| B->Z slew fall (ps) | 168.9 | 261.6 | 267.6 | 115.4 | 240 |
-| B->Z energy rise (fJ) | 17.86 | 13.28 | 13.37 | 22.93 | 13.33 |
-| B->Z energy fall (fJ) | 30.67 | 22.29 | 21.87 | 37.14 | 25.41 |
+| A->Z delay rise (ps) | 256.1 | 380.8 | 379.6 | 179.1 | 383.7 |
+| A->Z delay fall (ps) | 366.5 | 535.5 | 522.6 | 238.1 | 598.4 |
+| A->Z slew rise (ps) | 182.9 | 279.9 | 279.7 | 119.8 | 261.3 |
+| A->Z slew fall (ps) | 167.2 | 260.8 | 265.9 | 114.9 | 237.8 |
+| A->Z energy rise (fJ) | 17.26 | 12.82 | 12.86 | 21.88 | 13.18 |
+| A->Z energy fall (fJ) | 30.84 | 22.65 | 22.16 | 36.82 | 26.01 |
+| B->Z delay rise (ps) | 260.4 | 383.9 | 383.4 | 186 | 382.5 |
+| B->Z delay fall (ps) | 368.9 | 532.6 | 520.7 | 244.4 | 592.7 |
+| B->Z slew rise (ps) | 182.9 | 280 | 279 | 119.8 | 262.2 |
+| B->Z slew fall (ps) | 167 | 260.6 | 265.8 | 115 | 237.4 |
+| B->Z energy rise (fJ) | 17.78 | 13.23 | 13.32 | 22.73 | 13.25 |
+| B->Z energy fall (fJ) | 30.7 | 22.34 | 21.91 | 37.11 | 25.55 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_clkmux2_1.sch](../../xschem/apscan_clkmux2_
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 8.51 | clock |
+| CLK0 | input | 8.50 | clock |
 | CLK1 | input | 10.89 | clock |
-| S | input | 7.62 |  |
+| S | input | 7.61 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,18 +53,18 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK0->CLKO delay rise (ps) | 280.9 | 431.2 | 431.9 | 196.3 | 422.2 |
-| CLK0->CLKO delay fall (ps) | 268.2 | 413.1 | 411.4 | 182 | 414.6 |
-| CLK0->CLKO slew rise (ps) | 189.6 | 295.9 | 295.8 | 122.3 | 274.7 |
-| CLK0->CLKO slew fall (ps) | 149 | 244.1 | 249.2 | 101.4 | 226.2 |
-| CLK0->CLKO energy rise (fJ) | 32.76 | 26.67 | 26.89 | 40.1 | 25.61 |
-| CLK0->CLKO energy fall (fJ) | 39.32 | 32.37 | 32.48 | 47.4 | 31.64 |
-| CLK1->CLKO delay rise (ps) | 257.5 | 393.7 | 392.4 | 179.1 | 391.6 |
-| CLK1->CLKO delay fall (ps) | 239.3 | 365.5 | 365.2 | 166.3 | 364.6 |
-| CLK1->CLKO slew rise (ps) | 188.6 | 293.4 | 293 | 121.5 | 274.8 |
-| CLK1->CLKO slew fall (ps) | 146.9 | 241.3 | 246.1 | 100.2 | 224.5 |
-| CLK1->CLKO energy rise (fJ) | 33.83 | 27.49 | 27.59 | 41.28 | 27.03 |
-| CLK1->CLKO energy fall (fJ) | 30.26 | 24.96 | 25.07 | 36.71 | 24.54 |
+| CLK0->CLKO delay rise (ps) | 281.3 | 432 | 432.6 | 196.6 | 423.5 |
+| CLK0->CLKO delay fall (ps) | 268.4 | 413.4 | 411.6 | 182.1 | 414.8 |
+| CLK0->CLKO slew rise (ps) | 188.8 | 293.7 | 293.4 | 121.7 | 273.7 |
+| CLK0->CLKO slew fall (ps) | 148.8 | 244.2 | 248.9 | 101.5 | 226.2 |
+| CLK0->CLKO energy rise (fJ) | 32.65 | 26.66 | 26.87 | 39.84 | 25.63 |
+| CLK0->CLKO energy fall (fJ) | 39.32 | 32.37 | 32.5 | 47.33 | 31.64 |
+| CLK1->CLKO delay rise (ps) | 257.9 | 393.7 | 392.4 | 179.5 | 393.3 |
+| CLK1->CLKO delay fall (ps) | 239.6 | 366.3 | 366 | 166.5 | 365.5 |
+| CLK1->CLKO slew rise (ps) | 187.6 | 291.5 | 291 | 120.8 | 272.7 |
+| CLK1->CLKO slew fall (ps) | 146.8 | 241.2 | 245.8 | 99.92 | 224.6 |
+| CLK1->CLKO energy rise (fJ) | 33.74 | 27.47 | 27.56 | 41.11 | 27.08 |
+| CLK1->CLKO energy fall (fJ) | 30.21 | 24.94 | 25.05 | 36.51 | 24.55 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_clkmux2_2.sch](../../xschem/apscan_clkmux2_
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | CLKO | output |  | state_function CLK0 * EN0 + CLK1 * EN1 |
-| CLK0 | input | 6.87 | clock |
-| CLK1 | input | 8.41 | clock |
-| S | input | 11.11 |  |
+| CLK0 | input | 6.85 | clock |
+| CLK1 | input | 8.44 | clock |
+| S | input | 11.08 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,18 +53,18 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK0->CLKO delay rise (ps) | 230.8 | 351.6 | 352.9 | 166.3 | 348.6 |
-| CLK0->CLKO delay fall (ps) | 229 | 343.9 | 339.9 | 156.8 | 352.6 |
-| CLK0->CLKO slew rise (ps) | 102.3 | 157.9 | 158.2 | 68.44 | 145.8 |
-| CLK0->CLKO slew fall (ps) | 87.11 | 139.4 | 141.5 | 59.23 | 129.6 |
-| CLK0->CLKO energy rise (fJ) | 37.32 | 30.25 | 30.49 | 45.88 | 29.08 |
-| CLK0->CLKO energy fall (fJ) | 34.08 | 27.36 | 27.41 | 41.91 | 27.11 |
-| CLK1->CLKO delay rise (ps) | 203.5 | 306.6 | 306.1 | 146.8 | 310.2 |
-| CLK1->CLKO delay fall (ps) | 199 | 294.9 | 292.8 | 140.4 | 300.8 |
-| CLK1->CLKO slew rise (ps) | 100.2 | 153.9 | 154.8 | 66.34 | 143.6 |
-| CLK1->CLKO slew fall (ps) | 83.75 | 134.3 | 136.3 | 57.26 | 125.7 |
-| CLK1->CLKO energy rise (fJ) | 33.24 | 26.88 | 26.99 | 41.02 | 26.44 |
-| CLK1->CLKO energy fall (fJ) | 30.64 | 24.8 | 24.88 | 37.83 | 24.57 |
+| CLK0->CLKO delay rise (ps) | 231.8 | 352.6 | 353.7 | 166.5 | 350 |
+| CLK0->CLKO delay fall (ps) | 229.2 | 344.1 | 340.2 | 157 | 353 |
+| CLK0->CLKO slew rise (ps) | 101.6 | 157.1 | 157.8 | 68.05 | 145 |
+| CLK0->CLKO slew fall (ps) | 86.85 | 139 | 141.3 | 59.04 | 129.4 |
+| CLK0->CLKO energy rise (fJ) | 37.2 | 30.22 | 30.48 | 45.62 | 29.07 |
+| CLK0->CLKO energy fall (fJ) | 34.07 | 27.35 | 27.41 | 41.91 | 27.12 |
+| CLK1->CLKO delay rise (ps) | 204.2 | 307.2 | 306.6 | 147.1 | 311.7 |
+| CLK1->CLKO delay fall (ps) | 199.5 | 296 | 293.6 | 140.6 | 302.7 |
+| CLK1->CLKO slew rise (ps) | 99.44 | 153.4 | 153.9 | 66.19 | 143 |
+| CLK1->CLKO slew fall (ps) | 83.62 | 134.1 | 136.2 | 57.07 | 125.6 |
+| CLK1->CLKO energy rise (fJ) | 33.18 | 26.85 | 26.96 | 40.76 | 26.45 |
+| CLK1->CLKO energy fall (fJ) | 30.59 | 24.79 | 24.86 | 37.58 | 24.61 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

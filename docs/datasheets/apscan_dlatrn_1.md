@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_dlatrn_1.sch](../../xschem/apscan_dlatrn_1.
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Q | output |  | function IQ |
-| D | input | 3.23 |  |
-| G | input | 6.08 | clock |
-| RN | input | 3.47 |  |
+| D | input | 3.22 |  |
+| G | input | 6.06 | clock |
+| RN | input | 3.45 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -40,24 +40,24 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| D->Q delay rise (ps) | 387.1 | 592.2 | 588.4 | 262 | 592.8 |
-| D->Q delay fall (ps) | 347 | 535.7 | 536.2 | 238.8 | 533.6 |
-| D->Q slew rise (ps) | 172 | 265.6 | 264.5 | 111.8 | 251.1 |
-| D->Q slew fall (ps) | 130.9 | 215.3 | 219.5 | 89.73 | 200 |
-| D->Q energy rise (fJ) | 25.74 | 20.63 | 20.73 | 31.87 | 20.33 |
-| D->Q energy fall (fJ) | 22.66 | 18.24 | 18.32 | 27.97 | 18.07 |
-| G->Q delay rise (ps) | 368.1 | 564.2 | 560.9 | 248.7 | 565.8 |
-| G->Q delay fall (ps) | 272.3 | 420 | 421 | 189.4 | 417.6 |
-| G->Q slew rise (ps) | 172.5 | 266.3 | 265.9 | 111 | 251.1 |
-| G->Q slew fall (ps) | 131.2 | 215.3 | 219.5 | 89.64 | 200.2 |
-| G->Q energy rise (fJ) | 24.1 | 19.42 | 19.48 | 29.71 | 19.25 |
-| G->Q energy fall (fJ) | 20.05 | 16.39 | 16.48 | 24.66 | 16.15 |
-| RN->Q delay fall (ps) | 227.1 | 340.9 | 340.8 | 160.4 | 338.5 |
-| RN->Q slew fall (ps) | 135.6 | 222.3 | 226.2 | 92.45 | 209 |
-| RN->Q energy fall (fJ) | 19.86 | 16.08 | 16.15 | 24.38 | 15.81 |
-| RN->Q when D & G delay rise (ps) | 239.7 | 364.3 | 362.6 | 164.9 | 364.6 |
-| RN->Q when D & G slew rise (ps) | 171.6 | 266.4 | 265.5 | 111 | 250.3 |
-| RN->Q when D & G energy rise (fJ) | 12.21 | 9.778 | 9.798 | 15.07 | 9.739 |
+| D->Q delay rise (ps) | 387 | 591.9 | 588.3 | 261.8 | 592.6 |
+| D->Q delay fall (ps) | 346.8 | 535.6 | 536 | 238.6 | 533.5 |
+| D->Q slew rise (ps) | 171.9 | 264.9 | 264.9 | 111 | 249.4 |
+| D->Q slew fall (ps) | 130.9 | 214.9 | 219.1 | 89.59 | 200 |
+| D->Q energy rise (fJ) | 25.71 | 20.6 | 20.67 | 31.83 | 20.34 |
+| D->Q energy fall (fJ) | 22.6 | 18.23 | 18.3 | 27.91 | 18.07 |
+| G->Q delay rise (ps) | 368.2 | 564.2 | 560.8 | 248.8 | 566.1 |
+| G->Q delay fall (ps) | 272.3 | 420.3 | 421.3 | 189.3 | 418.5 |
+| G->Q slew rise (ps) | 171.5 | 265.7 | 265.1 | 111.2 | 249.7 |
+| G->Q slew fall (ps) | 131 | 215.1 | 219.2 | 89.52 | 200.1 |
+| G->Q energy rise (fJ) | 24.07 | 19.39 | 19.45 | 29.65 | 19.27 |
+| G->Q energy fall (fJ) | 19.98 | 16.36 | 16.44 | 24.5 | 16.17 |
+| RN->Q delay fall (ps) | 227.5 | 341.4 | 341 | 160.6 | 339.8 |
+| RN->Q slew fall (ps) | 135.3 | 221.9 | 225.9 | 92.19 | 208.6 |
+| RN->Q energy fall (fJ) | 19.83 | 16.08 | 16.14 | 24.27 | 15.84 |
+| RN->Q when D & G delay rise (ps) | 239.6 | 364.1 | 362.4 | 165 | 364.4 |
+| RN->Q when D & G slew rise (ps) | 171.6 | 265 | 264.4 | 111 | 249.1 |
+| RN->Q when D & G energy rise (fJ) | 12.21 | 9.779 | 9.801 | 15.06 | 9.734 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_dlatrn_2.sch](../../xschem/apscan_dlatrn_2.
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Q | output |  | function IQ |
-| D | input | 3.14 |  |
+| D | input | 3.13 |  |
 | G | input | 5.89 | clock |
-| RN | input | 3.09 |  |
+| RN | input | 3.11 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -40,24 +40,24 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| D->Q delay rise (ps) | 341.5 | 520.3 | 517.7 | 234.1 | 524.6 |
-| D->Q delay fall (ps) | 313.1 | 476.8 | 475.6 | 215.9 | 479.7 |
-| D->Q slew rise (ps) | 99.1 | 153 | 153.4 | 65.68 | 142.8 |
-| D->Q slew fall (ps) | 80.06 | 128.7 | 131.2 | 54.51 | 120.5 |
-| D->Q energy rise (fJ) | 29.46 | 23.51 | 23.58 | 36.64 | 23.24 |
-| D->Q energy fall (fJ) | 25.29 | 20.28 | 20.36 | 31.41 | 20.12 |
-| G->Q delay rise (ps) | 329 | 503.7 | 501.4 | 225.1 | 508.9 |
-| G->Q delay fall (ps) | 238.2 | 361 | 360.5 | 165.8 | 363.9 |
-| G->Q slew rise (ps) | 99.29 | 153 | 153.5 | 65.43 | 142.7 |
-| G->Q slew fall (ps) | 80.26 | 129 | 131.3 | 54.63 | 120.6 |
-| G->Q energy rise (fJ) | 28.1 | 22.57 | 22.65 | 34.77 | 22.47 |
-| G->Q energy fall (fJ) | 22.6 | 18.34 | 18.45 | 27.88 | 18.13 |
-| RN->Q delay fall (ps) | 198.6 | 291.2 | 289.4 | 141.6 | 293.8 |
-| RN->Q slew fall (ps) | 83.88 | 135 | 136.7 | 56.86 | 127.3 |
-| RN->Q energy fall (fJ) | 23.97 | 19.37 | 19.46 | 29.49 | 19.12 |
-| RN->Q when D & G delay rise (ps) | 202.4 | 306 | 305.2 | 142.6 | 309.6 |
-| RN->Q when D & G slew rise (ps) | 98.26 | 152 | 152.8 | 65.13 | 142.5 |
-| RN->Q when D & G energy rise (fJ) | 16.29 | 12.98 | 13.01 | 20.23 | 12.97 |
+| D->Q delay rise (ps) | 341.3 | 520.1 | 517.5 | 234.1 | 524.2 |
+| D->Q delay fall (ps) | 312.9 | 476.7 | 475.6 | 215.8 | 479.7 |
+| D->Q slew rise (ps) | 98.61 | 152.3 | 152.6 | 65.25 | 142.1 |
+| D->Q slew fall (ps) | 79.86 | 128.7 | 130.9 | 54.44 | 120.3 |
+| D->Q energy rise (fJ) | 29.41 | 23.46 | 23.54 | 36.59 | 23.22 |
+| D->Q energy fall (fJ) | 25.24 | 20.25 | 20.33 | 31.32 | 20.11 |
+| G->Q delay rise (ps) | 329.3 | 503.6 | 501.2 | 225.1 | 509.3 |
+| G->Q delay fall (ps) | 238.3 | 361.2 | 360.6 | 165.8 | 364.4 |
+| G->Q slew rise (ps) | 98.65 | 152.9 | 153.3 | 65.53 | 142.2 |
+| G->Q slew fall (ps) | 80.06 | 128.9 | 131.1 | 54.52 | 120.5 |
+| G->Q energy rise (fJ) | 28.07 | 22.55 | 22.62 | 34.68 | 22.49 |
+| G->Q energy fall (fJ) | 22.51 | 18.29 | 18.38 | 27.78 | 18.12 |
+| RN->Q delay fall (ps) | 199.2 | 291.9 | 290 | 141.9 | 295.1 |
+| RN->Q slew fall (ps) | 83.86 | 134.7 | 136.5 | 56.75 | 127 |
+| RN->Q energy fall (fJ) | 23.94 | 19.36 | 19.44 | 29.33 | 19.14 |
+| RN->Q when D & G delay rise (ps) | 202.4 | 306 | 305.3 | 142.7 | 310.1 |
+| RN->Q when D & G slew rise (ps) | 98.38 | 152.2 | 152.5 | 65.06 | 141.9 |
+| RN->Q when D & G energy rise (fJ) | 16.29 | 12.98 | 13.01 | 20.2 | 12.96 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_icgte_1.sch](../../xschem/apscan_icgte_1.sc
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | GCLK | output |  | clock_gate_out_pin, state_function CLK * IQ |
-| CLK | input | 6.69 | clock, clock_gate_clock_pin |
-| E | input | 4.40 | clock_gate_enable_pin |
-| TE | input | 3.80 | clock_gate_test_pin |
+| CLK | input | 6.70 | clock, clock_gate_clock_pin |
+| E | input | 4.41 | clock_gate_enable_pin |
+| TE | input | 3.78 | clock_gate_test_pin |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -45,12 +45,12 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK->GCLK delay rise (ps) | 213.7 | 320 | 318.5 | 148.9 | 317.4 |
-| CLK->GCLK delay fall (ps) | 195.4 | 293.6 | 294.3 | 138.4 | 291.3 |
-| CLK->GCLK slew rise (ps) | 171.5 | 265.7 | 264.8 | 110.9 | 250.7 |
-| CLK->GCLK slew fall (ps) | 129.4 | 213.3 | 217.5 | 88.62 | 198.7 |
-| CLK->GCLK energy rise (fJ) | 19.22 | 15.73 | 15.8 | 23.66 | 15.56 |
-| CLK->GCLK energy fall (fJ) | 19.13 | 15.63 | 15.74 | 22.49 | 14.33 |
+| CLK->GCLK delay rise (ps) | 213.9 | 319.9 | 318.5 | 148.9 | 318.1 |
+| CLK->GCLK delay fall (ps) | 195.7 | 294.2 | 294.7 | 138.4 | 291.9 |
+| CLK->GCLK slew rise (ps) | 170.8 | 263.5 | 262.9 | 110 | 248.8 |
+| CLK->GCLK slew fall (ps) | 129.5 | 213.2 | 217.5 | 88.71 | 198.7 |
+| CLK->GCLK energy rise (fJ) | 19.17 | 15.7 | 15.76 | 23.52 | 15.56 |
+| CLK->GCLK energy fall (fJ) | 19 | 15.61 | 15.72 | 22.34 | 14.36 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

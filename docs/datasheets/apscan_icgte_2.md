@@ -17,9 +17,9 @@ Schematic and symbol: [xschem/apscan_icgte_2.sch](../../xschem/apscan_icgte_2.sc
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | GCLK | output |  | clock_gate_out_pin, state_function CLK * IQ |
-| CLK | input | 6.81 | clock, clock_gate_clock_pin |
+| CLK | input | 6.80 | clock, clock_gate_clock_pin |
 | E | input | 4.50 | clock_gate_enable_pin |
-| TE | input | 3.83 | clock_gate_test_pin |
+| TE | input | 3.78 | clock_gate_test_pin |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -45,12 +45,12 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| CLK->GCLK delay rise (ps) | 181.1 | 268.5 | 267.9 | 131.3 | 270.1 |
-| CLK->GCLK delay fall (ps) | 174.9 | 254.5 | 253.1 | 126 | 258.6 |
-| CLK->GCLK slew rise (ps) | 96.82 | 149.2 | 150.3 | 63.58 | 140.7 |
-| CLK->GCLK slew fall (ps) | 77.52 | 125.5 | 127.6 | 53.01 | 117.9 |
-| CLK->GCLK energy rise (fJ) | 23.87 | 19.25 | 19.31 | 29.41 | 19.12 |
-| CLK->GCLK energy fall (fJ) | 23.9 | 19.44 | 19.54 | 28.43 | 18.2 |
+| CLK->GCLK delay rise (ps) | 181.5 | 269 | 268.2 | 131.6 | 271.8 |
+| CLK->GCLK delay fall (ps) | 175.3 | 255.6 | 254.1 | 126.2 | 259.5 |
+| CLK->GCLK slew rise (ps) | 96.49 | 149.4 | 149.5 | 63.72 | 139.8 |
+| CLK->GCLK slew fall (ps) | 77.52 | 125.4 | 127.6 | 52.9 | 117.8 |
+| CLK->GCLK energy rise (fJ) | 23.68 | 19.23 | 19.29 | 29.17 | 19.16 |
+| CLK->GCLK energy fall (fJ) | 23.76 | 19.43 | 19.54 | 28.13 | 18.22 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

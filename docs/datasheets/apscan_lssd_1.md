@@ -18,11 +18,11 @@ Schematic and symbol: [xschem/apscan_lssd_1.sch](../../xschem/apscan_lssd_1.sch)
 |---|---|---|---|
 | L1 | output |  | state_function IQ1 |
 | L2 | output |  | state_function IQ2 |
-| D | input | 4.35 |  |
-| C | input | 6.67 | clock |
-| I | input | 3.60 |  |
+| D | input | 4.34 |  |
+| C | input | 6.69 | clock |
+| I | input | 3.63 |  |
 | A | input | 6.34 | clock |
-| B | input | 6.08 | clock |
+| B | input | 6.09 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,36 +53,36 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| C->L1 delay rise (ps) | 276 | 421.8 | 421.7 | 193.5 | 414.9 |
-| C->L1 delay fall (ps) | 350.2 | 540.3 | 538.3 | 235.5 | 543.9 |
-| C->L1 slew rise (ps) | 190 | 292.3 | 292.1 | 124.9 | 274.2 |
-| C->L1 slew fall (ps) | 158.4 | 256 | 260.7 | 108.2 | 236.6 |
-| C->L1 energy rise (fJ) | 24.18 | 19.34 | 19.71 | 29.35 | 19.44 |
-| C->L1 energy fall (fJ) | 25.8 | 20.99 | 20.78 | 32.47 | 20.58 |
-| D->L1 delay rise (ps) | 296.2 | 456.4 | 456.9 | 205.1 | 449.9 |
-| D->L1 delay fall (ps) | 328.9 | 510.4 | 507.2 | 219.5 | 514.1 |
-| D->L1 slew rise (ps) | 190.6 | 292.6 | 294.5 | 124.5 | 274.3 |
-| D->L1 slew fall (ps) | 158.4 | 256 | 260.5 | 108 | 236.5 |
-| D->L1 energy rise (fJ) | 21.28 | 16.77 | 17.15 | 26.15 | 17.43 |
-| D->L1 energy fall (fJ) | 23.22 | 18.86 | 18.66 | 29.57 | 18.88 |
-| A->L1 delay rise (ps) | 292.4 | 447.9 | 448.7 | 204.8 | 439.1 |
-| A->L1 delay fall (ps) | 367.2 | 566.5 | 564.3 | 246.9 | 569.4 |
-| A->L1 slew rise (ps) | 192.6 | 297 | 297.1 | 125.6 | 275.8 |
-| A->L1 slew fall (ps) | 162 | 261.8 | 266.6 | 110.6 | 241.2 |
-| A->L1 energy rise (fJ) | 25.68 | 20.86 | 21.01 | 31.61 | 20.47 |
-| A->L1 energy fall (fJ) | 25.6 | 20.56 | 20.64 | 31.65 | 20.22 |
-| I->L1 delay rise (ps) | 309.8 | 479.2 | 480.3 | 214.8 | 468.6 |
-| I->L1 delay fall (ps) | 349.2 | 540.8 | 537.2 | 232.4 | 543.1 |
-| I->L1 slew rise (ps) | 192.8 | 295.3 | 295.8 | 126.4 | 275.7 |
-| I->L1 slew fall (ps) | 162.4 | 262.2 | 267 | 110.6 | 241.8 |
-| I->L1 energy rise (fJ) | 23.77 | 19.23 | 19.37 | 29.2 | 18.77 |
-| I->L1 energy fall (fJ) | 23.28 | 18.63 | 18.72 | 28.8 | 18.23 |
-| B->L2 delay rise (ps) | 244.4 | 370 | 369.9 | 171.5 | 364.6 |
-| B->L2 delay fall (ps) | 303.9 | 465.1 | 463.8 | 206.3 | 469 |
-| B->L2 slew rise (ps) | 174.6 | 269.2 | 270.2 | 113 | 253.3 |
-| B->L2 slew fall (ps) | 141.7 | 230.5 | 234.7 | 96.41 | 213.6 |
-| B->L2 energy rise (fJ) | 18.05 | 14.8 | 14.9 | 22.11 | 14.46 |
-| B->L2 energy fall (fJ) | 20.32 | 16.28 | 16.35 | 25.16 | 16.22 |
+| C->L1 delay rise (ps) | 276.1 | 422 | 421.9 | 193.5 | 415.4 |
+| C->L1 delay fall (ps) | 350.6 | 540.8 | 538.9 | 235.8 | 544.5 |
+| C->L1 slew rise (ps) | 189.9 | 291.9 | 291.8 | 124.2 | 273.4 |
+| C->L1 slew fall (ps) | 158 | 255.4 | 260.1 | 107.9 | 236 |
+| C->L1 energy rise (fJ) | 24.15 | 19.31 | 19.68 | 29.27 | 19.45 |
+| C->L1 energy fall (fJ) | 25.83 | 20.97 | 20.74 | 32.43 | 20.6 |
+| D->L1 delay rise (ps) | 296 | 456.4 | 456.7 | 204.9 | 449.8 |
+| D->L1 delay fall (ps) | 329 | 510.4 | 507.2 | 219.3 | 514.2 |
+| D->L1 slew rise (ps) | 189.9 | 291.8 | 292.1 | 124.3 | 273.3 |
+| D->L1 slew fall (ps) | 158 | 255.3 | 260.1 | 107.9 | 235.9 |
+| D->L1 energy rise (fJ) | 21.29 | 16.77 | 17.15 | 26.12 | 17.43 |
+| D->L1 energy fall (fJ) | 23.19 | 18.85 | 18.63 | 29.53 | 18.89 |
+| A->L1 delay rise (ps) | 292.4 | 448 | 448.8 | 204.9 | 439.9 |
+| A->L1 delay fall (ps) | 367.9 | 567.4 | 565.2 | 247.2 | 569.9 |
+| A->L1 slew rise (ps) | 191.5 | 294.8 | 294.6 | 125.5 | 275.2 |
+| A->L1 slew fall (ps) | 161.8 | 261.1 | 266 | 110.2 | 240.6 |
+| A->L1 energy rise (fJ) | 25.66 | 20.84 | 20.98 | 31.51 | 20.49 |
+| A->L1 energy fall (fJ) | 25.53 | 20.51 | 20.61 | 31.6 | 20.23 |
+| I->L1 delay rise (ps) | 309.7 | 479.2 | 480.3 | 214.6 | 468.7 |
+| I->L1 delay fall (ps) | 349.2 | 540.9 | 537.3 | 232.3 | 543.1 |
+| I->L1 slew rise (ps) | 191.6 | 295.2 | 295.4 | 125.5 | 275 |
+| I->L1 slew fall (ps) | 162.1 | 261.6 | 266.4 | 110.4 | 241 |
+| I->L1 energy rise (fJ) | 23.77 | 19.23 | 19.36 | 29.17 | 18.77 |
+| I->L1 energy fall (fJ) | 23.28 | 18.62 | 18.72 | 28.8 | 18.23 |
+| B->L2 delay rise (ps) | 244.4 | 370.4 | 370 | 171.5 | 365.4 |
+| B->L2 delay fall (ps) | 304.2 | 465.7 | 464.3 | 206.4 | 469.6 |
+| B->L2 slew rise (ps) | 174.3 | 269.2 | 269 | 113.1 | 251.8 |
+| B->L2 slew fall (ps) | 141.5 | 230 | 234.4 | 96.3 | 213.5 |
+| B->L2 energy rise (fJ) | 17.98 | 14.76 | 14.86 | 22.02 | 14.48 |
+| B->L2 energy fall (fJ) | 20.3 | 16.29 | 16.34 | 25.12 | 16.24 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

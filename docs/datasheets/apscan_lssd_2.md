@@ -18,11 +18,11 @@ Schematic and symbol: [xschem/apscan_lssd_2.sch](../../xschem/apscan_lssd_2.sch)
 |---|---|---|---|
 | L1 | output |  | state_function IQ1 |
 | L2 | output |  | state_function IQ2 |
-| D | input | 4.35 |  |
+| D | input | 4.34 |  |
 | C | input | 6.69 | clock |
-| I | input | 3.62 |  |
+| I | input | 3.63 |  |
 | A | input | 6.34 | clock |
-| B | input | 6.03 | clock |
+| B | input | 6.02 | clock |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -53,36 +53,36 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| C->L1 delay rise (ps) | 225.6 | 342.7 | 343 | 161.7 | 341.8 |
-| C->L1 delay fall (ps) | 311.5 | 474.4 | 470.7 | 209.9 | 486.3 |
-| C->L1 slew rise (ps) | 113.2 | 174.9 | 176.1 | 75.98 | 161.7 |
-| C->L1 slew fall (ps) | 108.1 | 172.3 | 174.7 | 73.06 | 160.5 |
-| C->L1 energy rise (fJ) | 27.04 | 21.81 | 22.01 | 33.66 | 21.69 |
-| C->L1 energy fall (fJ) | 29.88 | 23.85 | 23.93 | 37.19 | 23.73 |
-| D->L1 delay rise (ps) | 245.7 | 377.6 | 378.2 | 173.3 | 376.6 |
-| D->L1 delay fall (ps) | 290.8 | 445.3 | 440.2 | 194.3 | 457.3 |
-| D->L1 slew rise (ps) | 113.5 | 175.1 | 176.1 | 75.97 | 162 |
-| D->L1 slew fall (ps) | 108.3 | 172.5 | 174.6 | 73.22 | 160.3 |
-| D->L1 energy rise (fJ) | 24.11 | 19.24 | 19.39 | 30.39 | 19.63 |
-| D->L1 energy fall (fJ) | 27.29 | 21.74 | 21.83 | 34.28 | 22 |
-| A->L1 delay rise (ps) | 240.8 | 367.1 | 368.1 | 172.2 | 364.9 |
-| A->L1 delay fall (ps) | 327 | 498.4 | 494.5 | 220.3 | 510.1 |
-| A->L1 slew rise (ps) | 115.9 | 178.9 | 180.4 | 77.65 | 165 |
-| A->L1 slew fall (ps) | 112.1 | 178.7 | 181.4 | 75.81 | 166 |
-| A->L1 energy rise (fJ) | 28.41 | 22.93 | 23.09 | 35.17 | 22.56 |
-| A->L1 energy fall (fJ) | 29.67 | 23.71 | 23.88 | 37.01 | 23.4 |
-| I->L1 delay rise (ps) | 258.6 | 399.1 | 400.4 | 182.4 | 395 |
-| I->L1 delay fall (ps) | 309 | 472.6 | 467 | 205.9 | 483.6 |
-| I->L1 slew rise (ps) | 115.6 | 179.7 | 181.2 | 78.3 | 165.1 |
-| I->L1 slew fall (ps) | 113.2 | 180.5 | 183 | 76.12 | 167.3 |
-| I->L1 energy rise (fJ) | 26.51 | 21.34 | 21.48 | 32.89 | 20.9 |
-| I->L1 energy fall (fJ) | 27.41 | 21.87 | 22.01 | 34.14 | 21.44 |
-| B->L2 delay rise (ps) | 198 | 296.7 | 296.6 | 143 | 296.8 |
-| B->L2 delay fall (ps) | 284.5 | 430.1 | 426.5 | 193.3 | 440.6 |
-| B->L2 slew rise (ps) | 103.7 | 160.9 | 161.9 | 69.35 | 150.7 |
-| B->L2 slew fall (ps) | 98.77 | 157.8 | 159.7 | 66.39 | 148.2 |
-| B->L2 energy rise (fJ) | 22.44 | 18.2 | 18.29 | 27.76 | 18.01 |
-| B->L2 energy fall (fJ) | 25.29 | 20.26 | 20.37 | 31.37 | 20.08 |
+| C->L1 delay rise (ps) | 225.8 | 343.2 | 343.5 | 161.8 | 342.7 |
+| C->L1 delay fall (ps) | 312 | 475.1 | 471.3 | 210.3 | 487 |
+| C->L1 slew rise (ps) | 112.5 | 173.8 | 174.8 | 75.6 | 161.1 |
+| C->L1 slew fall (ps) | 107.9 | 171.7 | 174.3 | 72.89 | 160 |
+| C->L1 energy rise (fJ) | 26.99 | 21.78 | 21.98 | 33.55 | 21.66 |
+| C->L1 energy fall (fJ) | 29.83 | 23.81 | 23.9 | 37.13 | 23.72 |
+| D->L1 delay rise (ps) | 245.7 | 377.7 | 378.3 | 173.2 | 377 |
+| D->L1 delay fall (ps) | 291 | 445.4 | 440.3 | 194.1 | 457.5 |
+| D->L1 slew rise (ps) | 112.7 | 174.2 | 175.2 | 75.69 | 161.2 |
+| D->L1 slew fall (ps) | 108 | 171.8 | 174.3 | 72.91 | 159.9 |
+| D->L1 energy rise (fJ) | 24.1 | 19.24 | 19.37 | 30.35 | 19.6 |
+| D->L1 energy fall (fJ) | 27.25 | 21.72 | 21.82 | 34.24 | 22.05 |
+| A->L1 delay rise (ps) | 241.1 | 367.5 | 368.4 | 172.4 | 365.9 |
+| A->L1 delay fall (ps) | 327.8 | 499.3 | 495.2 | 220.7 | 510.6 |
+| A->L1 slew rise (ps) | 115 | 177.8 | 179.1 | 77.49 | 164.3 |
+| A->L1 slew fall (ps) | 111.9 | 178.1 | 180.7 | 75.38 | 165.3 |
+| A->L1 energy rise (fJ) | 28.36 | 22.91 | 23.07 | 35.1 | 22.57 |
+| A->L1 energy fall (fJ) | 29.61 | 23.69 | 23.85 | 36.86 | 23.39 |
+| I->L1 delay rise (ps) | 258.6 | 399.2 | 400.5 | 182.3 | 395.1 |
+| I->L1 delay fall (ps) | 309.1 | 472.8 | 467.2 | 205.9 | 483.8 |
+| I->L1 slew rise (ps) | 115.4 | 178.6 | 180.1 | 77.69 | 164.6 |
+| I->L1 slew fall (ps) | 112.8 | 179.4 | 181.8 | 75.84 | 166.6 |
+| I->L1 energy rise (fJ) | 26.5 | 21.32 | 21.47 | 32.81 | 20.87 |
+| I->L1 energy fall (fJ) | 27.4 | 21.84 | 21.99 | 34.12 | 21.43 |
+| B->L2 delay rise (ps) | 198.3 | 297.3 | 297.2 | 143.1 | 297.9 |
+| B->L2 delay fall (ps) | 285.1 | 430.9 | 427.7 | 193.6 | 441.3 |
+| B->L2 slew rise (ps) | 103.4 | 160.5 | 161.4 | 69.05 | 149.7 |
+| B->L2 slew fall (ps) | 98.62 | 157.4 | 159.5 | 66.3 | 148.3 |
+| B->L2 energy rise (fJ) | 22.36 | 18.16 | 18.25 | 27.62 | 18.02 |
+| B->L2 energy fall (fJ) | 25.23 | 20.23 | 20.33 | 31.31 | 20.11 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 

@@ -17,12 +17,12 @@ Schematic and symbol: [xschem/apscan_scelem_before_1.sch](../../xschem/apscan_sc
 | pin | direction | capacitance at tt (fF) | notes |
 |---|---|---|---|
 | Z | output |  | state_function IQ, also scan out (SO), right edge |
-| A | input | 4.89 |  |
-| B | input | 4.32 |  |
-| SI | input | 5.15 | scan in, left edge |
-| SC[2] | input | 9.71 |  |
-| SC[1] | input | 11.63 |  |
-| SC[0] | input | 10.21 |  |
+| A | input | 4.92 |  |
+| B | input | 4.33 |  |
+| SI | input | 5.16 | scan in, left edge |
+| SC[2] | input | 9.69 |  |
+| SC[1] | input | 11.65 |  |
+| SC[0] | input | 10.20 |  |
 | VDD | power | | rail at y = 3.78 um |
 | VSS | ground | | rails at y = 0 and 7.56 um |
 
@@ -52,75 +52,75 @@ Arcs at input slew 0.0966 ns (20-80 %) and load 0.039 pF; delay 50 %-50 %, slew 
 
 | | tt_1p20V_27C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C | ss_1p08V_m40C |
 |---|---|---|---|---|---|
-| A->Z when !SC[2] & !SC[1] & !SC[0] delay rise (ps) | 452.2 | 710.5 | 708.7 | 303.4 | 722.3 |
-| A->Z when !SC[2] & !SC[1] & !SC[0] delay fall (ps) | 535.6 | 814.9 | 799.3 | 342.8 | 880.7 |
-| A->Z when !SC[2] & !SC[1] & !SC[0] slew rise (ps) | 192.2 | 295 | 294.6 | 125.8 | 275.7 |
-| A->Z when !SC[2] & !SC[1] & !SC[0] slew fall (ps) | 173.6 | 273.2 | 278.5 | 119.1 | 251.5 |
-| A->Z when !SC[2] & !SC[1] & !SC[0] energy rise (fJ) | 37.85 | 29.47 | 29.56 | 46.66 | 29.7 |
-| A->Z when !SC[2] & !SC[1] & !SC[0] energy fall (fJ) | 47.31 | 36.43 | 36.02 | 55.89 | 39.46 |
-| B->Z when !SC[2] & !SC[1] & !SC[0] delay rise (ps) | 463.4 | 728.4 | 728.1 | 311.6 | 736 |
-| B->Z when !SC[2] & !SC[1] & !SC[0] delay fall (ps) | 537.8 | 818.9 | 804 | 344.3 | 882.8 |
-| B->Z when !SC[2] & !SC[1] & !SC[0] slew rise (ps) | 192.1 | 294 | 294.7 | 125.5 | 276.3 |
-| B->Z when !SC[2] & !SC[1] & !SC[0] slew fall (ps) | 174.6 | 273 | 278.6 | 118.6 | 251.5 |
-| B->Z when !SC[2] & !SC[1] & !SC[0] energy rise (fJ) | 39.01 | 30.5 | 30.66 | 48.01 | 30.35 |
-| B->Z when !SC[2] & !SC[1] & !SC[0] energy fall (fJ) | 46 | 35.44 | 35.09 | 54.18 | 38.29 |
-| SI->Z when !SC[2] & SC[1] & SC[0] delay rise (ps) | 562 | 883.2 | 887.6 | 385.5 | 864.6 |
-| SI->Z when !SC[2] & SC[1] & SC[0] delay fall (ps) | 932.7 | 1452 | 1420 | 582.4 | 1548 |
-| SI->Z when !SC[2] & SC[1] & SC[0] slew rise (ps) | 191.8 | 295 | 294.9 | 125.9 | 275.2 |
-| SI->Z when !SC[2] & SC[1] & SC[0] slew fall (ps) | 173.8 | 273.1 | 279.7 | 119.4 | 249.7 |
-| SI->Z when !SC[2] & SC[1] & SC[0] energy rise (fJ) | 64.81 | 51.8 | 52.42 | 79.65 | 49.28 |
-| SI->Z when !SC[2] & SC[1] & SC[0] energy fall (fJ) | 77.81 | 60.34 | 60.27 | 94.54 | 61.21 |
-| SC[1]->Z when SC[2] delay rise (ps) | 439.6 | 679 | 678.8 | 302.5 | 677.6 |
-| SC[1]->Z when SC[2] delay fall (ps) | 532.9 | 809.6 | 794.1 | 339.7 | 876.4 |
-| SC[1]->Z when SC[2] slew rise (ps) | 191.7 | 294.6 | 294.7 | 125.5 | 275.5 |
-| SC[1]->Z when SC[2] slew fall (ps) | 174.1 | 273.7 | 279.1 | 119.1 | 251.5 |
-| SC[1]->Z when SC[2] energy rise (fJ) | 42.63 | 34 | 34.31 | 51.96 | 33.37 |
-| SC[1]->Z when SC[2] energy fall (fJ) | 56.47 | 43.6 | 43.16 | 67.2 | 46.84 |
-| SC[0]->Z when SC[2] delay rise (ps) | 436.8 | 674.8 | 676.2 | 301.2 | 667.7 |
-| SC[0]->Z when SC[2] delay fall (ps) | 527.8 | 801 | 786.2 | 336.1 | 866.2 |
-| SC[0]->Z when SC[2] slew rise (ps) | 191.8 | 294.8 | 294.7 | 126 | 275.1 |
-| SC[0]->Z when SC[2] slew fall (ps) | 175.3 | 274.5 | 277.8 | 119.2 | 250.2 |
-| SC[0]->Z when SC[2] energy rise (fJ) | 43.1 | 34.44 | 34.81 | 52.62 | 33.41 |
-| SC[0]->Z when SC[2] energy fall (fJ) | 55.96 | 43.19 | 42.81 | 66.63 | 46.26 |
-| SC[2]->Z when SC[1] & SC[0] & !SI delay rise (ps) | 530.2 | 832 | 835.8 | 362.7 | 814.2 |
-| SC[2]->Z when SC[1] & SC[0] & !SI delay fall (ps) | 859.1 | 1340 | 1312 | 536.7 | 1433 |
-| SC[2]->Z when SC[1] & SC[0] & !SI slew rise (ps) | 192.1 | 295 | 294.4 | 126 | 276.4 |
-| SC[2]->Z when SC[1] & SC[0] & !SI slew fall (ps) | 174.6 | 272.9 | 280.5 | 118.8 | 250.7 |
-| SC[2]->Z when SC[1] & SC[0] & !SI energy rise (fJ) | 60.84 | 49.13 | 49.76 | 74.02 | 46.94 |
-| SC[2]->Z when SC[1] & SC[0] & !SI energy fall (fJ) | 82.24 | 64.12 | 64.27 | 99.74 | 65.16 |
-| SC[1]->Z when !SC[2] & SC[0] & SI delay rise (ps) | 440.9 | 682.1 | 681.9 | 303.4 | 681.6 |
-| SC[1]->Z when !SC[2] & SC[0] & SI slew rise (ps) | 191.4 | 294.6 | 294.6 | 125.5 | 276.3 |
-| SC[1]->Z when !SC[2] & SC[0] & SI energy rise (fJ) | 46.29 | 36.88 | 37.36 | 56.8 | 35.98 |
-| SC[1]->Z when !SC[2] & SC[0] & !SI delay fall (ps) | 698.4 | 1080 | 1060 | 447 | 1175 |
-| SC[1]->Z when !SC[2] & SC[0] & !SI slew fall (ps) | 174.8 | 273.7 | 278.1 | 119.2 | 252.7 |
-| SC[1]->Z when !SC[2] & SC[0] & !SI energy fall (fJ) | 64.06 | 49.58 | 49.64 | 77.56 | 50.73 |
-| SC[0]->Z when !SC[2] & SC[1] & SI delay rise (ps) | 440.5 | 680.5 | 681.6 | 304.1 | 674.5 |
-| SC[0]->Z when !SC[2] & SC[1] & SI slew rise (ps) | 191.4 | 294.8 | 294.5 | 125.9 | 276 |
-| SC[0]->Z when !SC[2] & SC[1] & SI energy rise (fJ) | 47.5 | 37.87 | 38.34 | 58.23 | 36.7 |
-| SC[0]->Z when !SC[2] & SC[1] & !SI delay fall (ps) | 707.7 | 1094 | 1074 | 453.1 | 1192 |
-| SC[0]->Z when !SC[2] & SC[1] & !SI slew fall (ps) | 174.4 | 273.8 | 279.6 | 119.1 | 251.6 |
-| SC[0]->Z when !SC[2] & SC[1] & !SI energy fall (fJ) | 69.07 | 53.53 | 53.56 | 83.66 | 54.83 |
-| SC[1]->Z when !SC[2] & !SC[0] & !A & !B delay fall (ps) | 571.8 | 871.5 | 855 | 363.2 | 936.7 |
-| SC[1]->Z when !SC[2] & !SC[0] & !A & !B slew fall (ps) | 174.2 | 273.2 | 278.5 | 119.1 | 249.2 |
-| SC[1]->Z when !SC[2] & !SC[0] & !A & !B energy fall (fJ) | 54.42 | 42.15 | 41.78 | 64.54 | 45.13 |
-| SC[1]->Z when !SC[2] & !SC[0] & A & B delay rise (ps) | 536.1 | 832.1 | 830 | 364.4 | 840.4 |
-| SC[1]->Z when !SC[2] & !SC[0] & A & B slew rise (ps) | 191.7 | 294.2 | 294.6 | 125.8 | 276.3 |
-| SC[1]->Z when !SC[2] & !SC[0] & A & B energy rise (fJ) | 44.67 | 34.96 | 35.16 | 55.27 | 34.8 |
-| SC[0]->Z when !SC[2] & !SC[1] & !A & !B delay fall (ps) | 567.1 | 863.8 | 848.8 | 360.3 | 926.2 |
-| SC[0]->Z when !SC[2] & !SC[1] & !A & !B slew fall (ps) | 174.9 | 274.2 | 278.2 | 118.7 | 249.4 |
-| SC[0]->Z when !SC[2] & !SC[1] & !A & !B energy fall (fJ) | 53.13 | 41.12 | 40.82 | 63.05 | 43.87 |
-| SC[0]->Z when !SC[2] & !SC[1] & A & B delay rise (ps) | 537.9 | 834.5 | 831 | 364.5 | 846.9 |
-| SC[0]->Z when !SC[2] & !SC[1] & A & B slew rise (ps) | 192.6 | 294.5 | 294.6 | 125.9 | 276 |
-| SC[0]->Z when !SC[2] & !SC[1] & A & B energy rise (fJ) | 45.89 | 35.88 | 35.99 | 56.69 | 36.11 |
-| SC[2]->Z when !SC[1] & !SC[0] & A & B delay rise (ps) | 553 | 856.6 | 853.7 | 375.1 | 864.7 |
-| SC[2]->Z when !SC[1] & !SC[0] & A & B delay fall (ps) | 610.4 | 933.5 | 920.3 | 395.8 | 995.9 |
-| SC[2]->Z when !SC[1] & !SC[0] & A & B slew rise (ps) | 192.4 | 294.7 | 293.5 | 125.9 | 276.3 |
-| SC[2]->Z when !SC[1] & !SC[0] & A & B slew fall (ps) | 175.1 | 273.9 | 278.3 | 119 | 250.2 |
-| SC[2]->Z when !SC[1] & !SC[0] & A & B energy rise (fJ) | 61.38 | 48.77 | 48.97 | 75.29 | 48.66 |
-| SC[2]->Z when !SC[1] & !SC[0] & A & B energy fall (fJ) | 69.48 | 54.24 | 53.87 | 83 | 57.23 |
-| SC[2]->Z when !SC[1] & !SC[0] & (A & !B | !A & B) delay fall (ps) | 597.4 | 913.4 | 899.4 | 386.4 | 980.8 |
-| SC[2]->Z when !SC[1] & !SC[0] & (A & !B | !A & B) slew fall (ps) | 175 | 273.5 | 278.3 | 119.1 | 250.6 |
-| SC[2]->Z when !SC[1] & !SC[0] & (A & !B | !A & B) energy fall (fJ) | 58.18 | 44.97 | 44.55 | 69.23 | 48.18 |
+| A->Z when !SC[2] & !SC[1] & !SC[0] delay rise (ps) | 452 | 710 | 708.3 | 303.1 | 721.8 |
+| A->Z when !SC[2] & !SC[1] & !SC[0] delay fall (ps) | 537.2 | 816.6 | 800.9 | 343.3 | 884.8 |
+| A->Z when !SC[2] & !SC[1] & !SC[0] slew rise (ps) | 191.6 | 293.5 | 293.3 | 125.1 | 274 |
+| A->Z when !SC[2] & !SC[1] & !SC[0] slew fall (ps) | 173.3 | 272.1 | 277.5 | 118.4 | 247.6 |
+| A->Z when !SC[2] & !SC[1] & !SC[0] energy rise (fJ) | 37.82 | 29.44 | 29.53 | 46.6 | 29.7 |
+| A->Z when !SC[2] & !SC[1] & !SC[0] energy fall (fJ) | 47.43 | 36.49 | 36.06 | 55.88 | 39.67 |
+| B->Z when !SC[2] & !SC[1] & !SC[0] delay rise (ps) | 463 | 727.9 | 727.4 | 311.3 | 735 |
+| B->Z when !SC[2] & !SC[1] & !SC[0] delay fall (ps) | 539.4 | 820.6 | 805.7 | 344.8 | 886 |
+| B->Z when !SC[2] & !SC[1] & !SC[0] slew rise (ps) | 191.5 | 293.6 | 293.4 | 125.1 | 274.4 |
+| B->Z when !SC[2] & !SC[1] & !SC[0] slew fall (ps) | 173.3 | 271.8 | 277.4 | 118.3 | 247.7 |
+| B->Z when !SC[2] & !SC[1] & !SC[0] energy rise (fJ) | 38.97 | 30.46 | 30.62 | 47.93 | 30.33 |
+| B->Z when !SC[2] & !SC[1] & !SC[0] energy fall (fJ) | 46.05 | 35.5 | 35.14 | 54.18 | 38.43 |
+| SI->Z when !SC[2] & SC[1] & SC[0] delay rise (ps) | 561.9 | 883.2 | 887.9 | 385.3 | 864.9 |
+| SI->Z when !SC[2] & SC[1] & SC[0] delay fall (ps) | 933.6 | 1452 | 1420 | 582.6 | 1551 |
+| SI->Z when !SC[2] & SC[1] & SC[0] slew rise (ps) | 191.7 | 293.9 | 293.4 | 125.2 | 274.4 |
+| SI->Z when !SC[2] & SC[1] & SC[0] slew fall (ps) | 173.7 | 272.1 | 277.7 | 118.6 | 248.5 |
+| SI->Z when !SC[2] & SC[1] & SC[0] energy rise (fJ) | 64.72 | 51.7 | 52.35 | 79.52 | 49.27 |
+| SI->Z when !SC[2] & SC[1] & SC[0] energy fall (fJ) | 77.84 | 60.22 | 60.23 | 94.5 | 61.38 |
+| SC[1]->Z when SC[2] delay rise (ps) | 439.3 | 678.4 | 678.6 | 302.3 | 677.8 |
+| SC[1]->Z when SC[2] delay fall (ps) | 534.3 | 811.4 | 795.1 | 340.2 | 879.3 |
+| SC[1]->Z when SC[2] slew rise (ps) | 191.3 | 293.5 | 293.4 | 125.1 | 274 |
+| SC[1]->Z when SC[2] slew fall (ps) | 173.4 | 271.7 | 277.4 | 118.4 | 248.4 |
+| SC[1]->Z when SC[2] energy rise (fJ) | 42.57 | 33.97 | 34.27 | 51.82 | 33.38 |
+| SC[1]->Z when SC[2] energy fall (fJ) | 56.6 | 43.7 | 43.21 | 67.26 | 47.03 |
+| SC[0]->Z when SC[2] delay rise (ps) | 436.4 | 674.2 | 675.5 | 300.9 | 667.5 |
+| SC[0]->Z when SC[2] delay fall (ps) | 528.7 | 802.5 | 787 | 336.5 | 868.9 |
+| SC[0]->Z when SC[2] slew rise (ps) | 191.5 | 293.6 | 293.4 | 125.1 | 274.6 |
+| SC[0]->Z when SC[2] slew fall (ps) | 173.5 | 272.3 | 277.5 | 118.5 | 248.5 |
+| SC[0]->Z when SC[2] energy rise (fJ) | 43.04 | 34.41 | 34.75 | 52.44 | 33.39 |
+| SC[0]->Z when SC[2] energy fall (fJ) | 56.06 | 43.28 | 42.85 | 66.66 | 46.44 |
+| SC[2]->Z when SC[1] & SC[0] & !SI delay rise (ps) | 530.1 | 831.9 | 835.9 | 362.6 | 814.3 |
+| SC[2]->Z when SC[1] & SC[0] & !SI delay fall (ps) | 860.1 | 1341 | 1312 | 537.3 | 1436 |
+| SC[2]->Z when SC[1] & SC[0] & !SI slew rise (ps) | 191.3 | 293.9 | 293.5 | 125.2 | 274.4 |
+| SC[2]->Z when SC[1] & SC[0] & !SI slew fall (ps) | 173.6 | 272.6 | 277.8 | 118.7 | 248.3 |
+| SC[2]->Z when SC[1] & SC[0] & !SI energy rise (fJ) | 60.79 | 49.11 | 49.72 | 73.93 | 46.94 |
+| SC[2]->Z when SC[1] & SC[0] & !SI energy fall (fJ) | 82.29 | 64.15 | 64.2 | 99.75 | 65.3 |
+| SC[1]->Z when !SC[2] & SC[0] & SI delay rise (ps) | 440.7 | 681.7 | 681.7 | 303.3 | 681.7 |
+| SC[1]->Z when !SC[2] & SC[0] & SI slew rise (ps) | 191.2 | 293.6 | 293.1 | 125.1 | 274.1 |
+| SC[1]->Z when !SC[2] & SC[0] & SI energy rise (fJ) | 46.23 | 36.85 | 37.33 | 56.66 | 36.01 |
+| SC[1]->Z when !SC[2] & SC[0] & !SI delay fall (ps) | 699.9 | 1081 | 1061 | 447.5 | 1178 |
+| SC[1]->Z when !SC[2] & SC[0] & !SI slew fall (ps) | 173.5 | 272 | 277.5 | 118.3 | 248.1 |
+| SC[1]->Z when !SC[2] & SC[0] & !SI energy fall (fJ) | 64.16 | 49.6 | 49.63 | 77.44 | 50.89 |
+| SC[0]->Z when !SC[2] & SC[1] & SI delay rise (ps) | 440 | 679.8 | 681 | 303.9 | 674.4 |
+| SC[0]->Z when !SC[2] & SC[1] & SI slew rise (ps) | 191.1 | 293.6 | 293.3 | 125.1 | 274.3 |
+| SC[0]->Z when !SC[2] & SC[1] & SI energy rise (fJ) | 47.43 | 37.84 | 38.3 | 58.05 | 36.69 |
+| SC[0]->Z when !SC[2] & SC[1] & !SI delay fall (ps) | 709.9 | 1097 | 1075 | 454.1 | 1196 |
+| SC[0]->Z when !SC[2] & SC[1] & !SI slew fall (ps) | 173.5 | 271.8 | 277.6 | 118.5 | 248.1 |
+| SC[0]->Z when !SC[2] & SC[1] & !SI energy fall (fJ) | 69.3 | 53.6 | 53.6 | 83.77 | 55.04 |
+| SC[1]->Z when !SC[2] & !SC[0] & !A & !B delay fall (ps) | 573.1 | 873 | 856 | 363.7 | 939.4 |
+| SC[1]->Z when !SC[2] & !SC[0] & !A & !B slew fall (ps) | 173.3 | 271.7 | 277.4 | 118.5 | 248 |
+| SC[1]->Z when !SC[2] & !SC[0] & !A & !B energy fall (fJ) | 54.52 | 42.23 | 41.81 | 64.57 | 45.32 |
+| SC[1]->Z when !SC[2] & !SC[0] & A & B delay rise (ps) | 536.2 | 831.9 | 829.8 | 364.4 | 840.1 |
+| SC[1]->Z when !SC[2] & !SC[0] & A & B slew rise (ps) | 191.5 | 293.5 | 293.4 | 125 | 274.5 |
+| SC[1]->Z when !SC[2] & !SC[0] & A & B energy rise (fJ) | 44.62 | 34.93 | 35.11 | 55.12 | 34.79 |
+| SC[0]->Z when !SC[2] & !SC[1] & !A & !B delay fall (ps) | 568.1 | 865.4 | 849.5 | 360.4 | 929.2 |
+| SC[0]->Z when !SC[2] & !SC[1] & !A & !B slew fall (ps) | 173.4 | 271.9 | 277.3 | 118.3 | 248.2 |
+| SC[0]->Z when !SC[2] & !SC[1] & !A & !B energy fall (fJ) | 53.22 | 41.2 | 40.85 | 63.03 | 44.07 |
+| SC[0]->Z when !SC[2] & !SC[1] & A & B delay rise (ps) | 538.2 | 834.9 | 831.3 | 364.6 | 848.1 |
+| SC[0]->Z when !SC[2] & !SC[1] & A & B slew rise (ps) | 191.3 | 293.5 | 292.9 | 125.1 | 274 |
+| SC[0]->Z when !SC[2] & !SC[1] & A & B energy rise (fJ) | 45.85 | 35.87 | 35.96 | 56.58 | 36.14 |
+| SC[2]->Z when !SC[1] & !SC[0] & A & B delay rise (ps) | 552.8 | 856.8 | 854.1 | 375.1 | 865 |
+| SC[2]->Z when !SC[1] & !SC[0] & A & B delay fall (ps) | 611.7 | 935.6 | 921.9 | 396.6 | 1002 |
+| SC[2]->Z when !SC[1] & !SC[0] & A & B slew rise (ps) | 191.5 | 293.8 | 293.5 | 125.3 | 274.3 |
+| SC[2]->Z when !SC[1] & !SC[0] & A & B slew fall (ps) | 173.5 | 271.9 | 277.6 | 118.4 | 248.2 |
+| SC[2]->Z when !SC[1] & !SC[0] & A & B energy rise (fJ) | 61.33 | 48.75 | 48.96 | 75.06 | 48.69 |
+| SC[2]->Z when !SC[1] & !SC[0] & A & B energy fall (fJ) | 69.55 | 54.36 | 53.99 | 82.93 | 57.5 |
+| SC[2]->Z when !SC[1] & !SC[0] & (A & !B | !A & B) delay fall (ps) | 598.5 | 915.3 | 900.8 | 387 | 984.5 |
+| SC[2]->Z when !SC[1] & !SC[0] & (A & !B | !A & B) slew fall (ps) | 173.4 | 271.9 | 277.4 | 118.2 | 247.9 |
+| SC[2]->Z when !SC[1] & !SC[0] & (A & !B | !A & B) energy fall (fJ) | 58.24 | 45.07 | 44.62 | 69.22 | 48.39 |
 
 Constraints and minimum pulse widths at 0.0186 ns on both pins (a negative hold: the data may change before the clock edge).
 
