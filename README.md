@@ -202,8 +202,10 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   at every point of its 4 x 4 tables at tt27 and at their diagonal at ss125, and every minimum
   pulse width at the four slews of its table at tt27 and ss125, as much wider (the output
   switched, or the pulse through it past 80 % / 20 %) and 0.7 x as wide (the output left as it
-  was); the other three corners are not simulated again (docs/views.md); the Verilog's
-  specify numbers are compared with the Liberty's.
+  was); the other three corners are not simulated again (docs/views.md). A setup or hold
+  value too large (a doubled one) is **not** caught: the check shows only that the cell works
+  past the value (spec row check.constraint_value_too_large, listed by `make unmet`). The
+  Verilog's specify numbers are compared with the Liberty's.
 - **Extraction and simulation**: klayout-pex 2.5D RC, then ngspice with the kit's
   `.spiceinit` and `cornerMOSlv.lib` (plus one thread per run and the KLU solver, which
   the kit's `.spiceinit` offers commented out: an extracted slice couples most of its nets,

@@ -110,7 +110,9 @@ a number.
   changes). The stop is as closely as a value is known; with 10 ps alone, one point of 832 at
   tt27 failed on the committed files (apscan_clkmux2_1's S setup to CLK0 at slews 2.5074 /
   0.51636 ns: 0.3438 ns, where this bench put the boundary between 0.354 and 0.364 ns, inside
-  the search's 14.6 ps stop there). There a level the output
+  the search's 14.6 ps stop there). It shows that the cell works past a value, so a value too
+  large (pessimistic, a doubled setup) passes it; no check here catches that yet (spec row
+  check.constraint_value_too_large). There a level the output
   holds stays within 10 % of VDD of its rail; a level it enters is reached within 10 % of
   VDD of the new rail and the stretch ends there; the output's start level (before the
   edges) sits within 10 % of VDD of its rail. CI (tests/test_liberty.py) runs it for every
