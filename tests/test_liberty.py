@@ -524,10 +524,10 @@ def test_pulse_width_holds_at_its_value(libs, extracted, tmp_path, name):
 
 
 def test_checked_points_are_the_documented_ones():
-    """What CI simulates: every setup and hold at every point of the 4 x 4 table at tt27 and at
-    the diagonal (0,0), (1,1), (2,2), (3,3) at ss125 (so the inner points at both); every pulse
-    width of every cell at the four slews of its table at both corners."""
-    table = {"tt27": {(i, j) for i in range(4) for j in range(4)}, "ss125": {(0, 0), (1, 1), (2, 2), (3, 3)}}
+    """What CI simulates: every setup and hold at the diagonal (0,0), (1,1), (2,2), (3,3) of the
+    4 x 4 table and at (1,2), (2,1) at tt27 (the four inner points), at the diagonal at ss125;
+    every pulse width of every cell at the four slews of its table at both corners."""
+    table = {"tt27": {(0, 0), (1, 1), (2, 2), (3, 3), (1, 2), (2, 1)}, "ss125": {(0, 0), (1, 1), (2, 2), (3, 3)}}
     for c in CON_CELLS:
         for k in kit.CI_CORNERS:
             got = sorted((p.ci, p.side, p.i, p.j) for p in concheck.points([c], [k]))

@@ -440,9 +440,11 @@ def pulse_points(cells=None, corners=kit.CI_CORNERS, slews=tuple(range(len(char.
 # The table points checked per corner (indices into char.CON_SLEWS: constrained, related pin):
 # every point of the 4 x 4 tables at tt27; the diagonal (both pins at the same slew: the
 # fastest, the two inner and the slowest) at any other corner. docs/views.md gives the cost.
-EVERY_POINT = tuple((i, j) for i in range(len(char.CON_SLEWS)) for j in range(len(char.CON_SLEWS)))
 DIAGONAL = tuple((i, i) for i in range(len(char.CON_SLEWS)))
-TABLE = {"tt27": EVERY_POINT}
+# the diagonal and the two inner points off it: each pin at either inner slew with the other at
+# either (every point of the tables at tt27 took 616 CPU s of a 2-core CI's hour)
+INNER = DIAGONAL + ((1, 2), (2, 1))
+TABLE = {"tt27": INNER}
 
 
 def points(cells=None, corners=kit.CI_CORNERS, table=None) -> list[Point]:

@@ -53,6 +53,8 @@ from .liberty import Group, LibertyError, pins, read_cell, rows
 # transients twice as long; a capacitance range's ends over every slew are made again by
 # apscan.flow.regen.pin_caps)
 POINTS = ((1, 0), (4, 5))
+# the points simulated at a corner: both at tt27, the first at any other (CI's hour on 2 cores)
+CORNER_POINTS = {"tt27": POINTS}
 STEP = 6.0  # ns per step after its edge's ramp
 # ngspice's largest time step in an arc's transient: 100 ps gave the delays, capacitances and
 # energies of 20 ps within 0.05 % and the transitions within 1.3 % in 0.4 x the time
@@ -408,9 +410,11 @@ def cells_checked() -> list[str]:
     return [c for c in CELLS if get_cell(c).lib and get_cell(c).function]
 
 
-def simulate(cell: str, corner: str, netlist: Path, work: Path, points=POINTS) -> dict:
-    """Every arc at every point, and the leakage vectors: what check() compares."""
+def simulate(cell: str, corner: str, netlist: Path, work: Path, points=None) -> dict:
+    """Every arc at every point (none given: the corner's CORNER_POINTS, POINTS[:1] at a corner
+    it lacks), and the leakage vectors: what check() compares."""
     arcs = get_cell(cell).lib.arcs
+    points = points if points is not None else CORNER_POINTS.get(corner, POINTS[:1])
     sims = {(ai, si, li): simulate_arc(cell, corner, ai, si, li, netlist, work)
             for ai in range(len(arcs)) for si, li in points}
     return {"arcs": sims, "leakage": simulate_leakage(cell, corner, netlist, work)}

@@ -111,18 +111,25 @@ def differences_within(committed: Path, made: Path) -> list[str]:
 CAP_TOL = 0.01
 
 
+# the slews (indices into char.SLEWS) made again: the fastest, the bench slew (the value's) and
+# the slowest; with the charge tolerance set a pin's capacitance moves less than 0.5 % over the
+# slews in between (apscan_lssd_2, apscan_scelem_after_1 at tt27), which the range's ends take
+CAP_SLEWS = (0, 1, 6)
+
+
 def pin_caps(cell: str, corner: str, netlist: Path, work: Path) -> dict:
     """The cell's pin capacitances as `make lib` measures them (char.arc_run of every arc's
-    measured edges at char.LOADS[0] over every slew, assembled by char.pin_caps): pin -> rise /
+    measured edges at char.LOADS[0] over the CAP_SLEWS, assembled by char.pin_caps): pin -> rise /
     fall -> value (pF, at the bench slew) and range."""
     caps: dict[str, dict[str, list]] = {}
+    slews = [char.SLEWS[i] for i in CAP_SLEWS]
     for ai, arc in enumerate(get_cell(cell).lib.arcs):
         evs = char.measured(char.events(cell, arc))
-        whole = char.arc_run(cell, corner, arc, list(arc.steps), evs, char.SLEWS, char.LOADS[:1], netlist, work,
+        whole = char.arc_run(cell, corner, arc, list(arc.steps), evs, slews, char.LOADS[:1], netlist, work,
                              f"{cell}_{corner}_cap{ai}")
         c = caps.setdefault(arc.related, {"rise": [], "fall": []})
         for e in evs:
-            c[e.in_edge] += [(si, whole[(e.step, 0, si)]["cap"]) for si in range(len(char.SLEWS))]
+            c[e.in_edge] += [(si, whole[(e.step, 0, k)]["cap"]) for k, si in enumerate(CAP_SLEWS)]
     return char.pin_caps(caps)
 
 

@@ -189,7 +189,7 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   not CI.
 - **Liberty against the cell**: every delay, transition, internal energy, pin capacitance
   and leakage entry type of every cell is compared at tt27 and ss125 with a simulation of
-  its own (`apscan.flow.entrycheck`: every arc at two table points, within 10 % for times,
+  its own (`apscan.flow.entrycheck`: every arc at two table points at tt27 and one at ss125, within 10 % for times,
   25 % for energies, 5 % for capacitances, 20 % for leakage; docs/views.md), and the issue
   tracker's damaged copies (energy and leakage doubled, a pin's capacitances halved, an arc's
   delay halved, an arc's rise and fall exchanged, a pulse width and inner setups halved, each
@@ -199,7 +199,8 @@ Outputs of a cell go to `build/cells/<cell>/` (`<cell>.gds`, `.cdl`, `.pex.spice
   every corner's file; every setup and hold (recovery and removal) is simulated again on a
   bench of its own 10 ps past its Liberty value beyond the characterizer's search stop there
   (2 ps + 0.25 % of the ramps; no pulse where the output holds, a full pulse where it changes)
-  at every point of its 4 x 4 tables at tt27 and at their diagonal at ss125, and every minimum
+  at the diagonal and the four inner points of its 4 x 4 tables at tt27 and at their diagonal
+  at ss125 (the other eight points are not simulated: CI's hour on two cores), and every minimum
   pulse width at the four slews of its table at tt27 and ss125, as much wider (the output
   switched, or the pulse through it past 80 % / 20 %) and 0.7 x as wide (the output left as it
   was); the other three corners are not simulated again (docs/views.md). A setup or hold

@@ -30,7 +30,8 @@ that they are the ones this build makes:
   energies within 0.28 %, delays and transitions within 0.001 %, leakage within 1e-5 %, the
   constraints and pulse widths equal.
 - CI makes every pin capacitance figure again on its own extraction with the characterizer's
-  own arc runs (`regen.pin_caps`: every arc's measured edges at 0.001 pF over all seven slews)
+  own arc runs (`regen.pin_caps`: every arc's measured edges at 0.001 pF at the fastest, the
+  bench and the slowest slew; over the slews between, a capacitance moves less than 0.5 %)
   and holds each committed one (capacitance, rise_ and fall_capacitance, both ends of each
   range) to 1 % of the larger of the two, at tt27 and ss125 (tests/test_liberty.py). `make
   check-lib` (and the slow test test_liberty_regenerates_equal) makes all five files again and
@@ -116,15 +117,15 @@ a number.
   holds stays within 10 % of VDD of its rail; a level it enters is reached within 10 % of
   VDD of the new rail and the stretch ends there; the output's start level (before the
   edges) sits within 10 % of VDD of its rail. CI (tests/test_liberty.py) runs it for every
-  constraint of every cell, setup and hold side, at every point of the 4 x 4 tables at tt27
-  (832 points) and at the tables' diagonal at ss125 ((0,0), (1,1), (2,2), (3,3): both pins
-  at the same slew, 208 points), so inner points are simulated at both corners. Not
-  simulated: the twelve off-diagonal points of each ss125 table, and ss150, ffm40 and ssm40
-  altogether (their values are only as good as the characterizer and the digest). Cost,
-  measured one ngspice at a time: 0.31-0.34 CPU s a point for the D latch and the clock gate,
-  0.5-0.65 for the LSSD pair, 2.4-2.6 for the clock mux; 616 CPU s for the 832 tt27 points,
-  150 for the 208 at ss125 (the tables' two corners at both corners, checked before, cost
-  153 in all).
+  constraint of every cell, setup and hold side, at the diagonal of the 4 x 4 tables ((0,0),
+  (1,1), (2,2), (3,3): both pins at the same slew) and at (1,2), (2,1) at tt27 (312 points: the
+  four inner points among them), and at the diagonal at ss125 (208 points). Not simulated: the
+  other eight points of each tt27 table, the twelve off-diagonal points of each ss125 table, and
+  ss150, ffm40 and ssm40 altogether (their values are only as good as the characterizer and
+  the digest). Every point at tt27 (832) was run once on the files of aad4fad (one failed, above)
+  and cost 616 CPU s, too much beside the rest of a 2-core CI's hour. Cost, measured one ngspice
+  at a time: 0.31-0.34 CPU s a point for the D latch and the clock gate, 0.5-0.65 for the LSSD
+  pair, 2.4-2.6 for the clock mux; 150 for the 208 at ss125.
 - Minimum pulse width by bisection: the narrowest pulse that leaves the output
   switched (latches, C-elements) or passes through to it past 80 % / 20 % (clock
   gate, clock mux).
@@ -189,7 +190,8 @@ The other entry types against the cell (`apscan.flow.entrycheck`, tests/test_ent
 at tt27 and ss125 on CI's own extraction): every arc of every cell's LibSpec, `when` and bus
 pins included, runs as one transient of its own vectors on a deck of that module's (edges at
 the table's slew, the state set by the vectors themselves, every step's output level checked)
-at two table points, (slew 0.0966 ns, load 0.001 pF) and (0.6408 ns, 0.18 pF). At each output
+at two table points at tt27, (slew 0.0966 ns, load 0.001 pF) and (0.6408 ns, 0.18 pF), and at the
+first at ss125. At each output
 edge it compares the delay (cell_rise / cell_fall) and the 20-80 % transition within 10 % + 2
 ps, the internal energy (internal_power rise_power / fall_power) within 25 % + 0.2 fJ, and the
 pair of edges with timing_sense; at the edges the Liberty's capacitances are defined on, the pin
@@ -206,7 +208,7 @@ ns, 0.18 pF), the second point then)
 and below a factor of 2 of each. The issue tracker's damaged copies (case c-lib-entries,
 tests/fixtures/lib_entry_damages.yaml, made by tests/libdamage.py with the digest made again)
 each fail this comparison, the clock gate's two in apscan.flow.concheck. What it does not
-catch: a damage at table points other than the two simulated; the other three corners.
+catch: a damage at table points other than those simulated; the other three corners.
 
 The committed pin capacitances made again (`apscan.flow.regen.pin_caps`, tests/test_liberty.py):
 on CI's own extraction the characterizer's own arc runs (every arc's measured edges at 0.001 pF
