@@ -50,14 +50,16 @@ it at the end of every run. `make release` refuses while it holds a row.
 `make` runs the cells' steps `JOBS` at a time (default: every core) and prints each
 step's cell and verdict as it ends; from a clean clone it took 38 min on 6 cores (most
 of it the setup/hold bisections of reports/latch_clock.md; measured in stop 7). `.ci/run`
-from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1 bash .ci/run` on 80c2251,
-nothing else running) spent 1217 s in `make test` (20 min): 1331 tests, among them the
-demonstrator block's whole ORFS run, sign-off, STA and both simulations after layout, the
-abutment CI subset, the via-stack sheet, 38 planted faults on copies of the sources (two of
-them search a scan C-element's placement again, about 4 min each) and the setup/hold check
-on its own bench. On all 8 cores (`bash .ci/run`, clean clone, empty HOME, 80c2251) `make test`
-spent 422 s. At the close of issue 12 a 2-core run had spent 2554 s with other work on the
-machine's other cores. `.ci/run` records its own time (`apscan.spec ci-time`):
+from a clean clone with an empty HOME on 2 cores (`taskset -c 2,3 bash .ci/run` on f36870e,
+another CI run on two other cores for its first 20 minutes) took 2854 s in all (2833 s in
+`make test`): 1532 tests, among them the demonstrator block's whole ORFS run, sign-off, STA
+and both simulations after layout, the abutment CI subset, the via-stack sheet,
+38 planted faults on copies of the sources (two of them search a scan C-element's placement
+again, about 3-4 min each), the setup/hold and pulse-width checks and the entry check on benches of their
+own and the pin capacitances made again. The same on 07ef7cf, before f36870e trimmed those
+checks (every setup/hold point at tt27, the entry check's two points at both corners, the
+capacitances over seven slews), took 3485 s, too close to the hour. Not measured on 8 cores
+for this commit. `.ci/run` records its own time (`apscan.spec ci-time`):
 row check.ci_budget is met by a 2-core run within 3600 s, and not measured on more cores.
 make's workers are `scripts/cores` (nproc, capped by a cgroup CPU quota).
 
